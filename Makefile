@@ -1,0 +1,60 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
+netlists := $(leaves:%=build/netlist/%.spice)
+
+.PHONY: all netlists controller test mac clean
+all: netlists controller
+
+netlists: $(netlists)
+
+# xschem exits 1 without a netlist when its user folder is missing
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@
+
+clean:
+	rm -rf build
+
+# controller
+IVERILOG ?= iverilog -g2012
+VVP ?= vvp -n
+
+build/cases/%.hex: tests/cases/%.csv measure/vectors.py
+	@mkdir -p $(@D)
+	$(PYTHON) measure/vectors.py $< $@
+
+# d_cosim runs from each signoff run folder, so the vectors path is compiled in whole
+build/controller/mac_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/cases/mac_vectors.hex
+	@mkdir -p $(@D)
+	$(IVERILOG) -DVECTORS='"$(abspath build/cases/mac_vectors.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
+
+build/controller/weights_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/cases/weight_vectors.hex
+	@mkdir -p $(@D)
+	$(IVERILOG) -DOPERATIONS=4 -DVECTORS='"$(abspath build/cases/weight_vectors.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
+
+controller: build/controller/mac_driver.vvp build/controller/weights_driver.vvp
+
+build/controller/%.vvp: benches/%.sv rtl/controller.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+.PHONY: ctrl-bench
+ctrl-bench: build/controller/ctrl_tb.vvp build/controller/ctrl_reset_tb.vvp
+	@for bench in ctrl_tb ctrl_reset_tb; do \
+	  $(VVP) build/controller/$$bench.vvp > build/controller/$$bench.log 2>&1; status=$$?; \
+	  cat build/controller/$$bench.log; \
+	  test $$status -eq 0 || exit 1; \
+	done
+	@grep -q '^failures = [0-9][0-9]*$$' build/controller/ctrl_tb.log
+	@grep -q '^unknown_outputs = [0-9][0-9]*$$' build/controller/ctrl_reset_tb.log
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# eight operations at typical, each code against its ideal
+mac: all
+	signoff sim signoff/column.toml mac --corner tt | grep -E 'code_|ideal_|worst_error|flipped|power|undecided|operations|^mac'

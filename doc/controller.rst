@@ -1,0 +1,123 @@
+Controller
+==========
+
+The controller sequences one operation of the column in 16 cycles of the
+250 MHz clock and runs the 6-bit successive approximation of the readout. It
+is synthesisable SystemVerilog (``rtl/controller.sv``) with an asynchronous
+active-low reset. Every output is a register, except ``latch`` (the window
+gated with the low clock phase) and ``column``, which is the AND of a
+rising-edge and a falling-edge register and changes on one edge at a time.
+
+Ports
+-----
+
+========== ========= =====================================================
+Port       Direction Function
+========== ========= =====================================================
+clk        in        250 MHz clock
+rst_n      in        asynchronous reset, active low
+start      in        starts an operation when idle or in cycle 15
+act[31:0]  in        activation n is {sign, m2, m1, m0} at act[4n+3:4n]
+decision   in        1 when the column line is above VCM
+reset      out       unit and read bitline reset
+read       out       read word line request
+charge     out       weight DAC capacitors charge
+share      out       DAC capacitors share with the accumulation capacitor
+autozero   out       column line at VCM, preamp offset stored
+column     out       units joined to the column line
+latch      out       comparator clock
+dac[5:0]   out       readout DAC bits, 1 pulls the column line down
+dummy      out       half-LSB unit of the readout DAC
+xbit[7:0]  out       magnitude bit of activation n for the bit applied
+xsign[7:0] out       sign of activation n
+code[5:0]  out       result
+valid      out       high in cycle 15
+undecided  out       high for one cycle after a decision that was not 0 or 1
+========== ========= =====================================================
+
+Operation
+---------
+
+``act`` is captured at the edge that samples ``start``, which starts cycle 0,
+so the activation bus is free from cycle 1 on. A ``start`` seen in cycles 0
+to 14 is ignored. Back to back, ``start`` is high at the edge that ends
+cycle 15. Without it the controller goes idle, with every phase low, ``dac``
+at mid code and ``code`` held.
+
+====== =================================================================
+Cycle  Outputs
+====== =================================================================
+0      reset, autozero, dac = 100000, dummy = 0
+1      read, autozero
+2, 3   charge, then share, with xbit = activation bit 0
+4, 5   charge, then share, with xbit = activation bit 1
+6, 7   charge, then share, with xbit = activation bit 2
+8      autozero falls at the rising edge, column rises at the falling edge
+9-14   column, dummy = 1, latch in the low half, one SAR bit a cycle
+15     column, dummy = 1, dac = code, valid
+====== =================================================================
+
+``xbit`` changes only at the falling edges of cycles 1, 3, 5 and 7, while
+``charge`` is low, and is zero outside cycles 2 to 7. ``xsign`` holds
+through the operation. ``column`` falls at the rising edge that starts the
+next cycle 0, or at the end of cycle 15 when no operation follows.
+
+Successive approximation
+------------------------
+
+The readout DAC is at mid code (100000) from cycle 0, so the trial of bit 5
+is already in place when auto-zero releases the column line. When the
+search starts in cycle 9, ``dummy`` moves the half-LSB unit from VCM to
+VREFP, which lifts the column line by half a step. The latch fires in the
+low half of each search cycle and the decision is registered at the next
+rising edge. A decision of 1 keeps the bit, a decision of 0 clears it, and
+the next lower bit is set as the new trial. The edge that starts cycle 15
+registers bit 0 into ``code`` and raises ``valid``.
+
+Because of the dummy, the search returns floor(32 + 32 D / 168 + 1/2). This
+equals the specification's 32 + round(32 D / 168), because 8 D - 42 k - 21
+is odd and never zero, so no D falls on a tie. Codes saturate at 0 and 63
+without further logic.
+
+Undecided decisions
+-------------------
+
+A decision that is neither 0 nor 1 at the sampling edge (x or z in
+simulation, a comparator that has not resolved in time) keeps the trial bit
+and raises ``undecided`` for the following cycle. The search then goes on
+with the next bit. Synthesis removes this branch, because a gate-level input
+is always 0 or 1, so the flag is a simulation count only.
+
+Verification
+------------
+
+``make ctrl-bench`` runs two Icarus testbenches. ``benches/ctrl_tb.sv``
+wraps the controller in a behavioural model of the column (bit-serial charge
+sharing in each unit, the column line against the readout DAC and the
+dummy) that answers each latch pulse. The decision is valid only from just
+after the latch edge to just after the next rising edge and unknown
+otherwise, so a decision taken at the wrong edge is seen. It checks the code
+against 32 + round(32 D / 168), every output against the cycle table in
+both halves of each cycle, the phase overlaps, the ``xbit`` edges, a change
+of ``act`` in cycle 1, a ``start`` held through cycle 3, an idle gap, and
+seven operations with an unknown decision. ``benches/ctrl_reset_tb.sv``
+asserts the reset with known inputs and looks for x or z on every output
+bit, during the reset and through one operation.
+
+=================================================== ==========
+Result of ``make ctrl-bench``                        Value
+=================================================== ==========
+operations, 21 corners and 467 fixed-seed random     488
+checks                                               252,365
+failures                                             0
+unknown_outputs                                      0
+=================================================== ==========
+
+In the column benches the controller runs under ngspice's d_cosim from
+``build/controller/mac_driver.vvp``, made by ``make controller``.
+``benches/mac_driver.sv`` writes each row of ``tests/cases/mac_vectors.csv``
+and starts the eight operations back to back. Its port comment gives the
+order of the output vector. The driver holds ``clk`` and ``rst_n`` at their
+last known level, because an ``adc_bridge`` reads x between its 0.4 and 0.6
+of vddd thresholds and a 0 to x to 1 transition would clock a Verilog
+register twice.

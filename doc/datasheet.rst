@@ -1,0 +1,89 @@
+Compute-in-memory column
+========================
+
+The column forms an 8-element signed dot product D of 3-bit sign-magnitude
+weights and 4-bit sign-magnitude activations in the charge domain and returns
+the 6-bit code 32 + round(32 D / 168), clamped to 0 to 63, in 16 cycles of a
+250 MHz clock. It is built on IHP SG13G2 with sg13_lv devices and cap_cmim and
+works from 1.08 to 1.32 V and -20 to 100 C.
+
+Operation
+---------
+
+Each of the eight units holds its weight w = (-1)^sign (2 b1 + b0) in three
+8T bitcells. In cycle 0 the local read bitlines are precharged and the
+accumulation capacitor Cacc is reset to VCM. In cycle 1 the read word line
+discharges each bitline whose bit is 1, and a latching read sense holds the
+weight for the rest of the operation, so the cells may be written again from
+cycle 2 on.
+
+The product sign, the XOR of the weight sign and the activation sign, selects
+the reference VREFP (positive) or VREFN (negative). For each activation
+magnitude bit, least significant first, C1 (one Cw) is charged to that
+reference if b0 and the activation bit are both 1 and to VCM otherwise, C2
+(two Cw) likewise with b1, and then C1 and C2 share their charge with Cacc
+(three Cw). After three bits Cacc holds VCM plus or minus
+VR |w| |x| / 24, with VR = 0.4 V.
+
+In cycle 8 the comparator's auto-zero releases the column line and the eight
+accumulation capacitors are joined to it. The column line is the top plate of
+the 64-unit readout DAC, whose bottom plates start at mid code. The 6-bit
+search runs in cycles 9 to 14. A half-LSB unit moves from VCM to VREFP when
+the search starts, so the search rounds instead of truncating. The code is
+registered at the start of cycle 15.
+
+Ports
+-----
+
+============================== ========= ==================================================
+Port                           Direction Function
+============================== ========= ==================================================
+vdda, vss                      supply    units, bitcells, comparator, readout DAC
+vddd                           supply    control-line buffers and write drivers
+vrefp, vrefn, vcm              reference 1.0, 0.2 and 0.6 V, decoupled on chip by 2 pF each
+ibias                          in        20 uA into the comparator's bias diode
+reset, read, charge, share     in        phase requests from the controller
+autozero, column, latch        in        comparator and column switch phases
+dac5 to dac0, dummy            in        readout DAC bits and the half-LSB unit
+xbit0 to xbit7                 in        activation magnitude bit of each unit
+xsign0 to xsign7               in        activation sign of each unit
+wwl, wbl0 to wbl23,            in        write word line and bitlines; wbl[3n+k] writes bit k
+wblb0 to wblb23                          of unit n (k = 0 b0, 1 b1, 2 sign)
+decision                       out       1 when the column line is above VCM
+============================== ========= ==================================================
+
+Every control input passes a kit buffer. The charge and share requests pass a
+non-overlap generator of kit cells, which also makes the hold phase that keeps
+the DAC nodes at VCM outside their charge and share phases.
+
+Changes from the published circuit
+----------------------------------
+
+The technique follows the SRAM switched-capacitor multiplier described in
+"SRAM-based multibit in-memory matrix-vector multiplier", Sections 3.1 to 3.3
+(first published as "An SRAM-Based Multibit In-Memory Matrix-Vector
+Multiplier With a Precision That Scales Linearly in Area, Time, and Power",
+IEEE Transactions on VLSI Systems, 2021). The changes are:
+
+- The weight is copied by an 8T read port into a latching read sense, so the
+  storage latch is never loaded by the computation and the next weights can
+  be written while an operation runs.
+- The reference is chosen by one PMOS to VREFP and one NMOS to VREFN, not by
+  transmission gates, because at 1.08 V only one half of each gate conducts
+  at 1.0 V or 0.2 V.
+- The switches between the DAC capacitors and their references and VCM carry
+  half-width antiphase dummies, and each column switch has a dummy of equal
+  channel area on the column line, to cancel channel charge. The share
+  switches carry no dummy, because their own charge cancels on the
+  accumulation capacitor over a close and an open.
+- The column sum is digitised on chip by a 6-bit SAR whose DAC top plate is
+  the column line itself, so the line's own parasitic capacitance scales the
+  signal and the DAC step alike and drops out of the code. A half-LSB unit
+  makes the search round.
+- The comparator is a preamplifier with output offset storage ahead of a
+  StrongARM latch, to hold its offset well below one LSB (about 5.7 mV).
+
+Results
+-------
+
+RESULTS

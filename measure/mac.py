@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import vectors  # noqa: E402
+
+UNITS = 8
+BITS = 3
+CODE_BITS = 6
+
+
+class TraceError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by plain node name."""
+    if not os.path.exists(path):
+        raise TraceError(f"{path} is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise TraceError(f"{path}: {error}") from None
+    names = [name.lower().removeprefix("v(").removesuffix(")") for name in header]
+    if not names or names[0] != "time" or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise TraceError(f"{path} has no time column or no rows")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise TraceError(f"{path}: time does not increase")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise TraceError(f"the trace has no {name}")
+    return table[name]
+
+
+def pulses(time, signal, threshold):
+    """(start, end) of every interval in which signal is above threshold, in order."""
+    high = signal > threshold
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    starts = [time[i + 1] for i in edges if not high[i]]
+    ends = [time[i + 1] for i in edges if high[i]]
+    if high[0]:
+        starts.insert(0, time[0])
+    if high[-1]:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def level(table):
+    """Logic threshold: half the high level of the valid strobe."""
+    return 0.5 * float(np.max(column(table, "valid")))
+
+
+def codes(table):
+    """The code on code5..code0 in the middle of each valid pulse."""
+    time, threshold = table["time"], level(table)
+    found = []
+    for start, end in pulses(time, column(table, "valid"), threshold):
+        middle = 0.5 * (start + end)
+        bits = [np.interp(middle, time, column(table, f"code{k}")) > threshold for k in range(CODE_BITS)]
+        found.append(sum(int(bit) << k for k, bit in enumerate(bits)))
+    return found
+
+
+def count_pulses(table, name):
+    return len(pulses(table["time"], column(table, name), level(table)))
+
+
+def worst_error(found, ideal):
+    if len(found) != len(ideal):
+        raise TraceError(f"{len(found)} codes for {len(ideal)} operations")
+    return max(abs(a - b) for a, b in zip(found, ideal))
+
+
+def flipped_bits(table, guard=1e-9):
+    """Bits whose stored value differs from the last value written, at the end of each operation.
+
+    The end of an operation is the middle of its valid pulse. A sample within guard of a write
+    pulse is skipped, and a bit never written yet is not judged.
+    """
+    time, threshold = table["time"], level(table)
+    writes = pulses(time, column(table, "wwl"), threshold)
+    flips = 0
+    for start, end in pulses(time, column(table, "valid"), threshold):
+        middle = 0.5 * (start + end)
+        done = [w for w in writes if w[1] + guard < middle]
+        if not done or any(w[0] - guard <= middle <= w[1] + guard for w in writes):
+            continue
+        written_at = done[-1][1] - guard
+        for n in range(UNITS):
+            for k in range(BITS):
+                index = BITS * n + k
+                wrote = np.interp(written_at, time, column(table, f"wbl{index}")) > threshold
+                stored = np.interp(middle, time, column(table, f"q{n}_{k}")) > threshold
+                flips += int(wrote != stored)
+    return flips
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    cases = argv[1] if len(argv) > 1 else "tests/cases/mac_vectors.csv"
+    table = read_table(os.path.join(folder, "mac.txt"))
+    ideal = [vectors.ideal_code(vectors.product(w, x)) for _, w, x in vectors.read_cases(cases)]
+    found = codes(table)
+    for i, (a, b) in enumerate(zip(found, ideal)):
+        print(f"code_{i} = {a}")
+        print(f"ideal_{i} = {b}")
+    print(f"operations = {len(found)}")
+    print(f"worst_error_lsb = {worst_error(found, ideal)}")
+    print(f"flipped_bits = {flipped_bits(table)}")
+    print(f"undecided = {count_pulses(table, 'undecided')}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (TraceError, vectors.CaseError, OSError) as error:
+        sys.exit(f"mac.py: {error}")
