@@ -9,8 +9,8 @@ three local read bitlines of one unit in cycle 0, and in cycle 1 each bitline
 is either discharged by its bitcell or left high. A weak keeper and the sense
 inverter form a latch that holds the result for the rest of the operation,
 so the weights may be rewritten in cycles 2 to 15 without disturbing the
-operation in progress. In the column the read sense is part of the weight DAC.
-It is kept as its own leaf so that the memory testbench runs without the DAC.
+operation in progress. The read sense is a leaf of its own, placed beside the
+weight DAC in each unit, so that the memory testbench runs without the DAC.
 
 Ports
 -----

@@ -180,222 +180,264 @@ C {lab_pin.sym} -20 1000 0 0 {name=l119 sig_type=std_logic lab=vcm1_n}
 C {lab_pin.sym} 20 970 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1030 0 1 {name=l121 sig_type=std_logic lab=vcm1}
 C {lab_pin.sym} 20 1000 0 1 {name=l122 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MN16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MN110 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 280 1000 0 0 {name=l123 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 320 970 0 1 {name=l124 sig_type=std_logic lab=dac1}
-C {lab_pin.sym} 320 1030 0 1 {name=l125 sig_type=std_logic lab=vsel}
+C {lab_pin.sym} 320 970 0 1 {name=l124 sig_type=std_logic lab=en1_late}
+C {lab_pin.sym} 320 1030 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1000 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {reference switch, ron 3k at vrefn} 340 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MP16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 580 1000 0 0 {name=l127 sig_type=std_logic lab=en1_n}
-C {lab_pin.sym} 620 970 0 1 {name=l128 sig_type=std_logic lab=vsel}
-C {lab_pin.sym} 620 1030 0 1 {name=l129 sig_type=std_logic lab=dac1}
+T {late complements, so each n dummy closes after its switch opens} 340 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MP110 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 1000 0 0 {name=l127 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 620 970 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1030 0 1 {name=l129 sig_type=std_logic lab=en1_late}
 C {lab_pin.sym} 620 1000 0 1 {name=l130 sig_type=std_logic lab=vdd}
-T {p half passes vrefp} 640 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MN17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 880 1000 0 0 {name=l131 sig_type=std_logic lab=en1_n}
-C {lab_pin.sym} 920 970 0 1 {name=l132 sig_type=std_logic lab=dac1}
-C {lab_pin.sym} 920 1030 0 1 {name=l133 sig_type=std_logic lab=dac1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MN111 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 1000 0 0 {name=l131 sig_type=std_logic lab=vcm1}
+C {lab_pin.sym} 920 970 0 1 {name=l132 sig_type=std_logic lab=vcm1_late}
+C {lab_pin.sym} 920 1030 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1000 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {half-width dummy, antiphase} 940 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MP17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 1000 0 0 {name=l135 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 1220 970 0 1 {name=l136 sig_type=std_logic lab=dac1}
-C {lab_pin.sym} 1220 1030 0 1 {name=l137 sig_type=std_logic lab=dac1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MP111 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 1000 0 0 {name=l135 sig_type=std_logic lab=vcm1}
+C {lab_pin.sym} 1220 970 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1030 0 1 {name=l137 sig_type=std_logic lab=vcm1_late}
 C {lab_pin.sym} 1220 1000 0 1 {name=l138 sig_type=std_logic lab=vdd}
-T {half-width dummy, antiphase} 1240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MN18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 1000 0 0 {name=l139 sig_type=std_logic lab=vcm1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MN16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 1000 0 0 {name=l139 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1520 970 0 1 {name=l140 sig_type=std_logic lab=dac1}
-C {lab_pin.sym} 1520 1030 0 1 {name=l141 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1520 1030 0 1 {name=l141 sig_type=std_logic lab=vsel}
 C {lab_pin.sym} 1520 1000 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {vcm switch, ron under 7.5k at ss_cold} 1540 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 1200 0 0 {name=l143 sig_type=std_logic lab=vcm1_n}
-C {lab_pin.sym} 20 1170 0 1 {name=l144 sig_type=std_logic lab=vcm}
+T {reference switch, ron 3k at vrefn} 1540 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 1200 0 0 {name=l143 sig_type=std_logic lab=en1_n}
+C {lab_pin.sym} 20 1170 0 1 {name=l144 sig_type=std_logic lab=vsel}
 C {lab_pin.sym} 20 1230 0 1 {name=l145 sig_type=std_logic lab=dac1}
 C {lab_pin.sym} 20 1200 0 1 {name=l146 sig_type=std_logic lab=vdd}
-T {p half helps at ss_cold} 40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MN19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 280 1200 0 0 {name=l147 sig_type=std_logic lab=vcm1_n}
+T {p half passes vrefp} 40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MN17 l=0.13u w=0.115u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0391p ad=0.0391p ps=0.91u pd=0.91u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 1200 0 0 {name=l147 sig_type=std_logic lab=en1_late}
 C {lab_pin.sym} 320 1170 0 1 {name=l148 sig_type=std_logic lab=dac1}
 C {lab_pin.sym} 320 1230 0 1 {name=l149 sig_type=std_logic lab=dac1}
 C {lab_pin.sym} 320 1200 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {half-width dummy, antiphase} 340 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MP19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 580 1200 0 0 {name=l151 sig_type=std_logic lab=vcm1}
+T {dummy, trimmed for zero charge at vrefn} 340 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MP17 l=0.13u w=0.335u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.1139p ad=0.1139p ps=1.35u pd=1.35u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 1200 0 0 {name=l151 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 620 1170 0 1 {name=l152 sig_type=std_logic lab=dac1}
 C {lab_pin.sym} 620 1230 0 1 {name=l153 sig_type=std_logic lab=dac1}
 C {lab_pin.sym} 620 1200 0 1 {name=l154 sig_type=std_logic lab=vdd}
-T {half-width dummy, antiphase} 640 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=XC1a model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=l155 sig_type=std_logic lab=dac1}
-C {lab_pin.sym} 900 1230 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {cw 12.2 fF} 940 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=XW1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l157 sig_type=std_logic lab=dac1}
-C {lab_pin.sym} 1200 1230 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {wire load} 1240 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MN20a l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 1200 0 0 {name=l159 sig_type=std_logic lab=xbit}
-C {lab_pin.sym} 1520 1170 0 1 {name=l160 sig_type=std_logic lab=bx2_n}
-C {lab_pin.sym} 1520 1230 0 1 {name=l161 sig_type=std_logic lab=x20}
-C {lab_pin.sym} 1520 1200 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {c2 enable logic, minimum gates} 1540 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MN20b l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 1400 0 0 {name=l163 sig_type=std_logic lab=bit1}
-C {lab_pin.sym} 20 1370 0 1 {name=l164 sig_type=std_logic lab=x20}
-C {lab_pin.sym} 20 1430 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1400 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MP20a l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 280 1400 0 0 {name=l167 sig_type=std_logic lab=xbit}
-C {lab_pin.sym} 320 1370 0 1 {name=l168 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 1430 0 1 {name=l169 sig_type=std_logic lab=bx2_n}
-C {lab_pin.sym} 320 1400 0 1 {name=l170 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MP20b l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 580 1400 0 0 {name=l171 sig_type=std_logic lab=bit1}
-C {lab_pin.sym} 620 1370 0 1 {name=l172 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1430 0 1 {name=l173 sig_type=std_logic lab=bx2_n}
-C {lab_pin.sym} 620 1400 0 1 {name=l174 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MN21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 880 1400 0 0 {name=l175 sig_type=std_logic lab=bx2_n}
-C {lab_pin.sym} 920 1370 0 1 {name=l176 sig_type=std_logic lab=bx2}
-C {lab_pin.sym} 920 1430 0 1 {name=l177 sig_type=std_logic lab=vss}
+T {dummy, trimmed for zero charge at vrefp} 640 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MN18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 1200 0 0 {name=l155 sig_type=std_logic lab=vcm1}
+C {lab_pin.sym} 920 1170 0 1 {name=l156 sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 920 1230 0 1 {name=l157 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 920 1200 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {vcm switch, ron under 7.5k at ss_cold} 940 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MP18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 1200 0 0 {name=l159 sig_type=std_logic lab=vcm1_n}
+C {lab_pin.sym} 1220 1170 0 1 {name=l160 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1220 1230 0 1 {name=l161 sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 1220 1200 0 1 {name=l162 sig_type=std_logic lab=vdd}
+T {p half helps at ss_cold} 1240 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MN19 l=0.13u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1054p ad=0.1054p ps=1.3u pd=1.3u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 1200 0 0 {name=l163 sig_type=std_logic lab=vcm1_late}
+C {lab_pin.sym} 1520 1170 0 1 {name=l164 sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 1520 1230 0 1 {name=l165 sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 1520 1200 0 1 {name=l166 sig_type=std_logic lab=vss}
+T {dummy, trimmed for zero charge at tt and ff_hot} 1540 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MP19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 1400 0 0 {name=l167 sig_type=std_logic lab=vcm1}
+C {lab_pin.sym} 20 1370 0 1 {name=l168 sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 20 1430 0 1 {name=l169 sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 20 1400 0 1 {name=l170 sig_type=std_logic lab=vdd}
+T {half-width dummy, antiphase} 40 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1400 0 0 {name=XC1a model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1370 0 0 {name=l171 sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 300 1430 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {cw 12.2 fF} 340 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=XW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 0 {name=l173 sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 600 1430 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {wire load} 640 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MN20a l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 1400 0 0 {name=l175 sig_type=std_logic lab=xbit}
+C {lab_pin.sym} 920 1370 0 1 {name=l176 sig_type=std_logic lab=bx2_n}
+C {lab_pin.sym} 920 1430 0 1 {name=l177 sig_type=std_logic lab=x20}
 C {lab_pin.sym} 920 1400 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MP21 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 1400 0 0 {name=l179 sig_type=std_logic lab=bx2_n}
-C {lab_pin.sym} 1220 1370 0 1 {name=l180 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 1430 0 1 {name=l181 sig_type=std_logic lab=bx2}
-C {lab_pin.sym} 1220 1400 0 1 {name=l182 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=MN22a l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 1400 0 0 {name=l183 sig_type=std_logic lab=charge}
-C {lab_pin.sym} 1520 1370 0 1 {name=l184 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 1520 1430 0 1 {name=l185 sig_type=std_logic lab=x22}
-C {lab_pin.sym} 1520 1400 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {drives the p reference switch, scaled with it} 1540 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MN22b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 1600 0 0 {name=l187 sig_type=std_logic lab=bx2}
-C {lab_pin.sym} 20 1570 0 1 {name=l188 sig_type=std_logic lab=x22}
-C {lab_pin.sym} 20 1630 0 1 {name=l189 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1600 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=MP22a l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 280 1600 0 0 {name=l191 sig_type=std_logic lab=charge}
-C {lab_pin.sym} 320 1570 0 1 {name=l192 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 1630 0 1 {name=l193 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 320 1600 0 1 {name=l194 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MP22b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 580 1600 0 0 {name=l195 sig_type=std_logic lab=bx2}
+T {c2 enable logic, minimum gates} 940 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MN20b l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 1400 0 0 {name=l179 sig_type=std_logic lab=bit1}
+C {lab_pin.sym} 1220 1370 0 1 {name=l180 sig_type=std_logic lab=x20}
+C {lab_pin.sym} 1220 1430 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1400 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1400 0 0 {name=MP20a l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 1400 0 0 {name=l183 sig_type=std_logic lab=xbit}
+C {lab_pin.sym} 1520 1370 0 1 {name=l184 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1430 0 1 {name=l185 sig_type=std_logic lab=bx2_n}
+C {lab_pin.sym} 1520 1400 0 1 {name=l186 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP20b l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 1600 0 0 {name=l187 sig_type=std_logic lab=bit1}
+C {lab_pin.sym} 20 1570 0 1 {name=l188 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1630 0 1 {name=l189 sig_type=std_logic lab=bx2_n}
+C {lab_pin.sym} 20 1600 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=MN21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 1600 0 0 {name=l191 sig_type=std_logic lab=bx2_n}
+C {lab_pin.sym} 320 1570 0 1 {name=l192 sig_type=std_logic lab=bx2}
+C {lab_pin.sym} 320 1630 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1600 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MP21 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 1600 0 0 {name=l195 sig_type=std_logic lab=bx2_n}
 C {lab_pin.sym} 620 1570 0 1 {name=l196 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1630 0 1 {name=l197 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 620 1630 0 1 {name=l197 sig_type=std_logic lab=bx2}
 C {lab_pin.sym} 620 1600 0 1 {name=l198 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MN23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 880 1600 0 0 {name=l199 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 920 1570 0 1 {name=l200 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 920 1630 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MN22a l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 1600 0 0 {name=l199 sig_type=std_logic lab=charge}
+C {lab_pin.sym} 920 1570 0 1 {name=l200 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 920 1630 0 1 {name=l201 sig_type=std_logic lab=x22}
 C {lab_pin.sym} 920 1600 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MP23 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.306p ad=0.306p ps=2.48u pd=2.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 1600 0 0 {name=l203 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 1220 1570 0 1 {name=l204 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 1630 0 1 {name=l205 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 1220 1600 0 1 {name=l206 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=MN24a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {drives the p reference switch, scaled with it} 940 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MN22b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 1600 0 0 {name=l203 sig_type=std_logic lab=bx2}
+C {lab_pin.sym} 1220 1570 0 1 {name=l204 sig_type=std_logic lab=x22}
+C {lab_pin.sym} 1220 1630 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1600 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1600 0 0 {name=MP22a l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1480 1600 0 0 {name=l207 sig_type=std_logic lab=charge}
-C {lab_pin.sym} 1520 1570 0 1 {name=l208 sig_type=std_logic lab=vcm2_n}
-C {lab_pin.sym} 1520 1630 0 1 {name=l209 sig_type=std_logic lab=x24}
-C {lab_pin.sym} 1520 1600 0 1 {name=l210 sig_type=std_logic lab=vss}
-T {vcm while held or not enabled, sized for a fast edge at the switch} 1540 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MN24b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 1800 0 0 {name=l211 sig_type=std_logic lab=bx2_n}
-C {lab_pin.sym} 20 1770 0 1 {name=l212 sig_type=std_logic lab=x24}
-C {lab_pin.sym} 20 1830 0 1 {name=l213 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1800 0 1 {name=l214 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MN24c l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 280 1800 0 0 {name=l215 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 320 1770 0 1 {name=l216 sig_type=std_logic lab=vcm2_n}
+C {lab_pin.sym} 1520 1570 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1630 0 1 {name=l209 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 1520 1600 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MP22b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 1800 0 0 {name=l211 sig_type=std_logic lab=bx2}
+C {lab_pin.sym} 20 1770 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1830 0 1 {name=l213 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 20 1800 0 1 {name=l214 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MN23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 1800 0 0 {name=l215 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 320 1770 0 1 {name=l216 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 320 1830 0 1 {name=l217 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1800 0 1 {name=l218 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MP24a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 580 1800 0 0 {name=l219 sig_type=std_logic lab=charge}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MP23 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.306p ad=0.306p ps=2.48u pd=2.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 1800 0 0 {name=l219 sig_type=std_logic lab=en2_n}
 C {lab_pin.sym} 620 1770 0 1 {name=l220 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1830 0 1 {name=l221 sig_type=std_logic lab=y24}
+C {lab_pin.sym} 620 1830 0 1 {name=l221 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 620 1800 0 1 {name=l222 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MP24b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 880 1800 0 0 {name=l223 sig_type=std_logic lab=bx2_n}
-C {lab_pin.sym} 920 1770 0 1 {name=l224 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 1830 0 1 {name=l225 sig_type=std_logic lab=y24}
-C {lab_pin.sym} 920 1800 0 1 {name=l226 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MP24c l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 1800 0 0 {name=l227 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1220 1770 0 1 {name=l228 sig_type=std_logic lab=y24}
-C {lab_pin.sym} 1220 1830 0 1 {name=l229 sig_type=std_logic lab=vcm2_n}
-C {lab_pin.sym} 1220 1800 0 1 {name=l230 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=MN25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 1800 0 0 {name=l231 sig_type=std_logic lab=vcm2_n}
-C {lab_pin.sym} 1520 1770 0 1 {name=l232 sig_type=std_logic lab=vcm2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=MN24a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 1800 0 0 {name=l223 sig_type=std_logic lab=charge}
+C {lab_pin.sym} 920 1770 0 1 {name=l224 sig_type=std_logic lab=vcm2_n}
+C {lab_pin.sym} 920 1830 0 1 {name=l225 sig_type=std_logic lab=x24}
+C {lab_pin.sym} 920 1800 0 1 {name=l226 sig_type=std_logic lab=vss}
+T {vcm while held or not enabled, sized for a fast edge at the switch} 940 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MN24b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 1800 0 0 {name=l227 sig_type=std_logic lab=bx2_n}
+C {lab_pin.sym} 1220 1770 0 1 {name=l228 sig_type=std_logic lab=x24}
+C {lab_pin.sym} 1220 1830 0 1 {name=l229 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1800 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=MN24c l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 1800 0 0 {name=l231 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1520 1770 0 1 {name=l232 sig_type=std_logic lab=vcm2_n}
 C {lab_pin.sym} 1520 1830 0 1 {name=l233 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1800 0 1 {name=l234 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MP25 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.306p ad=0.306p ps=2.48u pd=2.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 2000 0 0 {name=l235 sig_type=std_logic lab=vcm2_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MP24a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 2000 0 0 {name=l235 sig_type=std_logic lab=charge}
 C {lab_pin.sym} 20 1970 0 1 {name=l236 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2030 0 1 {name=l237 sig_type=std_logic lab=vcm2}
+C {lab_pin.sym} 20 2030 0 1 {name=l237 sig_type=std_logic lab=y24}
 C {lab_pin.sym} 20 2000 0 1 {name=l238 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2000 0 0 {name=MN26 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 280 2000 0 0 {name=l239 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 320 1970 0 1 {name=l240 sig_type=std_logic lab=dac2}
-C {lab_pin.sym} 320 2030 0 1 {name=l241 sig_type=std_logic lab=vsel}
-C {lab_pin.sym} 320 2000 0 1 {name=l242 sig_type=std_logic lab=vss}
-T {reference switch, ron 3k at vrefn} 340 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=MP26 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 580 2000 0 0 {name=l243 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 620 1970 0 1 {name=l244 sig_type=std_logic lab=vsel}
-C {lab_pin.sym} 620 2030 0 1 {name=l245 sig_type=std_logic lab=dac2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2000 0 0 {name=MP24b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 2000 0 0 {name=l239 sig_type=std_logic lab=bx2_n}
+C {lab_pin.sym} 320 1970 0 1 {name=l240 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 2030 0 1 {name=l241 sig_type=std_logic lab=y24}
+C {lab_pin.sym} 320 2000 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=MP24c l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 2000 0 0 {name=l243 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 620 1970 0 1 {name=l244 sig_type=std_logic lab=y24}
+C {lab_pin.sym} 620 2030 0 1 {name=l245 sig_type=std_logic lab=vcm2_n}
 C {lab_pin.sym} 620 2000 0 1 {name=l246 sig_type=std_logic lab=vdd}
-T {p half passes vrefp} 640 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2000 0 0 {name=MN27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 880 2000 0 0 {name=l247 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 920 1970 0 1 {name=l248 sig_type=std_logic lab=dac2}
-C {lab_pin.sym} 920 2030 0 1 {name=l249 sig_type=std_logic lab=dac2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2000 0 0 {name=MN25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 2000 0 0 {name=l247 sig_type=std_logic lab=vcm2_n}
+C {lab_pin.sym} 920 1970 0 1 {name=l248 sig_type=std_logic lab=vcm2}
+C {lab_pin.sym} 920 2030 0 1 {name=l249 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2000 0 1 {name=l250 sig_type=std_logic lab=vss}
-T {half-width dummy, antiphase} 940 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MP27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 2000 0 0 {name=l251 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 1220 1970 0 1 {name=l252 sig_type=std_logic lab=dac2}
-C {lab_pin.sym} 1220 2030 0 1 {name=l253 sig_type=std_logic lab=dac2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MP25 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.306p ad=0.306p ps=2.48u pd=2.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 2000 0 0 {name=l251 sig_type=std_logic lab=vcm2_n}
+C {lab_pin.sym} 1220 1970 0 1 {name=l252 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2030 0 1 {name=l253 sig_type=std_logic lab=vcm2}
 C {lab_pin.sym} 1220 2000 0 1 {name=l254 sig_type=std_logic lab=vdd}
-T {half-width dummy, antiphase} 1240 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2000 0 0 {name=MN28 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1480 2000 0 0 {name=l255 sig_type=std_logic lab=vcm2}
-C {lab_pin.sym} 1520 1970 0 1 {name=l256 sig_type=std_logic lab=dac2}
-C {lab_pin.sym} 1520 2030 0 1 {name=l257 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2000 0 0 {name=MN210 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 2000 0 0 {name=l255 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 1520 1970 0 1 {name=l256 sig_type=std_logic lab=en2_late}
+C {lab_pin.sym} 1520 2030 0 1 {name=l257 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 2000 0 1 {name=l258 sig_type=std_logic lab=vss}
-T {vcm switch, ron under 7.5k at ss_cold} 1540 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MP28 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 2200 0 0 {name=l259 sig_type=std_logic lab=vcm2_n}
-C {lab_pin.sym} 20 2170 0 1 {name=l260 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 20 2230 0 1 {name=l261 sig_type=std_logic lab=dac2}
+T {late complements, so each n dummy closes after its switch opens} 1540 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MP210 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 2200 0 0 {name=l259 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 20 2170 0 1 {name=l260 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2230 0 1 {name=l261 sig_type=std_logic lab=en2_late}
 C {lab_pin.sym} 20 2200 0 1 {name=l262 sig_type=std_logic lab=vdd}
-T {p half helps at ss_cold} 40 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MN29 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 280 2200 0 0 {name=l263 sig_type=std_logic lab=vcm2_n}
-C {lab_pin.sym} 320 2170 0 1 {name=l264 sig_type=std_logic lab=dac2}
-C {lab_pin.sym} 320 2230 0 1 {name=l265 sig_type=std_logic lab=dac2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MN211 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 2200 0 0 {name=l263 sig_type=std_logic lab=vcm2}
+C {lab_pin.sym} 320 2170 0 1 {name=l264 sig_type=std_logic lab=vcm2_late}
+C {lab_pin.sym} 320 2230 0 1 {name=l265 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 2200 0 1 {name=l266 sig_type=std_logic lab=vss}
-T {half-width dummy, antiphase} 340 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=MP29 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=MP211 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.153p ad=0.153p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 2200 0 0 {name=l267 sig_type=std_logic lab=vcm2}
-C {lab_pin.sym} 620 2170 0 1 {name=l268 sig_type=std_logic lab=dac2}
-C {lab_pin.sym} 620 2230 0 1 {name=l269 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 620 2170 0 1 {name=l268 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 2230 0 1 {name=l269 sig_type=std_logic lab=vcm2_late}
 C {lab_pin.sym} 620 2200 0 1 {name=l270 sig_type=std_logic lab=vdd}
-T {half-width dummy, antiphase} 640 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=XC2a model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 2170 0 0 {name=l271 sig_type=std_logic lab=dac2}
-C {lab_pin.sym} 900 2230 0 0 {name=l272 sig_type=std_logic lab=vss}
-T {cw 12.2 fF} 940 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=XC2b model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2170 0 0 {name=l273 sig_type=std_logic lab=dac2}
-C {lab_pin.sym} 1200 2230 0 0 {name=l274 sig_type=std_logic lab=vss}
-T {second unit, c2 = 2 cw} 1240 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2200 0 0 {name=XW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 2170 0 0 {name=l275 sig_type=std_logic lab=dac2}
-C {lab_pin.sym} 1500 2230 0 0 {name=l276 sig_type=std_logic lab=vss}
-T {wire load} 1540 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=MN26 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 2200 0 0 {name=l271 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 920 2170 0 1 {name=l272 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 920 2230 0 1 {name=l273 sig_type=std_logic lab=vsel}
+C {lab_pin.sym} 920 2200 0 1 {name=l274 sig_type=std_logic lab=vss}
+T {reference switch, ron 3k at vrefn} 940 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2200 0 0 {name=MP26 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 2200 0 0 {name=l275 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 1220 2170 0 1 {name=l276 sig_type=std_logic lab=vsel}
+C {lab_pin.sym} 1220 2230 0 1 {name=l277 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 1220 2200 0 1 {name=l278 sig_type=std_logic lab=vdd}
+T {p half passes vrefp} 1240 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2200 0 0 {name=MN27 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0782p ad=0.0782p ps=1.14u pd=1.14u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1480 2200 0 0 {name=l279 sig_type=std_logic lab=en2_late}
+C {lab_pin.sym} 1520 2170 0 1 {name=l280 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 1520 2230 0 1 {name=l281 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 1520 2200 0 1 {name=l282 sig_type=std_logic lab=vss}
+T {dummy, trimmed for zero charge at vrefn} 1540 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP27 l=0.13u w=0.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.2278p ad=0.2278p ps=2.02u pd=2.02u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 2400 0 0 {name=l283 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 20 2370 0 1 {name=l284 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 20 2430 0 1 {name=l285 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 20 2400 0 1 {name=l286 sig_type=std_logic lab=vdd}
+T {dummy, trimmed for zero charge at vrefp} 40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2400 0 0 {name=MN28 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 280 2400 0 0 {name=l287 sig_type=std_logic lab=vcm2}
+C {lab_pin.sym} 320 2370 0 1 {name=l288 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 320 2430 0 1 {name=l289 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 320 2400 0 1 {name=l290 sig_type=std_logic lab=vss}
+T {vcm switch, ron under 7.5k at ss_cold} 340 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MP28 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 2400 0 0 {name=l291 sig_type=std_logic lab=vcm2_n}
+C {lab_pin.sym} 620 2370 0 1 {name=l292 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 620 2430 0 1 {name=l293 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 620 2400 0 1 {name=l294 sig_type=std_logic lab=vdd}
+T {p half helps at ss_cold} 640 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=MN29 l=0.13u w=0.62u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2108p ad=0.2108p ps=1.92u pd=1.92u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 880 2400 0 0 {name=l295 sig_type=std_logic lab=vcm2_late}
+C {lab_pin.sym} 920 2370 0 1 {name=l296 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 920 2430 0 1 {name=l297 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 920 2400 0 1 {name=l298 sig_type=std_logic lab=vss}
+T {dummy, trimmed for zero charge at tt and ff_hot} 940 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=MP29 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1180 2400 0 0 {name=l299 sig_type=std_logic lab=vcm2}
+C {lab_pin.sym} 1220 2370 0 1 {name=l300 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 1220 2430 0 1 {name=l301 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 1220 2400 0 1 {name=l302 sig_type=std_logic lab=vdd}
+T {half-width dummy, antiphase} 1240 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2400 0 0 {name=XC2a model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 2370 0 0 {name=l303 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 1500 2430 0 0 {name=l304 sig_type=std_logic lab=vss}
+T {cw 12.2 fF} 1540 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=XC2b model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2570 0 0 {name=l305 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 0 2630 0 0 {name=l306 sig_type=std_logic lab=vss}
+T {second unit, c2 = 2 cw} 40 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2600 0 0 {name=XW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 2570 0 0 {name=l307 sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 300 2630 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {wire load} 340 2640 0 0 0.2 0.2 {}
