@@ -86,4 +86,27 @@ IEEE Transactions on VLSI Systems, 2021). The changes are:
 Results
 -------
 
-RESULTS
+Figures from the schematic with estimated wire loads, from the runs listed
+in the README (commit c8a3f78). Nothing is extracted yet.
+
+=============================================  =========  ==================  ==================
+Figure                                         Limit      Result              Corner
+=============================================  =========  ==================  ==================
+worst code error, eight operations             1 LSB      0 LSB               tt
+worst code error, eight operations             2 LSB      1 LSB               sf_cold, ff_hot, fs_hot
+worst code error, eight operations             2 LSB      4 LSB, open         ss_cold
+worst code error, 400 MHz (stretch)            1 LSB      1 LSB               tt
+power in continuous operation                  1 mW       0.211 mW            tt
+stored bits flipped                            0          0                   all five
+read errors of a written pattern               0          0                   ss_cold, sf_cold
+comparator offset after auto-zero, sigma       2 mV       1.04 mV             ff_hot, 30 samples
+comparator offset after auto-zero, sigma       2 mV       0.54 mV             ss_cold, 30 samples
+comparator offset before auto-zero, sigma      none       3.20 mV             ss_cold, 30 samples
+column line leakage over the search            0.1 LSB    0.056 LSB           ff_hot
+transistors in the column                                 1,339
+=============================================  =========  ==================  ==================
+
+The miss at ss_cold comes from switch settling near VCM and is described in
+the note on slow cold settling among the failure notes. The Python model,
+the controller's flow and the layouts are not built yet.
+

@@ -47,15 +47,18 @@ plan.
      - serious
      - Half-width antiphase dummies on the capacitor side of each VCM and
        reference switch, a dummy of equal channel area on the column line
-       for each column switch, switches no wider than settling needs.
-     - mac_corners at ff_hot
+       for each column switch, switches no wider than settling needs. The
+       share switches have no dummies, because their own charge cancels on
+       the accumulation node.
+     - mac_corners at ff_hot; hold testbench (column_step_mv,
+       acc_offset_mv)
    * - R5
      - DAC nodes floating at VREFN for a half cycle leak into VCM at ff_hot;
        D = -120 reads code 11 against 9.
      - serious
      - Non-overlap generator of kit cells with gaps of a delay cell; DAC
        nodes held at VCM outside their charge and share phases.
-     - mac_corners at ff_hot
+     - hold_leakage at ff_hot; mac_corners at ff_hot
    * - R6
      - 1 fF between the DAC nodes and the accumulation node bends the bit
        weights, 0.16 LSB INL.
@@ -88,9 +91,9 @@ plan.
      - In every planned weight b0 equals the sign bit, so a swap of b0 and
        sign passes every row.
      - serious
-     - The weight mapping is fixed (WBL[3n+k] writes bit k of unit n). A
-       column run with weights +1, +3, -2 and 0 is still to be added.
-     - listed in signoff/pending
+     - The weight mapping is fixed (WBL[3n+k] writes bit k of unit n), and a
+       column run of four operations uses weights +1, +3, -2 and 0.
+     - mac_weights (weights testbench)
    * - C3
      - Full-scale vectors clamp, so a column gain 9 % high passes.
      - serious

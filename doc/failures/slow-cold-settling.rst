@@ -1,0 +1,35 @@
+Column misses 2 LSB at ss_cold
+==============================
+
+Seen in the mac testbench at ss_cold: codes 62, 4, 32, 8, 40, 21, 37 and 26
+against 63, 0, 32, 4, 40, 24, 39 and 27, a worst error of 4 LSB. The other
+corners were within 1 LSB and tt had no error. The row stays open in
+signoff/pending.
+
+Cause: at ss_cold (1.08 V, -20 C) both halves of a transmission gate are
+nearly off between 0.5 and 0.65 V. A gate of 1 um NMOS and 1 um PMOS
+measured 64 kOhm at 0.6 V against 7.4 kOhm at tt (a DC sweep of one gate at
+both corners). The VCM switches of the DAC nodes, the share switches and
+the column switches all work near VCM, so with widths of 0.6 to 1.2 um their
+time constants approach a phase. During the search the column line was
+seen still moving at the latch edge, because each readout DAC step had to
+reach the eight accumulation capacitors through 0.6 um column switches.
+
+Attempt 1: every switch near VCM five times wider (VCM gates 3 and 6 um,
+share gates 3 and 6 um, column gates 6 um, reset 2 um), with the dummies
+scaled in proportion. A single unit with a zero weight then ended 23 mV
+below VCM at tt, and its DAC nodes 45 mV below VCM at ss_cold, because the
+channel charge of the wider gates swamps the 12 fF DAC capacitors and the
+dummies no longer cancel it with the slower gate edges. The change was
+reverted.
+
+Attempt 2: only the VCM gates of the DAC nodes widened 2.7 times (1.6 and
+3.2 um) with their drivers 2.5 times stronger, dummies in proportion. In a
+single-unit testbench with three activation bits, the error for w = -2 went
+from -17 to -13 mV at ss_cold, but the error for w = +1 grew from +7 to
++9 mV there and the zero-weight offset at ff_hot from -1.5 to -13 mV. The
+share gates, which also sit near VCM, were not changed. The change was
+reverted.
+
+Next: the sizing of these switches against the DAC capacitance, and the
+column switch timing, are taken up with the corner work.
