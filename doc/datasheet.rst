@@ -86,8 +86,9 @@ IEEE Transactions on VLSI Systems, 2021). The changes are:
 Results
 -------
 
-Figures from the schematic with estimated wire loads, from the runs listed
-in the README (commit c8a3f78). Nothing is extracted yet.
+Figures from the schematic with estimated wire loads, from the whole
+sign-off run of commit 7d0dabd that the README names. Nothing is extracted
+yet.
 
 =============================================  =========  ==================  ==================
 Figure                                         Limit      Result              Corner

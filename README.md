@@ -15,39 +15,42 @@ A charge-domain compute-in-memory column on IHP SG13G2 (sg13_lv devices and cap_
 
 ## Results
 
-Figures come from the schematic with estimated wire loads; nothing is extracted yet. The table is signoff's spec/table.md of the run named in each row.
+Figures come from the schematic with estimated wire loads; nothing is extracted yet. The table is signoff's spec/table.md of the whole `signoff run signoff/column.toml` that `.ci/run` made on a clean clone of commit 7d0dabd, with one thread an ngspice run. That run ended in SIGNOFF OPEN and took 969 s on 8 cores. The last two rows are the project's own.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run |
-|---|---|---|---|---|---|---|---|---|
-| Eight signed vectors back to back at 250 MHz, worst code error at typical (mac_typical) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic | A |
-| Eight signed vectors back to back at 250 MHz, worst code error at every corner (mac_corners) | at most 2 | 4 | LSB | ss_cold | 0 | 4 | missed on the schematic, pending | A, B |
-| Power in continuous operation, supplies and references (power) | at most 1 | 0.211 | mW | tt | 0.211 | 0.211 | met on the schematic | A |
-| Stored bits flipped over eight back-to-back operations (retention) | at most 0 | 0 | bits | tt, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0 | met on the schematic | A, B |
-| Bits of a written pattern read back wrong (readback) | at most 0 | 0 | bits | ss_cold, sf_cold | 0 | 0 | met on the schematic | C |
-| Comparator input-referred offset after auto-zero, sigma (offset_az) | at most 2 | 1.043 | mV | ff_hot, sigma of 30 samples | 0.535 | 1.043 | met on the schematic | D |
-| Comparator input-referred offset before auto-zero, sigma (offset_raw) | no limit | 3.198 | mV | ss_cold, sigma of 30 samples | 2.926 | 3.198 | measured on the schematic (stretch) | D |
-| Column gain of the model against transistors (model_gain) | at most 3 | | % | | | | not built, pending | |
-| Controller self-checking bench, failed checks (logic_bench) | at most 0 | 0 | | RTL | 0 | 0 | met | E |
-| Controller outputs unknown after reset (logic_reset) | at most 0 | 0 | | RTL | 0 | 0 | met | E |
-| Controller through the kit's flow: violations, setup and hold slack, derate (flow_*) | | | | | | | not built, pending | |
-| Eight signed vectors in 16 cycles at 400 MHz, worst code error at typical (mac_400mhz) | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic (stretch) | A |
-| Model full-range INL over 64 signed vectors (model_inl) | at most 0.5 | | LSB | | | | not built (stretch) | |
-| Four operations with weights +1, +3, -2 and 0, worst code error at typical (mac_weights, own row) | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic | F |
-| Column line droop over the search from leakage (hold_leakage, own row) | -0.1 to 0.1 | 0.056 | LSB | ff_hot | 0.056 | 0.056 | met on the schematic | G |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Eight signed vectors back to back at 250 MHz, worst code error at typical | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Eight signed vectors back to back at 250 MHz, worst code error at every corner | at most 2 | 4 | LSB | ss_cold | 0 | 4 | missed on the schematic |
+| Power in continuous operation, supplies and references | at most 1 | 0.21066 | mW | tt | 0.21066 | 0.21066 | met on the schematic |
+| Stored bits flipped over eight back-to-back operations (all-ones, then checkerboard) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bits of a written pattern read back wrong | at most 0 | 0 | bits | ss_cold | 0 | 0 | met on the schematic |
+| Comparator input-referred offset after auto-zero, sigma | at most 2 | 1.0433 | mV | ff_hot, sigma of 30 samples | 0.53526 | 1.0433 | met on the schematic |
+| Comparator input-referred offset before auto-zero, sigma | no limit | 3.1975 | mV | ss_cold, sigma of 30 samples | 2.9264 | 3.1975 | measured on the schematic (stretch) |
+| Column gain of the model against transistors | at most 3 |  | % |  |  |  | not measured |
+| Controller self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller routed with the kit's stock flow, violations | at most 0 |  |  |  |  |  | not measured |
+| Controller worst setup slack at 250 MHz over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller worst hold slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| On-chip variation derate applied in the slack figures | at least 5 |  | % |  |  |  | not measured |
+| Eight signed vectors in 16 cycles at 400 MHz, worst code error at typical | at most 1 | 1 | LSB | tt fclk_mhz=400 | 1 | 1 | met on the schematic (stretch) |
+| Model full-range INL over 64 signed vectors | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| Four operations with weights +1, +3, -2 and 0, worst code error at typical | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Column line droop over the search from leakage, in LSB | at least -0.1, at most 0.1 | 0.056368 | LSB | ff_hot | 0.056368 | 0.056368 | met on the schematic |
 
-The runs, each `signoff sim signoff/column.toml BENCH` on the netlists of commit c8a3f78, one thread per ngspice run, schematic netlists with estimated wire loads and no mismatch except where a row has samples:
+Further figures from the same run:
 
-| Run | Bench and corners | Figures |
+| Bench | Corners | Figures |
 |---|---|---|
-| A | mac at tt, at 250 and 400 MHz | codes 63, 0, 32, 4, 40, 24, 39, 27, each equal to its ideal; at 400 MHz 63, 0, 32, 3, 39, 24, 39, 28 |
-| B | mac at ss_cold, sf_cold, ff_hot and fs_hot | worst error 4, 1, 1 and 1 LSB; power 0.171 to 0.265 mW; no bit flipped; no undecided comparison |
-| C | memory at ss_cold and sf_cold | no read error; slowest read 0.255 ns at ss_cold |
-| D | offset at ss_cold and ff_hot, 30 samples each | offset sigma 0.535 and 1.043 mV after auto-zero |
-| E | ctrl | 488 operations, 252,365 checks, no failure, no unknown output |
-| F | weights at tt | codes 38, 43, 25, 13 against 38, 43, 26, 14 |
-| G | hold at ff_hot | leakage droop 0.32 mV over the search |
+| mac | tt | codes 63, 0, 32, 4, 40, 24, 39, 27, each equal to its ideal; at 400 MHz 63, 0, 32, 3, 39, 24, 39, 28 |
+| mac | ss_cold, sf_cold, ff_hot, fs_hot | codes at ss_cold 62, 4, 32, 8, 40, 21, 37, 26; worst error 4, 1, 1 and 1 LSB; no bit flipped; no undecided comparison |
+| memory | ss_cold, sf_cold | no read error |
+| offset | ss_cold, ff_hot, 30 samples each | offset sigma 0.535 and 1.043 mV after auto-zero |
+| ctrl | RTL | 488 operations, 252,365 checks |
+| weights | tt | codes 38, 43, 25, 13 against 38, 43, 26, 14 |
+| hold | ff_hot | leakage droop 0.32 mV over the search |
 
-The mac bench's transient holds 1,375 transistors, 1,339 of them in the column. One mac run took 11 to 12 minutes of CPU time at tt. The whole CI run's duration is printed at its end by `.ci/run`.
+The same run's mac benches printed a power of 0.171 to 0.265 mW at the other four corners, which the power row does not hold. The mac testbench's transient holds 1,375 transistors, 1,339 of them in the column, and one mac run takes 11 to 12 minutes of CPU time.
 
 Open items are listed in signoff/pending: mac_corners at ss_cold (see doc/failures/slow-cold-settling.rst), the Python model, the controller's flow, both layouts and three planted faults.
 
