@@ -24,7 +24,7 @@ xholddelay hold_fb hold_p vddd vss sg13g2_dlygate4sd1_1
 xsharedelay share_fb share_p vddd vss sg13g2_dlygate4sd1_1
 
 * control line buffers
-* buf_4 where a line reaches all eight units or the 32-unit dac group, buf_1 for one unit's line
+* drive strength follows the load: buf_4 or larger on lines that reach all eight units, buf_1 on one unit's line
 xresetbuf reset_p reset vddd vss sg13g2_buf_4
 xresetinv reset_n reset_p vddd vss sg13g2_inv_4
 xprechargeinv precharge_n reset vddd vss sg13g2_inv_4

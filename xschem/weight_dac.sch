@@ -206,7 +206,7 @@ C {lab_pin.sym} 1480 1000 0 0 {name=l139 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1520 970 0 1 {name=l140 sig_type=std_logic lab=dac1}
 C {lab_pin.sym} 1520 1030 0 1 {name=l141 sig_type=std_logic lab=vsel}
 C {lab_pin.sym} 1520 1000 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {reference switch, ron 3k at vrefn} 1540 1040 0 0 0.2 0.2 {}
+T {reference switch, far from vcm so both corners drive it hard} 1540 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -20 1200 0 0 {name=l143 sig_type=std_logic lab=en1_n}
 C {lab_pin.sym} 20 1170 0 1 {name=l144 sig_type=std_logic lab=vsel}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 880 1200 0 0 {name=l155 sig_type=std_logic lab=vcm1}
 C {lab_pin.sym} 920 1170 0 1 {name=l156 sig_type=std_logic lab=dac1}
 C {lab_pin.sym} 920 1230 0 1 {name=l157 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 1200 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {vcm switch, ron under 7.5k at ss_cold} 940 1240 0 0 0.2 0.2 {}
+T {vcm switch; near vcm at ss_cold it is too slow, an open item} 940 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MP18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1180 1200 0 0 {name=l159 sig_type=std_logic lab=vcm1_n}
 C {lab_pin.sym} 1220 1170 0 1 {name=l160 sig_type=std_logic lab=vcm}
@@ -386,7 +386,7 @@ C {lab_pin.sym} 880 2200 0 0 {name=l271 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 920 2170 0 1 {name=l272 sig_type=std_logic lab=dac2}
 C {lab_pin.sym} 920 2230 0 1 {name=l273 sig_type=std_logic lab=vsel}
 C {lab_pin.sym} 920 2200 0 1 {name=l274 sig_type=std_logic lab=vss}
-T {reference switch, ron 3k at vrefn} 940 2240 0 0 0.2 0.2 {}
+T {reference switch, far from vcm so both corners drive it hard} 940 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2200 0 0 {name=MP26 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1180 2200 0 0 {name=l275 sig_type=std_logic lab=en2_n}
 C {lab_pin.sym} 1220 2170 0 1 {name=l276 sig_type=std_logic lab=vsel}
@@ -410,7 +410,7 @@ C {lab_pin.sym} 280 2400 0 0 {name=l287 sig_type=std_logic lab=vcm2}
 C {lab_pin.sym} 320 2370 0 1 {name=l288 sig_type=std_logic lab=dac2}
 C {lab_pin.sym} 320 2430 0 1 {name=l289 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 320 2400 0 1 {name=l290 sig_type=std_logic lab=vss}
-T {vcm switch, ron under 7.5k at ss_cold} 340 2440 0 0 0.2 0.2 {}
+T {vcm switch; near vcm at ss_cold it is too slow, an open item} 340 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MP28 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 2400 0 0 {name=l291 sig_type=std_logic lab=vcm2_n}
 C {lab_pin.sym} 620 2370 0 1 {name=l292 sig_type=std_logic lab=vcm}
