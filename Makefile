@@ -58,3 +58,15 @@ test:
 # eight operations at typical, each code against its ideal
 mac: all
 	signoff sim signoff/column.toml mac --corner tt | grep -E 'code_|ideal_|worst_error|flipped|power|undecided|operations|^mac'
+
+# crossed corners, outside CI: each block's shortest bench once at every crossing
+crossings := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+CROSSED_JOBS ?= 4
+
+.PHONY: crossed
+crossed: all
+	signoff sim crossed/column.toml memory settle startup oxide --corner $(crossings) --out build/crossed/units -j $(CROSSED_JOBS)
+	signoff sim crossed/column.toml offset --samples 5 --corner $(crossings) --out build/crossed/offset -j $(CROSSED_JOBS)
+	signoff sim crossed/readout_dac.toml steps --corner $(crossings) --out build/crossed/readout_dac -j $(CROSSED_JOBS)
+	signoff sim crossed/comparator.toml COMPARATOR_BENCH --corner $(crossings) --out build/crossed/comparator -j $(CROSSED_JOBS)
+	signoff sim crossed/column.toml mac --corner $(crossings) --out build/crossed/mac -j $(CROSSED_JOBS)

@@ -106,3 +106,115 @@ plan.
      - ACT is captured with START at cycle 0; the ctrl bench changes ACT in
        cycle 1 of every operation.
      - logic_bench
+
+Review of the switch revision
+-----------------------------
+
+The first column missed by 4 LSB at ss_cold because the switches that work
+near VCM have no conductance there. Two proposals for the fix were read
+against the specification, the plan and the landed netlists, one reviewer
+each, and no circuit was simulated in that review. Bootstraps referenced to
+each switch's own source were rejected, and the fixed boosted rail was
+changed as the table says. Each run named in the last column is a bench of
+signoff/column.toml, and its figures are those of the CI run in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A bootstrap referenced to its own source on a share switch, where
+       both sides float, takes the boosted node's parasitic charge out of
+       the unit at every turn-on, about -5.6 LSB on every code and 20 %
+       different between ss_cold and ff_hot.
+     - blocking
+     - Bootstraps rejected. The NMOS halves are driven from one fixed rail
+       made from the references.
+     - settle testbench, zero-weight offset at ss_cold and ff_hot
+       (settle_zero_offset)
+   * - S2
+     - A column bootstrap referenced to CL takes about 18 fC out of a
+       floating CL, about -4 LSB on every code.
+     - blocking
+     - As S1.
+     - mac_typical, mac_corners; settle_zero_offset
+   * - S3
+     - Boost capacitors that charge only while their switch is off never
+       charge in reset or idle, so the first operation after reset reads
+       about 2 LSB low.
+     - serious
+     - The rail is pumped from power-up and its start-up is shown. The
+       weights testbench runs an operation right after reset with no bit 0
+       set.
+     - boost_startup at ss_cold; mac_weights, first operation
+   * - S4
+     - Boosted nodes at the node voltage plus VDDA, up to 2.3 V, put 1.9 to
+       2.3 V across pull-downs.
+     - serious
+     - Fixed rail of 1.4 V, switched nodes never below VREFN, cascoded
+       drivers, and the rule per device (gate-source, gate-drain,
+       drain-source at most 1.32 V) measured over a power-up ramp and an
+       operation.
+     - boost_oxide at ff_hot
+   * - S5
+     - A share switch a tenth as wide still settles to 0.2 % once boosted,
+       so the planned model_gain fault could not fail.
+     - serious
+     - The model's fault becomes the share switches' NMOS gates wired to the
+       plain logic line instead of the boosted one.
+     - kept for the model and its fault, not built yet
+   * - S6
+     - VCM-switch dummies left on unboosted lines leave about 0.3 LSB between
+       vectors with all and with no zero bits.
+     - minor
+     - Dummies are driven from the antiphase line of the same rail.
+     - mac_weights, mac_corners; settle_zero_offset
+   * - S7
+     - With separate boosted drivers, feedback from the old gate lines no
+       longer senses the slowest edge, so gaps can close.
+     - serious
+     - The non-overlap generator takes its feedback from each driver's sense
+       output, a copy of the boosted line itself.
+     - settle testbench, gaps printed at ss_cold; mac_corners at ss_cold
+   * - S8
+     - A hold in the first half of each charge cycle leaves VREFN paths of
+       NMOS only 1.25 ns at ss_cold, about 30 mV short, 2.2 LSB at
+       D = -168.
+     - blocking
+     - The hold is a pulse of about 0.5 ns, the Vsel path is widened, and
+       the charge phase joins the settling rule.
+     - settle_residual at ss_cold; mac_corners
+   * - S9
+     - Refilling the rail moves about 20 fC from VREFP into VCM at a clock
+       edge, a 10 mV step on VCM at the latch edge or at auto-zero release.
+     - serious
+     - The stacker draws through its own filter branch and transfers charge
+       away from both clock edges.
+     - settle testbench, VCM ripple at the latch edge; mac_corners
+   * - S10
+     - The stacker's output PMOS needs a gate between about VREFN and VBST,
+       and its VCM switch sits in the dead zone unless gated from VBST,
+       which makes the stacker regenerative.
+     - serious
+     - Cascoded level shifters on the stacker's own gates, the VCM switch
+       gated from VBST, and start-up shown from VBST = VREFP at ss_cold.
+     - boost_startup; boost_oxide
+   * - S11
+     - VBST exceeds 1.52 V if VCM lags VREFP at power-up, and the
+       accumulators float at 0 V until the first cycle 0.
+     - serious
+     - The stacker pumps only once both references are present, and the
+       controller asserts the accumulator reset while RST_N is low or the
+       column is idle.
+     - boost_oxide over the power-up ramp; logic_reset and logic_bench
+   * - S12
+     - Bootstraps would add about 210 transistors, not 150.
+     - minor
+     - The rail and its drivers are counted, and the column transient is
+       held under 1,600 transistors.
+     - transistor count in the README
