@@ -234,11 +234,12 @@ module ctrl_tb;
     always @(negedge read)
         sensed_weights = array_weights;
 
-    always @(posedge reset)
-        for (int n = 0; n < 8; n++) begin
-            unit_node[n] = 0.0;
-            dac_node[n] = 0.0;
-        end
+    always @(posedge clk)
+        if (reset)
+            for (int n = 0; n < 8; n++) begin
+                unit_node[n] = 0.0;
+                dac_node[n] = 0.0;
+            end
 
     real dac_level;
 
@@ -327,7 +328,7 @@ module ctrl_tb;
         if (in_cycles(0, 15) && bit_cycle >= 2 && bit_cycle <= 7)
             expected_xbit = magnitude_bit((bit_cycle - 2) / 2);
 
-        check(reset === in_cycles(0, 0), {where, ": reset"});
+        check(reset === (in_cycles(0, 0) || !expected_busy), {where, ": reset"});
         check(read === in_cycles(1, 1), {where, ": read"});
         check(charge === (in_cycles(2, 2) || in_cycles(4, 4) || in_cycles(6, 6)), {where, ": charge"});
         check(share === (in_cycles(3, 3) || in_cycles(5, 5) || in_cycles(7, 7)), {where, ": share"});

@@ -94,10 +94,12 @@ module controller (
         end
     end
 
-    // phases, registered from the next cycle
+    // Phases are registered from the next cycle. The accumulator reset is
+    // held while RST_N is low and while the column is idle, so that no unit
+    // node floats from power-up or between operations.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            reset         <= 1'b0;
+            reset         <= 1'b1;
             read          <= 1'b0;
             charge        <= 1'b0;
             share         <= 1'b0;
@@ -106,7 +108,7 @@ module controller (
             window        <= 1'b0;
             dummy         <= 1'b0;
         end else begin
-            reset         <= busy_next && cycle_next == 4'd0;
+            reset         <= !busy_next || cycle_next == 4'd0;
             read          <= busy_next && cycle_next == 4'd1;
             charge        <= busy_next && (cycle_next == 4'd2 || cycle_next == 4'd4 || cycle_next == 4'd6);
             share         <= busy_next && (cycle_next == 4'd3 || cycle_next == 4'd5 || cycle_next == 4'd7);
