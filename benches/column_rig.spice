@@ -47,7 +47,7 @@ abridge_out [ reset_d read_d charge_d share_d autozero_d column_d latch_d dummy_
 .model controller_out dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} input_load=1e-15 t_rise=20p t_fall=20p)
 
 * the column, every analog block as transistors
-xcolumn vdda vddd 0 vrefp vrefn vcm ibias reset read charge share autozero column latch dummy dac5 dac4 dac3
+xcolumn vdda vddd 0 vrefp vrefn vcm ibias clk_in reset read charge share autozero column latch dummy dac5 dac4 dac3
 + dac2 dac1 dac0 xbit0 xbit1 xbit2 xbit3 xbit4 xbit5 xbit6 xbit7 xsign0 xsign1 xsign2 xsign3 xsign4 xsign5
 + xsign6 xsign7 wwl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wbl16 wbl17 wbl18 wbl19 wbl20 wbl21 wbl22 wbl23 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9

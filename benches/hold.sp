@@ -25,8 +25,13 @@ vwbl wbl_source 0 pwl(0 0 2.5n 0 {2.5n+edge} {vddd})
 vwwl wwl_source 0 pwl(0 0 3n 0 {3n+edge} {vddd} 5.5n {vddd} {5.5n+edge} 0)
 rwwl wwl_source wwl 50
 
+* clock for the boosted rail, rising at the start of each cycle
+vclk clk_source 0 pulse(0 {vddd} {t0-period} {edge} {edge} {period/2-edge} {period})
+rclk clk_source clk_pad 50
+xclkbuf clk clk_pad vddd 0 sg13g2_buf_1
+
 * operation from cycle 0 at t0, no controller
-vreset reset_source 0 pwl(0 0 {t0} 0 {t0+edge} {vddd} {t0+period} {vddd} {t0+period+edge} 0)
+vreset reset_source 0 pwl(0 {vddd} {t0+period} {vddd} {t0+period+edge} 0)
 rreset reset_source reset 50
 vread read_source 0 pwl(0 0 {t0+period} 0 {t0+period+edge} {vddd} {t0+2*period} {vddd} {t0+2*period+edge} 0)
 rread read_source read 50
@@ -129,7 +134,7 @@ rwblb21 low_source wblb21 50
 rwblb22 low_source wblb22 50
 rwblb23 low_source wblb23 50
 
-xcolumn vdda vddd 0 vrefp vrefn vcm ibias reset read charge share autozero column latch dummy dac5 dac4 dac3
+xcolumn vdda vddd 0 vrefp vrefn vcm ibias clk reset read charge share autozero column latch dummy dac5 dac4 dac3
 + dac2 dac1 dac0 xbit0 xbit1 xbit2 xbit3 xbit4 xbit5 xbit6 xbit7 xsign0 xsign1 xsign2 xsign3 xsign4 xsign5
 + xsign6 xsign7 wwl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wbl16 wbl17 wbl18 wbl19 wbl20 wbl21 wbl22 wbl23 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9

@@ -1,37 +1,19 @@
-.subckt column vdda vddd vss vrefp vrefn vcm ibias reset read charge share autozero column latch dummy dac5
+.subckt column vdda vddd vss vrefp vrefn vcm ibias clk reset read charge share autozero column latch dummy dac5
 + dac4 dac3 dac2 dac1 dac0 xbit0 xbit1 xbit2 xbit3 xbit4 xbit5 xbit6 xbit7 xsign0 xsign1 xsign2 xsign3 xsign4
 + xsign5 xsign6 xsign7 wwl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14
 + wbl15 wbl16 wbl17 wbl18 wbl19 wbl20 wbl21 wbl22 wbl23 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8
 + wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 wblb16 wblb17 wblb18 wblb19 wblb20 wblb21 wblb22 wblb23
 + decision
 
-* phases, non-overlapped
-* Each phase waits for the others to fall through a delay cell, because the unit gate logic adds two
-* gate delays between a phase line and its switch.
-xany active charge share vddd vss sg13g2_or2_1
-xchargeinv charge_req_n charge vddd vss sg13g2_inv_1
-xshareinv share_req_n share vddd vss sg13g2_inv_1
-xchargenor charge_raw charge_req_n hold_fb share_fb vddd vss sg13g2_nor3_1
-xsharenor share_raw share_req_n hold_fb charge_fb vddd vss sg13g2_nor3_1
-xholdnor hold_raw active charge_fb share_fb vddd vss sg13g2_nor3_1
-xchargebuf charge_p charge_raw vddd vss sg13g2_buf_4
-xholdbuf hold_p hold_raw vddd vss sg13g2_buf_4
-* share_p lags share_n, so the n half of each share gate is the last to open
-xsharebufn share_n share_raw vddd vss sg13g2_inv_4
-xsharebufp share_p share_n vddd vss sg13g2_inv_4
-xchargedelay charge_fb charge_p vddd vss sg13g2_dlygate4sd1_1
-xholddelay hold_fb hold_p vddd vss sg13g2_dlygate4sd1_1
-xsharedelay share_fb share_p vddd vss sg13g2_dlygate4sd1_1
+* unit phase lines and the boosted rail
+xlines clk reset charge share column charge_p hold_b hold_bn share_n share_b reset_b column_p column_n column_b
++ column_bn vrefp vcm vrefn vdda vddd vss unit_lines
 
 * control line buffers
 * drive strength follows the load: buf_4 or larger on lines that reach all eight units, buf_1 on one unit's line
-xresetbuf reset_p reset vddd vss sg13g2_buf_4
-xresetinv reset_n reset_p vddd vss sg13g2_inv_4
 xprechargeinv precharge_n reset vddd vss sg13g2_inv_4
 xreadbuf rwl read vddd vss sg13g2_buf_4
 xwritebuf wwl_p wwl vddd vss sg13g2_buf_8
-xcolumnbuf column_p column vddd vss sg13g2_buf_4
-xcolumninv column_n column_p vddd vss sg13g2_inv_4
 xautozerobuf autozero_p autozero vddd vss sg13g2_buf_2
 xlatchbuf latch_p latch vddd vss sg13g2_buf_4
 xdummybuf dummy_p dummy vddd vss sg13g2_buf_1
@@ -111,36 +93,28 @@ xwblb22 wblb22_p wbl22 vddd vss sg13g2_inv_2
 xwblb23 wblb23_p wbl23 vddd vss sg13g2_inv_2
 
 * line loads along the column
-xwirecharge charge_p vss cparasitic c=8f
-xwirehold hold_p vss cparasitic c=8f
-xwiresharep share_p vss cparasitic c=8f
-xwiresharen share_n vss cparasitic c=8f
-xwirereset reset_p vss cparasitic c=8f
-xwireresetn reset_n vss cparasitic c=8f
-xwirecolumn column_p vss cparasitic c=8f
-xwirecolumnn column_n vss cparasitic c=8f
 xwireprecharge precharge_n vss cparasitic c=8f
 xwirerwl rwl vss cparasitic c=8f
 xwirewwl wwl_p vss cparasitic c=8f
 xwirecl cl vss cparasitic c=10f
 
 * units
-xunit0 wwl_p rwl precharge_n wbl0_p wblb0_p wbl1_p wblb1_p wbl2_p wblb2_p xbit0_p xsign0_p charge_p hold_p share_p share_n
-+ reset_p reset_n column_p column_n vrefp vrefn vcm cl vdda vss mac_unit
-xunit1 wwl_p rwl precharge_n wbl3_p wblb3_p wbl4_p wblb4_p wbl5_p wblb5_p xbit1_p xsign1_p charge_p hold_p share_p share_n
-+ reset_p reset_n column_p column_n vrefp vrefn vcm cl vdda vss mac_unit
-xunit2 wwl_p rwl precharge_n wbl6_p wblb6_p wbl7_p wblb7_p wbl8_p wblb8_p xbit2_p xsign2_p charge_p hold_p share_p share_n
-+ reset_p reset_n column_p column_n vrefp vrefn vcm cl vdda vss mac_unit
-xunit3 wwl_p rwl precharge_n wbl9_p wblb9_p wbl10_p wblb10_p wbl11_p wblb11_p xbit3_p xsign3_p charge_p hold_p share_p share_n
-+ reset_p reset_n column_p column_n vrefp vrefn vcm cl vdda vss mac_unit
-xunit4 wwl_p rwl precharge_n wbl12_p wblb12_p wbl13_p wblb13_p wbl14_p wblb14_p xbit4_p xsign4_p charge_p hold_p share_p share_n
-+ reset_p reset_n column_p column_n vrefp vrefn vcm cl vdda vss mac_unit
-xunit5 wwl_p rwl precharge_n wbl15_p wblb15_p wbl16_p wblb16_p wbl17_p wblb17_p xbit5_p xsign5_p charge_p hold_p share_p share_n
-+ reset_p reset_n column_p column_n vrefp vrefn vcm cl vdda vss mac_unit
-xunit6 wwl_p rwl precharge_n wbl18_p wblb18_p wbl19_p wblb19_p wbl20_p wblb20_p xbit6_p xsign6_p charge_p hold_p share_p share_n
-+ reset_p reset_n column_p column_n vrefp vrefn vcm cl vdda vss mac_unit
-xunit7 wwl_p rwl precharge_n wbl21_p wblb21_p wbl22_p wblb22_p wbl23_p wblb23_p xbit7_p xsign7_p charge_p hold_p share_p share_n
-+ reset_p reset_n column_p column_n vrefp vrefn vcm cl vdda vss mac_unit
+xunit0 wwl_p rwl precharge_n wbl0_p wblb0_p wbl1_p wblb1_p wbl2_p wblb2_p xbit0_p xsign0_p charge_p hold_b hold_bn share_n share_b
++ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
+xunit1 wwl_p rwl precharge_n wbl3_p wblb3_p wbl4_p wblb4_p wbl5_p wblb5_p xbit1_p xsign1_p charge_p hold_b hold_bn share_n share_b
++ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
+xunit2 wwl_p rwl precharge_n wbl6_p wblb6_p wbl7_p wblb7_p wbl8_p wblb8_p xbit2_p xsign2_p charge_p hold_b hold_bn share_n share_b
++ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
+xunit3 wwl_p rwl precharge_n wbl9_p wblb9_p wbl10_p wblb10_p wbl11_p wblb11_p xbit3_p xsign3_p charge_p hold_b hold_bn share_n share_b
++ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
+xunit4 wwl_p rwl precharge_n wbl12_p wblb12_p wbl13_p wblb13_p wbl14_p wblb14_p xbit4_p xsign4_p charge_p hold_b hold_bn share_n share_b
++ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
+xunit5 wwl_p rwl precharge_n wbl15_p wblb15_p wbl16_p wblb16_p wbl17_p wblb17_p xbit5_p xsign5_p charge_p hold_b hold_bn share_n share_b
++ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
+xunit6 wwl_p rwl precharge_n wbl18_p wblb18_p wbl19_p wblb19_p wbl20_p wblb20_p xbit6_p xsign6_p charge_p hold_b hold_bn share_n share_b
++ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
+xunit7 wwl_p rwl precharge_n wbl21_p wblb21_p wbl22_p wblb22_p wbl23_p wblb23_p xbit7_p xsign7_p charge_p hold_b hold_bn share_n share_b
++ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
 
 * readout
 xreadout cl dac5_p dac4_p dac3_p dac2_p dac1_p dac0_p dummy_p vrefp vrefn vcm vdda vss readout_dac
@@ -151,4 +125,61 @@ xdecisionbuf decision decision_a vddd vss sg13g2_buf_1
 xdecouplep vrefp vss cap_cmim w=36u l=36u
 xdecouplen vrefn vss cap_cmim w=36u l=36u
 xdecouplecm vcm vss cap_cmim w=36u l=36u
+.ends
+
+.subckt unit_lines clk reset charge share column charge_p hold_b hold_bn share_n share_b reset_b column_p
++ column_n column_b column_bn vrefp vcm vrefn vdda vddd vss
+
+* hold pulse
+* Each charge cycle opens with every dac node held at vcm. The charge request is delayed by about
+* 0.7 ns, so that the hold line stays high for about 0.5 ns after the share line has fallen.
+xchargedelay1 charge_delay1 charge vddd vss sg13g2_dlygate4sd3_1
+xchargedelay2 charge_delay2 charge_delay1 vddd vss sg13g2_dlygate4sd1_1
+xchargedelay3 charge_late charge_delay2 vddd vss sg13g2_dlygate4sd1_1
+xselect select_req_n charge charge_late vddd vss sg13g2_nand2_1
+xshareinv share_req_n share vddd vss sg13g2_inv_1
+xany active select_req_n share_req_n vddd vss sg13g2_nand2_1
+
+* phases, non-overlapped
+* Hold and share wait for the sense outputs of the boosted drivers, which are the slowest edges.
+* Select waits for its own line through a delay cell, because the unit gate logic adds two gate
+* delays between the line and its switch.
+xholdnor hold_raw active select_fb share_fb vddd vss sg13g2_nor3_1
+xselectnor select_raw select_req_n hold_fb share_fb vddd vss sg13g2_nor3_1
+xsharenor share_raw share_req_n hold_fb select_fb vddd vss sg13g2_nor3_1
+xselectbuf charge_p select_raw vddd vss sg13g2_buf_4
+xselectdelay select_fb charge_p vddd vss sg13g2_dlygate4sd1_1
+
+* boosted gate rail and its line drivers
+* Antiphase lines drive the dummies and switch with their main line, through drivers of their own.
+xrail clk vrefp vcm vrefn vbst vdda vddd vss boost_rail
+xholdin hold_in hold_raw vddd vss sg13g2_buf_2
+xholdinv hold_inverse hold_raw vddd vss sg13g2_inv_2
+xholddriver hold_in hold_b hold_fb vbst vrefn vdda vddd vss boost_driver
+xholddummy hold_inverse hold_bn hold_dummy_sense vbst vrefn vdda vddd vss boost_driver
+xsharein share_in share_raw vddd vss sg13g2_buf_2
+xsharedriver share_in share_b share_fb vbst vrefn vdda vddd vss boost_driver
+* The p half of each share gate closes after the boosted n half has closed and opens with the raw
+* phase, before it. The n half is first in and last out at both edges, so its gate overlap charge
+* lands on the isolated nodes with opposite signs and cancels.
+xsharebufn share_n share_raw share_fb vddd vss sg13g2_nand2_2
+xresetin reset_p reset vddd vss sg13g2_buf_2
+xresetdriver reset_p reset_b reset_sense vbst vrefn vdda vddd vss boost_driver
+xcolumnbuf column_p column vddd vss sg13g2_buf_4
+xcolumninv column_n column_p vddd vss sg13g2_inv_4
+xcolumndriver column_p column_b column_sense vbst vrefn vdda vddd vss boost_driver
+xcolumndummy column_n column_bn column_dummy_sense vbst vrefn vdda vddd vss boost_driver
+
+* line loads along the column
+xwirecharge charge_p vss cparasitic c=8f
+xwirehold hold_b vss cparasitic c=8f
+xwireholddummy hold_bn vss cparasitic c=8f
+xwiresharen share_n vss cparasitic c=8f
+xwireshare share_b vss cparasitic c=8f
+xwirereset reset_b vss cparasitic c=8f
+xwirecolumn column_p vss cparasitic c=8f
+xwirecolumnn column_n vss cparasitic c=8f
+xwirecolumnb column_b vss cparasitic c=8f
+xwirecolumndummy column_bn vss cparasitic c=8f
+xwirebst vbst vss cparasitic c=10f
 .ends
