@@ -34,7 +34,7 @@ build/controller/mac_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/c
 
 build/controller/weights_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/cases/weight_vectors.hex
 	@mkdir -p $(@D)
-	$(IVERILOG) -DOPERATIONS=4 -DVECTORS='"$(abspath build/cases/weight_vectors.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
+	$(IVERILOG) -DOPERATIONS=6 -DVECTORS='"$(abspath build/cases/weight_vectors.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
 
 controller: build/controller/mac_driver.vvp build/controller/weights_driver.vvp
 

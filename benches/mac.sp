@@ -2,6 +2,7 @@ mac: eight signed operations back to back
 
 .param fclk_mhz=250
 .param period={1u/fclk_mhz}
+.csparam period={period}
 .param vddd=1.2
 
 .include $ROOT/benches/column_rig.spice
@@ -9,7 +10,7 @@ mac: eight signed operations back to back
 
 * eight operations of 16 cycles after four cycles of reset and the first write
 .tran 0.5n {3n+(4+16*8+2)*period}
-.save v(vdda) v(vddd) v(vrefp_source) v(vrefn_source) v(vcm_source) v(valid) v(undecided) v(wwl) v(reset) v(xcolumn.cl) v(code0) v(code1) v(code2) v(code3) v(code4)
+.save v(vdda) v(vddd) v(vrefp_source) v(vrefn_source) v(vcm_source) v(valid) v(undecided) v(wwl) v(reset) v(read) v(xcolumn.cl) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(wbl4) v(wbl5) v(wbl6) v(wbl7) v(wbl8) v(wbl9) v(wbl10) v(wbl11)
 + v(wbl12) v(wbl13) v(wbl14) v(wbl15) v(wbl16) v(wbl17) v(wbl18) v(wbl19) v(wbl20) v(wbl21) v(wbl22) v(wbl23)
 + v(xcolumn.xunit0.xbit0.q) v(xcolumn.xunit0.xbit1.q) v(xcolumn.xunit0.xbit2.q) v(xcolumn.xunit1.xbit0.q)
@@ -25,8 +26,10 @@ mac: eight signed operations back to back
 set xtrtol=7
 run
 
-* power from the first reset to the end of the eighth result
-meas tran t_first when v(reset)=0.5 rise=1
+* power from the first read to the end of the eighth result
+* reset is held from power-up, so the window opens one cycle before the first read
+meas tran t_read when v(read)=0.5 rise=1
+let t_first = t_read - period
 meas tran t_last when v(valid)=0.5 fall=8
 let p_supply = -v(vdda)*i(vvdda) - v(vddd)*i(vvddd)
 let p_refp = -v(vrefp_source)*i(vvrefp)

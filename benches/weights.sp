@@ -1,15 +1,16 @@
-weights: four operations with weights +1, +3, -2 and 0
+weights: six operations with weights +1, +3, -2 and 0, the first right after reset with no bit 0
 
 .param fclk_mhz=250
 .param period={1u/fclk_mhz}
+.csparam period={period}
 .param vddd=1.2
 
 .include $ROOT/benches/column_rig.spice
 .model driver d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/controller/weights_driver.vvp"]
 
-* four operations of 16 cycles after four cycles of reset and the first write
-.tran 0.5n {3n+(4+16*4+2)*period}
-.save v(vdda) v(vddd) v(vrefp_source) v(vrefn_source) v(vcm_source) v(valid) v(undecided) v(wwl) v(reset) v(xcolumn.cl) v(code0) v(code1) v(code2) v(code3) v(code4)
+* six operations of 16 cycles after four cycles of reset and the first write
+.tran 0.5n {3n+(4+16*6+2)*period}
+.save v(vdda) v(vddd) v(vrefp_source) v(vrefn_source) v(vcm_source) v(valid) v(undecided) v(wwl) v(reset) v(read) v(xcolumn.cl) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(wbl4) v(wbl5) v(wbl6) v(wbl7) v(wbl8) v(wbl9) v(wbl10) v(wbl11)
 + v(wbl12) v(wbl13) v(wbl14) v(wbl15) v(wbl16) v(wbl17) v(wbl18) v(wbl19) v(wbl20) v(wbl21) v(wbl22) v(wbl23)
 + v(xcolumn.xunit0.xbit0.q) v(xcolumn.xunit0.xbit1.q) v(xcolumn.xunit0.xbit2.q) v(xcolumn.xunit1.xbit0.q)
@@ -25,9 +26,11 @@ weights: four operations with weights +1, +3, -2 and 0
 set xtrtol=7
 run
 
-* power from the first reset to the end of the fourth result
-meas tran t_first when v(reset)=0.5 rise=1
-meas tran t_last when v(valid)=0.5 fall=4
+* power from the first read to the end of the sixth result
+* reset is held from power-up, so the window opens one cycle before the first read
+meas tran t_read when v(read)=0.5 rise=1
+let t_first = t_read - period
+meas tran t_last when v(valid)=0.5 fall=6
 let p_supply = -v(vdda)*i(vvdda) - v(vddd)*i(vvddd)
 let p_refp = -v(vrefp_source)*i(vvrefp)
 let p_refn = -v(vrefn_source)*i(vvrefn)
