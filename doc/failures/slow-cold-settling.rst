@@ -33,3 +33,32 @@ reverted.
 
 Next: the sizing of these switches against the DAC capacitance, and the
 column switch timing, are taken up with the corner work.
+
+Boosted gate rail, first cut
+----------------------------
+
+The NMOS halves of the hold, share, reset and column switches were moved to
+boosted lines (0 to 1.4 V), the per-bit VCM switch became a hold pulse at the
+start of each charge cycle, and the hold and reset switches lost their PMOS
+halves, because their source is VCM or lower and the boosted NMOS keeps at
+least 0.8 V of gate drive there. C1, C2 and Cacc were rescaled for the 2.0 um
+readout unit: an AC run of the leaves at tt gave 19.2 and 38.3 fF on the DAC
+nodes and 57.5 fF on the accumulation node, against 57.8 fF for
+Cw/Cu = 64/21.
+
+Attempt 3, with a bench-side stand-in for the rail and the drivers (not
+committed), settle testbench at ss_cold: the hold line was high for about
+0.27 ns, and a DAC node at 0.96 V was still 0.19 V from VCM when the hold
+ended (residual 1.96 LSB). One more delay cell in the hold pulse generator
+brought the worst residual to 0.54 LSB, still in the hold phase. The charge
+and share phases settled to 0.005 and 0.002 LSB. Eight units at w = 0 left
+the column line 1.5 LSB low (accumulation node -13 mV), and gaps were 0.46
+to 0.60 ns. The mac testbench at tt with the same stand-in, before the extra
+delay cell, gave codes 63, 0, 32, 3, 40, 22, 39, 26 (worst error 2 LSB).
+Moving the p half of the share switch inside the boosted n half did not
+change the zero-weight offset.
+
+Attempt 4, the same with the line driver of the rail work in place of its
+stand-in: the hold line's falling edge was not found in every cycle, the gaps
+grew to 0.75 ns and more, and the run took 2 min 14 s of CPU. The hold
+timing with the real driver is open.
