@@ -4,9 +4,7 @@ settle: one unit with its real lines and loads, residual of each phase at its en
 .param t0=18n
 .param period=4n
 .param edge=100p
-.param b0=1
-.param b1=1
-.param sign=0
+.param active=1
 .csparam t0={t0}
 .csparam period={period}
 
@@ -92,23 +90,20 @@ xxbitbuf xbit xbit_pad vddd 0 sg13g2_buf_1
 vlow low_pad 0 0
 xxsignbuf xsign low_pad vddd 0 sg13g2_buf_1
 
-* weight of unit 0 from read-sense level buffers; the seven others hold w = 0
-vbit0 bit0_source 0 pwl(0 0 0.5n 0 2.5n {b0*vdd})
-vbit1 bit1_source 0 pwl(0 0 0.5n 0 2.5n {b1*vdd})
-vsign sign_source 0 pwl(0 0 0.5n 0 2.5n {sign*vdd})
-xbit0buf bit0 bit0_source vdda 0 sg13g2_buf_1
-xbit1buf bit1 bit1_source vdda 0 sg13g2_buf_1
-xsignbuf wsign sign_source vdda 0 sg13g2_buf_1
+* weights from read-sense level buffers: unit 0 holds w = +3 and unit 1 w = -3, so that their dac
+* nodes go to vrefp and vrefn; the six others hold w = 0, and all eight do in the zero-weight run
+vbit bit_source 0 pwl(0 0 0.5n 0 2.5n {active*vdd})
+xbitbuf bit bit_source vdda 0 sg13g2_buf_2
 xzerobuf zero low_pad vdda 0 sg13g2_buf_1
 
 * lines, rail and drivers as in the column
 xlines clk reset charge share column charge_p hold_b hold_bn share_n share_b reset_b column_p column_n column_b
 + column_bn vrefp vcm vrefn vdda vddd 0 unit_lines
 
-* unit 0 and seven loads on the same lines and column line
-xdac0 bit0 bit1 wsign xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_0 d2_0 vdda 0 weight_dac
+* eight units on the same lines and column line
+xdac0 bit bit zero xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_0 d2_0 vdda 0 weight_dac
 xacc0 share_n share_b reset_b column_p column_n column_b column_bn d1_0 d2_0 vcm cl vdda 0 accumulator
-xdac1 zero zero zero xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_1 d2_1 vdda 0 weight_dac
+xdac1 bit bit bit xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_1 d2_1 vdda 0 weight_dac
 xacc1 share_n share_b reset_b column_p column_n column_b column_bn d1_1 d2_1 vcm cl vdda 0 accumulator
 xdac2 zero zero zero xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_2 d2_2 vdda 0 weight_dac
 xacc2 share_n share_b reset_b column_p column_n column_b column_bn d1_2 d2_2 vcm cl vdda 0 accumulator
@@ -134,7 +129,8 @@ xdecisionload decision_load decision vddd 0 sg13g2_buf_1
 
 .tran 0.5n {t0+15*period}
 .save v(vddd) v(vcm) v(vrefp) v(vrefn) v(cl) v(d1_0) v(d2_0) v(xacc0.acc) v(hold_b) v(share_b) v(share_n) v(charge_p)
-+ v(xdac0.en1) v(xdac0.en2) v(xlines.vbst)
++ v(d1_1) v(d2_1) v(xacc1.acc) v(xdac0.en1) v(xdac0.en2) v(xdac1.en1) v(xdac1.en2)
++ v(xlines.vbst) v(xlines.hold_in)
 
 .control
 set num_threads=1
@@ -149,62 +145,50 @@ let worst = 0
 let gap_low = 1
 let gap_high = 0
 let ripple = 0
-let vbst_low = 10
-let vbst_high = 0
 
-foreach run 1 2
-  if $run = 2
-    alterparam sign=1
-    reset
-  end
-  run
-* each phase is read as its line leaves the on level, before its switches move
-  meas tran vddd_level find v(vddd) at=5n
-  let select_level = 0.9*vddd_level
-  let share_level = 0.1*vddd_level
-  if $run = 1
-    let reference_hold = 1.0
-  else
-    let reference_hold = 0.2
-  end
+run
+meas tran vddd_level find v(vddd) at=5n
+let select_level = 0.9*vddd_level
+let share_level = 0.1*vddd_level
+let logic_level = 0.5*vddd_level
 
+* unit 0 charges to vrefp, unit 1 to vrefn
+foreach unit 0 1
   foreach cycle 2 4 6
     let start = t0 + $cycle*period
     let next = start + period
-* hold, then select
+* each phase is read as its line is about to leave the on level, before its switches move
     meas tran hold_end when v(hold_b)=0.7 fall=1 td=$&start
-    meas tran hold_leave when v(hold_b)=1.2 fall=1 td=$&start
+    meas tran hold_leave when v(xlines.hold_in)=$&logic_level fall=1 td=$&start
     meas tran select_leave when v(charge_p)=$&select_level fall=1 td=$&start
     meas tran share_leave when v(share_n)=$&share_level rise=1 td=$&next
-    meas tran select_start when v(xdac0.en2)=0.6 rise=1 td=$&start
-    meas tran select_end1 when v(xdac0.en1)=0.6 fall=1 td=$&start
-    meas tran select_end2 when v(xdac0.en2)=0.6 fall=1 td=$&start
+    meas tran select_start when v(xdac{$unit}.en2)=0.6 rise=1 td=$&start
+    meas tran select_end1 when v(xdac{$unit}.en1)=0.6 fall=1 td=$&start
+    meas tran select_end2 when v(xdac{$unit}.en2)=0.6 fall=1 td=$&start
     meas tran share_start_n when v(share_b)=0.7 rise=1 td=$&start
     meas tran share_start_p when v(share_n)=0.6 fall=1 td=$&start
     meas tran share_end_n when v(share_b)=0.7 fall=1 td=$&next
     meas tran share_end_p when v(share_n)=0.6 rise=1 td=$&next
     meas tran hold_start when v(hold_b)=0.7 rise=1 td=$&next
-    meas tran d1_hold find v(d1_0) at=$&hold_leave
-    meas tran d2_hold find v(d2_0) at=$&hold_leave
+    meas tran d1_hold find v(d1_$unit) at=$&hold_leave
+    meas tran d2_hold find v(d2_$unit) at=$&hold_leave
     meas tran cm_hold find v(vcm) at=$&hold_leave
     let select_end = select_end1
     if select_end2 > select_end1
       let select_end = select_end2
     end
-    meas tran d1_select find v(d1_0) at=$&select_leave
-    meas tran d2_select find v(d2_0) at=$&select_leave
-    if $run = 1
-      meas tran reference1 find v(vrefp) at=$&select_leave
+    meas tran d1_select find v(d1_$unit) at=$&select_leave
+    meas tran d2_select find v(d2_$unit) at=$&select_leave
+    if $unit = 0
+      meas tran reference find v(vrefp) at=$&select_leave
     else
-      meas tran reference1 find v(vrefn) at=$&select_leave
+      meas tran reference find v(vrefn) at=$&select_leave
     end
-    let reference2 = reference1
-    let share_end = share_leave
-    meas tran d1_share find v(d1_0) at=$&share_end
-    meas tran d2_share find v(d2_0) at=$&share_end
-    meas tran acc_share find v(xacc0.acc) at=$&share_end
+    meas tran d1_share find v(d1_$unit) at=$&share_leave
+    meas tran d2_share find v(d2_$unit) at=$&share_leave
+    meas tran acc_share find v(xacc{$unit}.acc) at=$&share_leave
     let residual_hold = (abs(d1_hold - cm_hold)*c1 + abs(d2_hold - cm_hold)*c2)/q_lsb
-    let residual_select = (abs(d1_select - reference1)*c1 + abs(d2_select - reference2)*c2)/q_lsb
+    let residual_select = (abs(d1_select - reference)*c1 + abs(d2_select - reference)*c2)/q_lsb
     let residual_share = (abs(d1_share - acc_share)*c1*cacc/(c1 + cacc) + abs(d2_share - acc_share)*c2*cacc/(c2 + cacc))/q_lsb
     print residual_hold residual_select residual_share
     if residual_hold > worst
@@ -238,58 +222,56 @@ foreach run 1 2
         let gap_high = $gap
       end
     end
+* a measure that finds nothing in a later cycle must fail, not leave the last cycle's value
     unlet hold_end hold_leave select_leave share_leave select_start select_end1 select_end2 share_start_n share_start_p share_end_n share_end_p hold_start
-    unlet d1_hold d2_hold cm_hold d1_select d2_select reference1 reference2 d1_share d2_share acc_share
-  end
-
-* column phase at each latch edge, all eight units taken to lag as unit 0 does
-  let release = t0 + 8*period + 0.3e-9
-  meas tran cm_release find v(vcm) at=$&release
-  foreach cycle 9 10 11 12 13 14
-    let edge_time = t0 + ($cycle + 0.5)*period + 0.05e-9
-    meas tran acc_edge find v(xacc0.acc) at=$&edge_time
-    meas tran cl_edge find v(cl) at=$&edge_time
-    meas tran cm_edge find v(vcm) at=$&edge_time
-    let residual_column = 8*abs(acc_edge - cl_edge)*cacc/q_lsb
-    if residual_column > worst
-      let worst = residual_column
-    end
-    if abs(cm_edge - cm_release) > ripple
-      let ripple = abs(cm_edge - cm_release)
-    end
-    unlet acc_edge cl_edge cm_edge
-  end
-  meas tran vbst_min min v(xlines.vbst) from=$&t0 to=$&edge_time
-  meas tran vbst_max max v(xlines.vbst) from=$&t0 to=$&edge_time
-  if vbst_min < vbst_low
-    let vbst_low = vbst_min
-  end
-  if vbst_max > vbst_high
-    let vbst_high = vbst_max
+    unlet d1_hold d2_hold cm_hold d1_select d2_select reference d1_share d2_share acc_share
   end
 end
+
+* column phase at each latch edge, all eight units taken to lag as the slower of units 0 and 1
+let release = t0 + 8*period + 0.3e-9
+meas tran cm_release find v(vcm) at=$&release
+foreach cycle 9 10 11 12 13 14
+  let edge_time = t0 + ($cycle + 0.5)*period + 0.05e-9
+  meas tran acc0_edge find v(xacc0.acc) at=$&edge_time
+  meas tran acc1_edge find v(xacc1.acc) at=$&edge_time
+  meas tran cl_edge find v(cl) at=$&edge_time
+  meas tran cm_edge find v(vcm) at=$&edge_time
+  let residual_column = 8*abs(acc0_edge - cl_edge)*cacc/q_lsb
+  if 8*abs(acc1_edge - cl_edge)*cacc/q_lsb > residual_column
+    let residual_column = 8*abs(acc1_edge - cl_edge)*cacc/q_lsb
+  end
+  print residual_column
+  if residual_column > worst
+    let worst = residual_column
+  end
+  if abs(cm_edge - cm_release) > ripple
+    let ripple = abs(cm_edge - cm_release)
+  end
+  unlet acc0_edge acc1_edge cl_edge cm_edge
+end
+meas tran vbst_min_v min v(xlines.vbst) from=$&t0 to=$&edge_time
+meas tran vbst_max_v max v(xlines.vbst) from=$&t0 to=$&edge_time
 
 let residual_lsb = worst
 let gap_min_ns = gap_low
 let gap_max_ns = gap_high
 let vcm_ripple_mv = 1000*ripple
-let vbst_min_v = vbst_low
-let vbst_max_v = vbst_high
-print residual_lsb gap_min_ns gap_max_ns vcm_ripple_mv vbst_min_v vbst_max_v
+print residual_lsb gap_min_ns gap_max_ns vcm_ripple_mv
 
 * zero weight in every unit, three bits and the column share; the dummy's half-LSB step scales it
-alterparam b0=0
-alterparam b1=0
-alterparam sign=0
+* acc_offset_mv is a unit's node and release_offset_mv the column line, both just before the column
+* switches close; the second comes from the comparator's auto-zero release
+alterparam active=0
 reset
 tran 0.5n 56n
-let joined = t0 + 8.5*period - 0.05e-9
-meas tran acc_joined find v(xacc0.acc) at=$&joined
-meas tran cl_joined find v(cl) at=$&joined
-meas tran cm_joined find v(vcm) at=$&joined
-let acc_offset_mv = 1000*(acc_joined - cm_joined)
-let cl_offset_mv = 1000*(cl_joined - cm_joined)
-print acc_offset_mv cl_offset_mv
+let open_end = t0 + 8.5*period - 0.05e-9
+meas tran acc_open find v(xacc0.acc) at=$&open_end
+meas tran cl_open find v(cl) at=$&open_end
+meas tran cm_open find v(vcm) at=$&open_end
+let acc_offset_mv = 1000*(acc_open - cm_open)
+let release_offset_mv = 1000*(cl_open - cm_open)
+print acc_offset_mv release_offset_mv
 let before = t0 + 9*period - 0.05e-9
 let after = t0 + 9*period + 1.5e-9
 meas tran cl_before find v(cl) at=$&before

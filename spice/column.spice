@@ -131,21 +131,27 @@ xdecouplecm vcm vss cap_cmim w=36u l=36u
 + column_n column_b column_bn vrefp vcm vrefn vdda vddd vss
 
 * hold pulse
-* Each charge cycle opens with every dac node held at vcm. The charge request is delayed by about
-* 0.7 ns, so that the hold line stays high for about 0.5 ns after the share line has fallen.
-xchargedelay1 charge_delay1 charge vddd vss sg13g2_dlygate4sd3_1
-xchargedelay2 charge_delay2 charge_delay1 vddd vss sg13g2_dlygate4sd1_1
-xchargedelay3 charge_late charge_delay2 vddd vss sg13g2_dlygate4sd1_1
-xselect select_req_n charge charge_late vddd vss sg13g2_nand2_1
+* Each charge cycle opens with every dac node held at vcm. Select is armed three delay cells after
+* the hold driver's input rose, and stays armed to the end of the charge cycle, so the hold keeps
+* its width however late the share line falls. The driver's sense output rises too slowly at
+* ss_cold to time this, and misses a pulse this short.
+xholddelay1 hold_delay1 hold_in vddd vss sg13g2_dlygate4sd1_1
+xholddelay2 hold_delay2 hold_delay1 vddd vss sg13g2_dlygate4sd1_1
+xholddelay3 arm_late hold_delay2 vddd vss sg13g2_dlygate4sd1_1
+xarm select_req_n arm_late armed charge vddd vss sg13g2_o21ai_1
+xholdlate hold_late hold_in vddd vss sg13g2_buf_1
+xarminv armed select_req_n vddd vss sg13g2_inv_1
 xshareinv share_req_n share vddd vss sg13g2_inv_1
 xany active select_req_n share_req_n vddd vss sg13g2_nand2_1
 
 * phases, non-overlapped
 * Hold and share wait for the sense outputs of the boosted drivers, which are the slowest edges.
+* Select also waits for a buffered copy of the hold input, which covers a hold pulse that the sense
+* missed.
 * Select waits for its own line through a delay cell, because the unit gate logic adds two gate
 * delays between the line and its switch.
 xholdnor hold_raw active select_fb share_fb vddd vss sg13g2_nor3_1
-xselectnor select_raw select_req_n hold_fb share_fb vddd vss sg13g2_nor3_1
+xselectnor select_raw select_req_n hold_late hold_fb share_fb vddd vss sg13g2_nor4_1
 xsharenor share_raw share_req_n hold_fb select_fb vddd vss sg13g2_nor3_1
 xselectbuf charge_p select_raw vddd vss sg13g2_buf_4
 xselectdelay select_fb charge_p vddd vss sg13g2_dlygate4sd1_1
@@ -154,7 +160,9 @@ xselectdelay select_fb charge_p vddd vss sg13g2_dlygate4sd1_1
 * Antiphase lines drive the dummies and switch with their main line, through drivers of their own.
 xrail clk vrefp vcm vrefn vbst vdda vddd vss boost_rail
 xholdin hold_in hold_raw vddd vss sg13g2_buf_2
-xholdinv hold_inverse hold_raw vddd vss sg13g2_inv_2
+* The dummy's channel must form only after the hold switch has cut off, or vcm supplies it, so the
+* dummy falls as the hold rises and rises a buffer's delay after the hold falls.
+xholdinv hold_inverse hold_in hold_late vddd vss sg13g2_nor2_2
 xholddriver hold_in hold_b hold_fb vbst vrefn vdda vddd vss boost_driver
 xholddummy hold_inverse hold_bn hold_dummy_sense vbst vrefn vdda vddd vss boost_driver
 xsharein share_in share_raw vddd vss sg13g2_buf_2
