@@ -12,7 +12,7 @@ C {iopin.sym} -900 -610 0 0 {name=p4 lab=vrefn}
 C {iopin.sym} -900 -580 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -900 -550 0 0 {name=p6 lab=vddd}
 C {iopin.sym} -900 320 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -760 -80 0 0 {name=MP1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -760 -80 0 0 {name=MP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -760 80 0 0 {name=MN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -740 -110 0 1 {name=l1 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} -740 -80 0 1 {name=l2 sig_type=std_logic lab=vddd}
@@ -24,7 +24,7 @@ N -780 -80 -780 0 {lab=}
 N -780 0 -780 80 {lab=}
 N -740 -50 -740 0 {lab=}
 N -740 0 -740 50 {lab=}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -80 0 0 {name=MP2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -80 0 0 {name=MP2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 80 0 0 {name=MN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -580 -110 0 1 {name=l5 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} -580 -80 0 1 {name=l6 sig_type=std_logic lab=vddd}
@@ -115,9 +115,9 @@ N -540 0 -540 240 {lab=in_d}
 N -540 240 200 240 {lab=in_d}
 N 200 240 200 -170 {lab=in_d}
 N 200 -360 200 -230 {lab=}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -420 0 0 {name=MP7 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {40 fF line in 100 ps at ss_cold} 440 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP8 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -420 0 0 {name=MP7 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {40 fF line in 100 ps at ss_cold, four fingers} 440 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP8 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {cascode at vrefn} 440 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -180 0 0 {name=MN7 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {cascode at vdda} 440 -170 0 0 0.2 0.2 {}
@@ -152,8 +152,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 560 150 0 0 {name=MP10 l=1u w=0.15u ng=1 m=1 mode
 T {weak restore} 600 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 120 0 1 {name=l32 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 580 150 0 1 {name=l33 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 0 0 0 {name=MP11 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 120 0 0 {name=MN11 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 0 0 0 {name=MP11 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.136p ad=0.136p ps=1.48u pd=1.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 120 0 0 {name=MN11 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.544p ad=0.544p ps=3.88u pd=3.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {low threshold for the clamped high} 900 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -30 0 1 {name=l34 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 880 0 0 1 {name=l35 sig_type=std_logic lab=vddd}
