@@ -1,0 +1,23 @@
+Stacker start-up from VBST = VREFP
+==================================
+
+Seen in scratch transient runs of a first stacker at ss_cold (power-up ramp of
+2 ns, clock at 250 MHz, four boosted drivers with line loads on VBST):
+
+- With the non-overlap feedback taken from the switch drivers' sense outputs
+  and no precharge, VBST stopped at 0.58 V. The senses cannot reach a logic
+  high while VBST is below about VREFP, so both phases waited on each other.
+- With a precharge PMOS from the filtered VREFP (VBST reached 0.999 V), the
+  pump ran but VBST fell. Phase 1 lasted about 1.3 ns, the NMOS switch to VCM
+  had 0.4 V of gate drive, and the flying capacitor took only 0.08 to 0.13 V
+  a cycle, less than the stacker's own switch drivers took from VBST.
+- With a PMOS in parallel with the VCM switch, fingered switches and a 2 pF
+  flying capacitor, VBST rose from 1.0 V to 1.22 V in 90 ns and was still
+  rising by about 2 mV a cycle. Four lines toggling at once then pulled it down
+  by 72 mV against the 50 mV budget.
+
+Cause: the regenerative VCM switch and the self-consumption of the VBST-level
+gate drivers (about 15 to 20 uA at 250 MHz) leave the pump little margin at
+VBST = VREFP.
+
+Status: open. The stacker is not yet drawn or committed.
