@@ -97,26 +97,26 @@ xbitbuf bit bit_source vdda 0 sg13g2_buf_2
 xzerobuf zero low_pad vdda 0 sg13g2_buf_1
 
 * lines, rail and drivers as in the column
-xlines clk reset charge share column charge_p hold_b hold_bn share_n share_b reset_b column_p column_n column_b
-+ column_bn vrefp vcm vrefn vdda vddd 0 unit_lines
+xlines clk reset charge share column charge_p hold_b hold_bn share_n share_b reset_b reset_bn column_p column_n
++ column_b column_bn vrefp vcm vrefn vdda vddd 0 unit_lines
 
 * eight units on the same lines and column line
 xdac0 bit bit zero xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_0 d2_0 vdda 0 weight_dac
-xacc0 share_n share_b reset_b column_p column_n column_b column_bn d1_0 d2_0 vcm cl vdda 0 accumulator
+xacc0 share_n share_b reset_b reset_bn column_p column_n column_b column_bn d1_0 d2_0 vcm cl vdda 0 accumulator
 xdac1 bit bit bit xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_1 d2_1 vdda 0 weight_dac
-xacc1 share_n share_b reset_b column_p column_n column_b column_bn d1_1 d2_1 vcm cl vdda 0 accumulator
+xacc1 share_n share_b reset_b reset_bn column_p column_n column_b column_bn d1_1 d2_1 vcm cl vdda 0 accumulator
 xdac2 zero zero zero xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_2 d2_2 vdda 0 weight_dac
-xacc2 share_n share_b reset_b column_p column_n column_b column_bn d1_2 d2_2 vcm cl vdda 0 accumulator
+xacc2 share_n share_b reset_b reset_bn column_p column_n column_b column_bn d1_2 d2_2 vcm cl vdda 0 accumulator
 xdac3 zero zero zero xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_3 d2_3 vdda 0 weight_dac
-xacc3 share_n share_b reset_b column_p column_n column_b column_bn d1_3 d2_3 vcm cl vdda 0 accumulator
+xacc3 share_n share_b reset_b reset_bn column_p column_n column_b column_bn d1_3 d2_3 vcm cl vdda 0 accumulator
 xdac4 zero zero zero xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_4 d2_4 vdda 0 weight_dac
-xacc4 share_n share_b reset_b column_p column_n column_b column_bn d1_4 d2_4 vcm cl vdda 0 accumulator
+xacc4 share_n share_b reset_b reset_bn column_p column_n column_b column_bn d1_4 d2_4 vcm cl vdda 0 accumulator
 xdac5 zero zero zero xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_5 d2_5 vdda 0 weight_dac
-xacc5 share_n share_b reset_b column_p column_n column_b column_bn d1_5 d2_5 vcm cl vdda 0 accumulator
+xacc5 share_n share_b reset_b reset_bn column_p column_n column_b column_bn d1_5 d2_5 vcm cl vdda 0 accumulator
 xdac6 zero zero zero xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_6 d2_6 vdda 0 weight_dac
-xacc6 share_n share_b reset_b column_p column_n column_b column_bn d1_6 d2_6 vcm cl vdda 0 accumulator
+xacc6 share_n share_b reset_b reset_bn column_p column_n column_b column_bn d1_6 d2_6 vcm cl vdda 0 accumulator
 xdac7 zero zero zero xbit xsign charge_p hold_b hold_bn vrefp vrefn vcm d1_7 d2_7 vdda 0 weight_dac
-xacc7 share_n share_b reset_b column_p column_n column_b column_bn d1_7 d2_7 vcm cl vdda 0 accumulator
+xacc7 share_n share_b reset_b reset_bn column_p column_n column_b column_bn d1_7 d2_7 vcm cl vdda 0 accumulator
 xwirecl cl 0 cparasitic c=10f
 
 * readout dac and comparator on the column line

@@ -6,8 +6,8 @@
 + decision
 
 * unit phase lines and the boosted rail
-xlines clk reset charge share column charge_p hold_b hold_bn share_n share_b reset_b column_p column_n column_b
-+ column_bn vrefp vcm vrefn vdda vddd vss unit_lines
+xlines clk reset charge share column charge_p hold_b hold_bn share_n share_b reset_b reset_bn column_p column_n
++ column_b column_bn vrefp vcm vrefn vdda vddd vss unit_lines
 
 * control line buffers
 * drive strength follows the load: buf_4 or larger on lines that reach all eight units, buf_1 on one unit's line
@@ -100,21 +100,21 @@ xwirecl cl vss cparasitic c=10f
 
 * units
 xunit0 wwl_p rwl precharge_n wbl0_p wblb0_p wbl1_p wblb1_p wbl2_p wblb2_p xbit0_p xsign0_p charge_p hold_b hold_bn share_n share_b
-+ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
++ reset_b reset_bn column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
 xunit1 wwl_p rwl precharge_n wbl3_p wblb3_p wbl4_p wblb4_p wbl5_p wblb5_p xbit1_p xsign1_p charge_p hold_b hold_bn share_n share_b
-+ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
++ reset_b reset_bn column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
 xunit2 wwl_p rwl precharge_n wbl6_p wblb6_p wbl7_p wblb7_p wbl8_p wblb8_p xbit2_p xsign2_p charge_p hold_b hold_bn share_n share_b
-+ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
++ reset_b reset_bn column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
 xunit3 wwl_p rwl precharge_n wbl9_p wblb9_p wbl10_p wblb10_p wbl11_p wblb11_p xbit3_p xsign3_p charge_p hold_b hold_bn share_n share_b
-+ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
++ reset_b reset_bn column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
 xunit4 wwl_p rwl precharge_n wbl12_p wblb12_p wbl13_p wblb13_p wbl14_p wblb14_p xbit4_p xsign4_p charge_p hold_b hold_bn share_n share_b
-+ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
++ reset_b reset_bn column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
 xunit5 wwl_p rwl precharge_n wbl15_p wblb15_p wbl16_p wblb16_p wbl17_p wblb17_p xbit5_p xsign5_p charge_p hold_b hold_bn share_n share_b
-+ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
++ reset_b reset_bn column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
 xunit6 wwl_p rwl precharge_n wbl18_p wblb18_p wbl19_p wblb19_p wbl20_p wblb20_p xbit6_p xsign6_p charge_p hold_b hold_bn share_n share_b
-+ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
++ reset_b reset_bn column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
 xunit7 wwl_p rwl precharge_n wbl21_p wblb21_p wbl22_p wblb22_p wbl23_p wblb23_p xbit7_p xsign7_p charge_p hold_b hold_bn share_n share_b
-+ reset_b column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
++ reset_b reset_bn column_p column_n column_b column_bn vrefp vrefn vcm cl vdda vss mac_unit
 
 * readout
 xreadout cl dac5_p dac4_p dac3_p dac2_p dac1_p dac0_p dummy_p vrefp vrefn vcm vdda vss readout_dac
@@ -127,8 +127,8 @@ xdecouplen vrefn vss cap_cmim w=36u l=36u
 xdecouplecm vcm vss cap_cmim w=36u l=36u
 .ends
 
-.subckt unit_lines clk reset charge share column charge_p hold_b hold_bn share_n share_b reset_b column_p
-+ column_n column_b column_bn vrefp vcm vrefn vdda vddd vss
+.subckt unit_lines clk reset charge share column charge_p hold_b hold_bn share_n share_b reset_b reset_bn
++ column_p column_n column_b column_bn vrefp vcm vrefn vdda vddd vss
 
 * hold pulse
 * Each charge cycle opens with every dac node held at vcm. Select is armed three delay cells after
@@ -173,6 +173,10 @@ xsharedriver share_in share_b share_fb vbst vrefn vdda vddd vss boost_driver
 xsharebufn share_n share_raw share_fb vddd vss sg13g2_nand2_2
 xresetin reset_p reset vddd vss sg13g2_buf_2
 xresetdriver reset_p reset_b reset_sense vbst vrefn vdda vddd vss boost_driver
+* the reset dummy, ordered as the hold dummy is
+xresetlate reset_late reset_p vddd vss sg13g2_buf_1
+xresetinv reset_inverse reset_p reset_late vddd vss sg13g2_nor2_2
+xresetdummy reset_inverse reset_bn reset_dummy_sense vbst vrefn vdda vddd vss boost_driver
 xcolumnbuf column_p column vddd vss sg13g2_buf_4
 xcolumninv column_n column_p vddd vss sg13g2_inv_4
 xcolumndriver column_p column_b column_sense vbst vrefn vdda vddd vss boost_driver
@@ -185,6 +189,7 @@ xwireholddummy hold_bn vss cparasitic c=8f
 xwiresharen share_n vss cparasitic c=8f
 xwireshare share_b vss cparasitic c=8f
 xwirereset reset_b vss cparasitic c=8f
+xwireresetdummy reset_bn vss cparasitic c=8f
 xwirecolumn column_p vss cparasitic c=8f
 xwirecolumnn column_n vss cparasitic c=8f
 xwirecolumnb column_b vss cparasitic c=8f

@@ -1,5 +1,5 @@
 .subckt mac_unit wwl rwl precharge_n wbl0 wblb0 wbl1 wblb1 wbl2 wblb2 xbit xsign charge hold_b hold_bn
-+ share_n share_b reset_b column column_n column_b column_bn vrefp vrefn vcm cl vdd vss
++ share_n share_b reset_b reset_bn column column_n column_b column_bn vrefp vrefn vcm cl vdd vss
 
 * weight bits b0, b1 and sign
 xbit0 wwl wbl0 wblb0 rwl rbl0 vdd vss bitcell
@@ -13,5 +13,5 @@ xwire1 rbl1 vss cparasitic c=0.5f
 xwire2 rbl2 vss cparasitic c=0.5f
 
 xdac bit0 bit1 bit2 xbit xsign charge hold_b hold_bn vrefp vrefn vcm dac1 dac2 vdd vss weight_dac
-xacc share_n share_b reset_b column column_n column_b column_bn dac1 dac2 vcm cl vdd vss accumulator
+xacc share_n share_b reset_b reset_bn column column_n column_b column_bn dac1 dac2 vcm cl vdd vss accumulator
 .ends

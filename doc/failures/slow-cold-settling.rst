@@ -62,3 +62,43 @@ Attempt 4, the same with the line driver of the rail work in place of its
 stand-in: the hold line's falling edge was not found in every cycle, the gaps
 grew to 0.75 ns and more, and the run took 2 min 14 s of CPU. The hold
 timing with the real driver is open.
+
+Attempt 5: each injection measured alone, eight units at w = 0, with the line
+drivers of the rail work and a bench-side stand-in for VBST (a 2 pF
+reservoir behind 500 Ohm), probe runs of the settle testbench at tt and
+ss_cold. Two faults in the line timing, not in the switches, gave most of the
+offset of attempt 3:
+
+- the hold pulse was timed from the charge request by a fixed delay of about
+  0.7 ns, but with the real drivers the share line's sense output falls 0.66
+  ns (tt) and 1.0 ns (ss_cold) after the clock edge, so the hold line never
+  rose in cycles 4 and 6 and the DAC nodes were not returned to VCM after the
+  first share;
+- the hold dummy's driver was fed by an inverter one stage ahead of the hold
+  driver's buffer, so its line crossed 0.7 V 40 ps before the hold line had
+  fallen to 1.05 V (tt), and VCM supplied part of the dummy's channel.
+
+With the hold line high, its turn-off alone left -35 mV on a DAC node (tt)
+before the dummy turned on. The reset left -9.9 mV (tt) and -8.4 mV
+(ss_cold) on the accumulation node, a share moved it by -0.6 to +0.6 mV, and
+the column switches moved the column line by about -1 mV (tt). The
+comparator's auto-zero release moved the open column line by -2.5 mV (tt)
+and -4.4 mV (ss_cold) before the column switches closed.
+
+Fix: select is armed three delay cells after the hold driver's input rises
+and stays armed to the end of the charge cycle, so the hold keeps its width
+however late the share ends. The hold dummy's driver is fed by a NOR of the
+hold input and a buffered copy, so the dummy turns on only after the hold
+has cut off. Select also waits for that buffered copy, because at ss_cold
+the driver's sense output does not rise within a pulse this short and
+therefore cannot guard it. The reset switch gained a half-width dummy on its
+own antiphase boosted line, ordered as the hold dummy is. In the probe at tt
+the hold then leaves -0.4 to +1.7 mV on a DAC node and the reset -0.3 mV.
+
+Settle testbench with the stand-in (unit 0 to VREFP and unit 1 to VREFN in
+one run): at tt worst residual 0.029 LSB, zero-weight offset -0.31 LSB
+before the reset dummy; at ss_cold worst residual 0.069 LSB (the column
+switches at the latch edge of cycle 11, where the column line still moves by
+about 15 mV/ns), hold 0.041 LSB, zero-weight offset -0.27 LSB with the reset
+dummy, of which the auto-zero release gives about -0.35 LSB. 1 min 46 s of
+CPU a corner.
