@@ -30,13 +30,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN5 l=0.13u w=0.6u ng=1 m=1 mode
 T {reset, n alone as for the hold} 970 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {half-width dummy on the antiphase boosted line} 1170 66 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MN6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {column, boosted gate, follows each search step} 1370 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MN6 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {column, boosted gate, follows each search step within 0.05 LSB at ss_cold} 1370 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP6 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {column, p half} 1570 66 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MN7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MN7 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {equal-area dummy on cl, antiphase boosted line} 1770 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP7 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {equal-area dummy on cl} 1970 66 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=XC1 model=cap_cmim w=2.95e-6 l=2.95e-6 m=1 spiceprefix=X}
 T {cacc, three cw units} 2170 50 0 0 0.15 0.15 {}
@@ -44,7 +44,7 @@ C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=XC2 model=cap_cmim w=2.95e-6 l=2.95e
 T {cacc} 2370 66 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 0 0 0 {name=XC3 model=cap_cmim w=2.95e-6 l=2.95e-6 m=1 spiceprefix=X}
 T {cacc} 2570 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=XC4 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=XC4 model=cap_cmim w=2.15e-6 l=2.15e-6 m=1 spiceprefix=X}
 T {trim for the dac nodes' switch load} 2770 66 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 0 0 0 {name=XW1 model=cparasitic C=1.5f spiceprefix=X}
 T {acc wire} 2970 50 0 0 0.15 0.15 {}
