@@ -102,3 +102,21 @@ switches at the latch edge of cycle 11, where the column line still moves by
 about 15 mV/ns), hold 0.041 LSB, zero-weight offset -0.27 LSB with the reset
 dummy, of which the auto-zero release gives about -0.35 LSB. 1 min 46 s of
 CPU a corner.
+
+Attempt 6: at ss_cold the worst residual of attempt 5 was the column
+switches, whose accumulation nodes lagged the moving column line by 0.75 mV
+at a latch edge. The column switches and their dummies were widened from 1.5
+to 2.5 um. The reset dummy, which is on while the unit works, and the wider
+column switches added 2.0 fF to the accumulation node (58.65 fF at tt with
+the reset dummy alone, read by an AC run of the leaves), so the trim plate
+went from 2.50 to 2.15 um: 57.77 fF at tt, 62.72 at ss_cold and 52.84 at
+ff_hot. Settle testbench with the stand-in at ss_cold: worst residual 0.049
+LSB, zero-weight offset -0.34 LSB (auto-zero release -4.1 mV on the open
+column line, accumulation node -1.7 mV). Before the trim, the mac testbench
+at tt with the stand-in and the reset dummy gave codes 63, 0, 32, 3, 40, 24,
+39, 27 (operation 3, D = -147, one low, with the accumulation node 1.5 %
+large).
+
+With the stacker of the rail work in place of the stand-in, the settle
+testbench is not valid yet: VBST was 0.92 V (tt) and 0.82 V (ss_cold) at
+the first charge cycle and reached 1.37 and 1.27 V only by the search.
