@@ -120,3 +120,15 @@ large).
 With the stacker of the rail work in place of the stand-in, the settle
 testbench is not valid yet: VBST was 0.92 V (tt) and 0.82 V (ss_cold) at
 the first charge cycle and reached 1.37 and 1.27 V only by the search.
+
+Mac testbench with the stand-in for VBST and the real line drivers, after
+attempt 6: codes at tt 63, 0, 32, 3, 39, 24, 39, 27 and at ss_cold 63, 0,
+31, 4, 40, 24, 39, 27 against 63, 0, 32, 4, 40, 24, 39, 27 (worst 1 LSB at
+both). A scratch copy with the 1.5 um column switches and a 2.38 um trim
+plate (57.76 fF at tt) gave 63, 0, 32, 3, 40, 24, 39, 27 at tt and 63, 0,
+31, 3, 40, 24, 39, 27 at ss_cold. With the stacker, the mac testbench at tt
+gave 63, 0, 31, 3, 41, 24, 39, 28, drew 0.64 mW against 0.23 mW with the
+stand-in and took 25 min 45 s of CPU. Operation 3 (D = -147) and operation
+4 (D = +42) sit exactly on a code, so they read low once the column line is
+about half an LSB low. Open: the zero-weight offset at ss_cold, which the
+comparator's auto-zero release dominates, and the stacker's start-up.
