@@ -1,6 +1,5 @@
 hold: floating dac nodes over a gap, accumulation node and column line over the search
 
-.param vddd=1.2
 .param t0=6n
 .param period=4n
 .param edge=100p

@@ -3,7 +3,6 @@ mac: eight signed operations back to back
 .param fclk_mhz=250
 .param period={1u/fclk_mhz}
 .csparam period={period}
-.param vddd=1.2
 
 .include $ROOT/benches/column_rig.spice
 .model driver d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/controller/mac_driver.vvp"]

@@ -1,6 +1,5 @@
 settle: one unit with its real lines and loads, residual of each phase at its end
 
-.param vddd=1.2
 .param t0=18n
 .param period=4n
 .param edge=100p

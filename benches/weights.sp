@@ -3,7 +3,6 @@ weights: six operations with weights +1, +3, -2 and 0, the first right after res
 .param fclk_mhz=250
 .param period={1u/fclk_mhz}
 .csparam period={period}
-.param vddd=1.2
 
 .include $ROOT/benches/column_rig.spice
 .model driver d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/controller/weights_driver.vvp"]
