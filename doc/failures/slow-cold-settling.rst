@@ -33,3 +33,102 @@ reverted.
 
 Next: the sizing of these switches against the DAC capacitance, and the
 column switch timing, are taken up with the corner work.
+
+Boosted gate rail, first cut
+----------------------------
+
+The NMOS halves of the hold, share, reset and column switches were moved to
+boosted lines (0 to 1.4 V), the per-bit VCM switch became a hold pulse at the
+start of each charge cycle, and the hold and reset switches lost their PMOS
+halves, because their source is VCM or lower and the boosted NMOS keeps at
+least 0.8 V of gate drive there. C1, C2 and Cacc were rescaled for the 2.0 um
+readout unit: an AC run of the leaves at tt gave 19.2 and 38.3 fF on the DAC
+nodes and 57.5 fF on the accumulation node, against 57.8 fF for
+Cw/Cu = 64/21.
+
+Attempt 3, with a bench-side stand-in for the rail and the drivers (not
+committed), settle testbench at ss_cold: the hold line was high for about
+0.27 ns, and a DAC node at 0.96 V was still 0.19 V from VCM when the hold
+ended (residual 1.96 LSB). One more delay cell in the hold pulse generator
+brought the worst residual to 0.54 LSB, still in the hold phase. The charge
+and share phases settled to 0.005 and 0.002 LSB. Eight units at w = 0 left
+the column line 1.5 LSB low (accumulation node -13 mV), and gaps were 0.46
+to 0.60 ns. The mac testbench at tt with the same stand-in, before the extra
+delay cell, gave codes 63, 0, 32, 3, 40, 22, 39, 26 (worst error 2 LSB).
+Moving the p half of the share switch inside the boosted n half did not
+change the zero-weight offset.
+
+Attempt 4, the same with the line driver of the rail work in place of its
+stand-in: the hold line's falling edge was not found in every cycle, the gaps
+grew to 0.75 ns and more, and the run took 2 min 14 s of CPU. The hold
+timing with the real driver is open.
+
+Attempt 5: each injection measured alone, eight units at w = 0, with the line
+drivers of the rail work and a bench-side stand-in for VBST (a 2 pF
+reservoir behind 500 Ohm), probe runs of the settle testbench at tt and
+ss_cold. Two faults in the line timing, not in the switches, gave most of the
+offset of attempt 3:
+
+- the hold pulse was timed from the charge request by a fixed delay of about
+  0.7 ns, but with the real drivers the share line's sense output falls 0.66
+  ns (tt) and 1.0 ns (ss_cold) after the clock edge, so the hold line never
+  rose in cycles 4 and 6 and the DAC nodes were not returned to VCM after the
+  first share;
+- the hold dummy's driver was fed by an inverter one stage ahead of the hold
+  driver's buffer, so its line crossed 0.7 V 40 ps before the hold line had
+  fallen to 1.05 V (tt), and VCM supplied part of the dummy's channel.
+
+With the hold line high, its turn-off alone left -35 mV on a DAC node (tt)
+before the dummy turned on. The reset left -9.9 mV (tt) and -8.4 mV
+(ss_cold) on the accumulation node, a share moved it by -0.6 to +0.6 mV, and
+the column switches moved the column line by about -1 mV (tt). The
+comparator's auto-zero release moved the open column line by -2.5 mV (tt)
+and -4.4 mV (ss_cold) before the column switches closed.
+
+Fix: select is armed three delay cells after the hold driver's input rises
+and stays armed to the end of the charge cycle, so the hold keeps its width
+however late the share ends. The hold dummy's driver is fed by a NOR of the
+hold input and a buffered copy, so the dummy turns on only after the hold
+has cut off. Select also waits for that buffered copy, because at ss_cold
+the driver's sense output does not rise within a pulse this short and
+therefore cannot guard it. The reset switch gained a half-width dummy on its
+own antiphase boosted line, ordered as the hold dummy is. In the probe at tt
+the hold then leaves -0.4 to +1.7 mV on a DAC node and the reset -0.3 mV.
+
+Settle testbench with the stand-in (unit 0 to VREFP and unit 1 to VREFN in
+one run): at tt worst residual 0.029 LSB, zero-weight offset -0.31 LSB
+before the reset dummy; at ss_cold worst residual 0.069 LSB (the column
+switches at the latch edge of cycle 11, where the column line still moves by
+about 15 mV/ns), hold 0.041 LSB, zero-weight offset -0.27 LSB with the reset
+dummy, of which the auto-zero release gives about -0.35 LSB. 1 min 46 s of
+CPU a corner.
+
+Attempt 6: at ss_cold the worst residual of attempt 5 was the column
+switches, whose accumulation nodes lagged the moving column line by 0.75 mV
+at a latch edge. The column switches and their dummies were widened from 1.5
+to 2.5 um. The reset dummy, which is on while the unit works, and the wider
+column switches added 2.0 fF to the accumulation node (58.65 fF at tt with
+the reset dummy alone, read by an AC run of the leaves), so the trim plate
+went from 2.50 to 2.15 um: 57.77 fF at tt, 62.72 at ss_cold and 52.84 at
+ff_hot. Settle testbench with the stand-in at ss_cold: worst residual 0.049
+LSB, zero-weight offset -0.34 LSB (auto-zero release -4.1 mV on the open
+column line, accumulation node -1.7 mV). Before the trim, the mac testbench
+at tt with the stand-in and the reset dummy gave codes 63, 0, 32, 3, 40, 24,
+39, 27 (operation 3, D = -147, one low, with the accumulation node 1.5 %
+large).
+
+With the stacker of the rail work in place of the stand-in, the settle
+testbench is not valid yet: VBST was 0.92 V (tt) and 0.82 V (ss_cold) at
+the first charge cycle and reached 1.37 and 1.27 V only by the search.
+
+Mac testbench with the stand-in for VBST and the real line drivers, after
+attempt 6: codes at tt 63, 0, 32, 3, 39, 24, 39, 27 and at ss_cold 63, 0,
+31, 4, 40, 24, 39, 27 against 63, 0, 32, 4, 40, 24, 39, 27 (worst 1 LSB at
+both). A scratch copy with the 1.5 um column switches and a 2.38 um trim
+plate (57.76 fF at tt) gave 63, 0, 32, 3, 40, 24, 39, 27 at tt and 63, 0,
+31, 3, 40, 24, 39, 27 at ss_cold. With the stacker, the mac testbench at tt
+gave 63, 0, 31, 3, 41, 24, 39, 28, drew 0.64 mW against 0.23 mW with the
+stand-in and took 25 min 45 s of CPU. Operation 3 (D = -147) and operation
+4 (D = +42) sit exactly on a code, so they read low once the column line is
+about half an LSB low. Open: the zero-weight offset at ss_cold, which the
+comparator's auto-zero release dominates, and the stacker's start-up.
