@@ -96,9 +96,9 @@ N 200 -360 200 -480 {lab=}
 N 200 -480 -340 -480 {lab=}
 N -340 -480 -340 -420 {lab=}
 N -340 -420 -320 -420 {lab=}
-C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=XC1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=XC2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-T {kick of about 0.8 vddd: gate_a goes below the cascode floor at once, so the output p has 0.9 V of drive at ss_cold} -260 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=XC1 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=XC2 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+T {kick of about 0.75 vddd: gate_a goes below the cascode floor at once, so the output p has 0.8 V of drive at ss_cold; a larger kick takes gate_b below 0.1 V at ff_hot} -260 -660 0 0 0.2 0.2 {}
 T {gate_a only drifts lower afterwards, so the return kick cannot pass vbst} -260 -630 0 0 0.2 0.2 {}
 N -200 -360 -200 -230 {lab=}
 N -680 0 -680 200 {lab=in_n}

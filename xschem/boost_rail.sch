@@ -21,8 +21,8 @@ C {lab_pin.sym} -1440 -1080 0 1 {name=l3 sig_type=std_logic lab=vddd}
 N -1500 1000 -1440 1000 {lab=}
 C {lab_pin.sym} -1440 1000 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {vrefn and vdda are ports for the column; no device of the stacker uses them} -1500 -1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1300 -770 0 0 {name=RP w=16u l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {26 ohm, keeps the refill pulses off vrefp} -1275 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1300 -770 0 0 {name=RP w=40u l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 ohm: with the 2.4 pF it takes the refill pulses, and its drop costs vbst 2 mV} -1275 -780 0 0 0.2 0.2 {}
 N -1500 -800 -1300 -800 {lab=}
 N -1300 -740 -1300 -720 {lab=}
 N -1300 -720 -1200 -720 {lab=}
@@ -32,8 +32,8 @@ N -1200 -660 -1200 -640 {lab=}
 C {lab_pin.sym} -1200 -640 0 0 {name=l5 sig_type=std_logic lab=vss}
 N -1200 -720 -1120 -720 {lab=}
 C {lab_pin.sym} -1120 -720 0 1 {name=l6 sig_type=std_logic lab=refp}
-C {sg13g2_pr/rppd.sym} -1300 -570 0 0 {name=RC w=16u l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {26 ohm} -1275 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1300 -570 0 0 {name=RC w=40u l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 ohm} -1275 -580 0 0 0.2 0.2 {}
 N -1500 -600 -1300 -600 {lab=}
 N -1300 -540 -1300 -520 {lab=}
 N -1300 -520 -1200 -520 {lab=}
@@ -95,7 +95,7 @@ N -520 -830 -460 -830 {lab=en}
 N -460 -830 -460 -870 {lab=}
 N -460 -870 -420 -870 {lab=}
 C {lab_pin.sym} -460 -830 0 1 {name=l22 sig_type=std_logic lab=en}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -870 0 0 {name=PRE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -870 0 0 {name=PRE l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=21.36u pd=21.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {holds vbst at refp until the pump runs} -360 -895 0 0 0.2 0.2 {}
 N -380 -900 -380 -920 {lab=}
 C {lab_pin.sym} -380 -920 0 0 {name=l23 sig_type=std_logic lab=refp}
@@ -177,29 +177,29 @@ N -300 -160 -300 -120 {lab=}
 C {lab_pin.sym} -300 -120 0 1 {name=l45 sig_type=std_logic lab=lift_n_a}
 N -200 -160 -160 -160 {lab=}
 C {lab_pin.sym} -160 -160 0 1 {name=l46 sig_type=std_logic lab=kick_a}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -560 0 0 {name=S1A l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=11.9p ad=11.9p ps=74.76u pd=74.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {refill in the charge phase at ss_cold, 5 um fingers} 340 -585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -560 0 0 {name=S1A l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=15.3p ad=15.3p ps=96.12u pd=96.12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {refill within the charge phase at ss_cold, 5 um fingers} 340 -585 0 0 0.2 0.2 {}
 N 320 -590 320 -610 {lab=}
 C {lab_pin.sym} 320 -610 0 0 {name=l47 sig_type=std_logic lab=refp}
 N 280 -560 240 -560 {lab=}
 C {lab_pin.sym} 240 -560 0 0 {name=l48 sig_type=std_logic lab=s1g_a}
 N 320 -560 350 -560 {lab=}
 C {lab_pin.sym} 350 -560 0 1 {name=l49 sig_type=std_logic lab=vbst}
-C {sg13g2_pr/cap_cmim.sym} 320 -400 0 0 {name=CFA model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
-T {flying, 3 pF: 50 fC a transfer for 15 mV} 345 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 -400 0 0 {name=CFA model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+T {flying, 4 pF: 75 fC a transfer for 19 mV} 345 -410 0 0 0.2 0.2 {}
 N 320 -530 320 -480 {lab=}
 N 320 -480 320 -430 {lab=}
 N 320 -480 720 -480 {lab=top_a}
 C {lab_pin.sym} 320 -480 0 0 {name=l50 sig_type=std_logic lab=top_a}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -510 0 0 {name=S4A l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8.5p ad=8.5p ps=53.4u pd=53.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {output, 0.7 V of drive at ss_cold} 740 -535 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -510 0 0 {name=S4A l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=11.9p ad=11.9p ps=74.76u pd=74.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {output, 0.7 V of drive at ss_cold, 60 um for the transfer in 1 ns} 740 -535 0 0 0.2 0.2 {}
 N 720 -540 780 -540 {lab=}
 C {lab_pin.sym} 780 -540 0 1 {name=l51 sig_type=std_logic lab=vbst}
 N 720 -510 750 -510 {lab=}
 C {lab_pin.sym} 750 -510 0 1 {name=l52 sig_type=std_logic lab=vbst}
 N 680 -510 640 -510 {lab=}
 N 640 -510 640 -620 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 560 -590 0 0 {name=K4A model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -590 0 0 {name=K4A model=cap_cmim w=13.5e-6 l=13.5e-6 m=1 spiceprefix=X}
 T {kick 0.65 vddd, so 1.25 V across the output switch at start-up, ff_hot} 585 -600 0 0 0.2 0.2 {}
 N 560 -560 520 -560 {lab=}
 C {lab_pin.sym} 520 -560 0 0 {name=l53 sig_type=std_logic lab=kick_a}
@@ -224,11 +224,11 @@ C {lab_pin.sym} 790 -680 0 1 {name=l58 sig_type=std_logic lab=vbst}
 N 460 -710 460 -740 {lab=}
 N 760 -710 760 -740 {lab=}
 N 460 -740 760 -740 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=S2A l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X as=15.3p ad=15.3p ps=96.12u pd=96.12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {to cm, gated at vbst} 340 -325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=S2A l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=10.2p ad=10.2p ps=64.08u pd=64.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {to cm, gated at vbst: 0.75 V of drive at ss_cold} 340 -325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 0 {name=S2PA l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1p ad=5.1p ps=32.04u pd=32.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {starts the pump} 500 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -300 0 0 {name=S3A l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1p ad=5.1p ps=32.04u pd=32.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -300 0 0 {name=S3A l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=42.72u pd=42.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {lift to refp} 660 -325 0 0 0.2 0.2 {}
 N 320 -370 320 -350 {lab=}
 N 320 -350 320 -330 {lab=}
@@ -254,8 +254,8 @@ N 440 -300 420 -300 {lab=}
 C {lab_pin.sym} 420 -300 0 0 {name=l65 sig_type=std_logic lab=charge_n_a}
 N 600 -300 580 -300 {lab=}
 C {lab_pin.sym} 580 -300 0 0 {name=l66 sig_type=std_logic lab=lift_n_a}
-C {sg13g2_pr/cap_cmim.sym} 200 -270 0 0 {name=K2A model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-T {about 2 x the switch gate} 225 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -270 0 0 {name=K2A model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {kick of about 0.6 V: enough to open the switch, and little charge into cm} 225 -280 0 0 0.2 0.2 {}
 N 200 -300 280 -300 {lab=}
 N 200 -240 200 -220 {lab=}
 C {lab_pin.sym} 200 -220 0 0 {name=l67 sig_type=std_logic lab=charge_a}
@@ -319,29 +319,29 @@ N -300 640 -300 680 {lab=}
 C {lab_pin.sym} -300 680 0 1 {name=l86 sig_type=std_logic lab=lift_n_b}
 N -200 640 -160 640 {lab=}
 C {lab_pin.sym} -160 640 0 1 {name=l87 sig_type=std_logic lab=kick_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=S1B l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=11.9p ad=11.9p ps=74.76u pd=74.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {refill in the charge phase at ss_cold, 5 um fingers} 340 215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=S1B l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=15.3p ad=15.3p ps=96.12u pd=96.12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {refill within the charge phase at ss_cold, 5 um fingers} 340 215 0 0 0.2 0.2 {}
 N 320 210 320 190 {lab=}
 C {lab_pin.sym} 320 190 0 0 {name=l88 sig_type=std_logic lab=refp}
 N 280 240 240 240 {lab=}
 C {lab_pin.sym} 240 240 0 0 {name=l89 sig_type=std_logic lab=s1g_b}
 N 320 240 350 240 {lab=}
 C {lab_pin.sym} 350 240 0 1 {name=l90 sig_type=std_logic lab=vbst}
-C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=CFB model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
-T {flying, 3 pF: 50 fC a transfer for 15 mV} 345 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=CFB model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+T {flying, 4 pF: 75 fC a transfer for 19 mV} 345 390 0 0 0.2 0.2 {}
 N 320 270 320 320 {lab=}
 N 320 320 320 370 {lab=}
 N 320 320 720 320 {lab=top_b}
 C {lab_pin.sym} 320 320 0 0 {name=l91 sig_type=std_logic lab=top_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 290 0 0 {name=S4B l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8.5p ad=8.5p ps=53.4u pd=53.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {output, 0.7 V of drive at ss_cold} 740 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 290 0 0 {name=S4B l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=11.9p ad=11.9p ps=74.76u pd=74.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {output, 0.7 V of drive at ss_cold, 60 um for the transfer in 1 ns} 740 265 0 0 0.2 0.2 {}
 N 720 260 780 260 {lab=}
 C {lab_pin.sym} 780 260 0 1 {name=l92 sig_type=std_logic lab=vbst}
 N 720 290 750 290 {lab=}
 C {lab_pin.sym} 750 290 0 1 {name=l93 sig_type=std_logic lab=vbst}
 N 680 290 640 290 {lab=}
 N 640 290 640 180 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 560 210 0 0 {name=K4B model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 210 0 0 {name=K4B model=cap_cmim w=13.5e-6 l=13.5e-6 m=1 spiceprefix=X}
 T {kick 0.65 vddd, so 1.25 V across the output switch at start-up, ff_hot} 585 200 0 0 0.2 0.2 {}
 N 560 240 520 240 {lab=}
 C {lab_pin.sym} 520 240 0 0 {name=l94 sig_type=std_logic lab=kick_b}
@@ -366,11 +366,11 @@ C {lab_pin.sym} 790 120 0 1 {name=l99 sig_type=std_logic lab=vbst}
 N 460 90 460 60 {lab=}
 N 760 90 760 60 {lab=}
 N 460 60 760 60 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=S2B l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X as=15.3p ad=15.3p ps=96.12u pd=96.12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {to cm, gated at vbst} 340 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=S2B l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=10.2p ad=10.2p ps=64.08u pd=64.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {to cm, gated at vbst: 0.75 V of drive at ss_cold} 340 475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 500 0 0 {name=S2PB l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1p ad=5.1p ps=32.04u pd=32.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {starts the pump} 500 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 500 0 0 {name=S3B l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1p ad=5.1p ps=32.04u pd=32.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 500 0 0 {name=S3B l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=42.72u pd=42.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {lift to refp} 660 475 0 0 0.2 0.2 {}
 N 320 430 320 450 {lab=}
 N 320 450 320 470 {lab=}
@@ -396,8 +396,8 @@ N 440 500 420 500 {lab=}
 C {lab_pin.sym} 420 500 0 0 {name=l106 sig_type=std_logic lab=charge_n_b}
 N 600 500 580 500 {lab=}
 C {lab_pin.sym} 580 500 0 0 {name=l107 sig_type=std_logic lab=lift_n_b}
-C {sg13g2_pr/cap_cmim.sym} 200 530 0 0 {name=K2B model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-T {about 2 x the switch gate} 225 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 530 0 0 {name=K2B model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {kick of about 0.6 V: enough to open the switch, and little charge into cm} 225 520 0 0 0.2 0.2 {}
 N 200 500 280 500 {lab=}
 N 200 560 200 580 {lab=}
 C {lab_pin.sym} 200 580 0 0 {name=l108 sig_type=std_logic lab=charge_b}
@@ -426,7 +426,7 @@ N 460 60 420 60 {lab=}
 C {lab_pin.sym} 420 60 0 0 {name=l116 sig_type=std_logic lab=vbst}
 N 760 -740 1300 -740 {lab=}
 N 1300 -740 1500 -740 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 1300 -710 0 0 {name=CR model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
-T {reservoir, 6 pF: four lines rising take about 230 fC} 1325 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -710 0 0 {name=CR model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
+T {reservoir, 7 pF: four line edges at once, about 300 fC, for 40 mV} 1325 -720 0 0 0.2 0.2 {}
 N 1300 -680 1300 -660 {lab=}
 C {lab_pin.sym} 1300 -660 0 0 {name=l117 sig_type=std_logic lab=vss}
