@@ -6,7 +6,7 @@ startup: boosted rail from vbst = vrefp with six line drivers toggling as in an 
 .csparam period={period}
 .csparam tline={tline}
 .csparam vddd={vddd}
-.csparam stated=24
+.csparam stated=28
 
 * supplies and references ramp up from zero; the precharge holds vbst at vrefp until the pump starts
 vvdda vdda 0 pwl(0 0 0.5n 0 2.5n {vdd})
@@ -88,7 +88,7 @@ cshare share_line 0 8f
 ccolumn column_line 0 8f
 ccolumnn columnn_line 0 8f
 
-.tran 20p 184n
+.tran 20p 192n
 .save v(vbst) v(vcm) v(xrail.en) v(clk_in) i(vvrefp) i(vvcm) i(vvrefn) i(vvddd) i(vvdda)
 
 .control

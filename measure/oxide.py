@@ -93,7 +93,7 @@ def flatten(lines, subckts, prefix="", mapping=None):
         if model in MOS_MODELS:
             if len(nets) != 4:
                 raise OxideError(f"{prefix}{name} has {len(nets)} terminals")
-            devices.append((prefix + name, nets[:3]))
+            devices.append((prefix + name + "#" + model, nets[:3]))
         elif model in subckts:
             ports, body = subckts[model]
             if len(ports) != len(nets):
@@ -126,14 +126,31 @@ def stress(devices, waves):
     return rows
 
 
-def boosted(devices, waves, supply, margin=0.05):
-    """Devices with a terminal that rises above the logic supply by more than the margin."""
-    ceiling = np.max(voltage(waves, supply)) + margin
-    chosen = []
-    for name, nets in devices:
-        if any(np.max(voltage(waves, net)) > ceiling for net in nets):
-            chosen.append((name, nets))
-    return chosen
+def boosted_nets(devices, source, supplies, gates):
+    """Nets reached from the boosted rail through device channels.
+
+    The walk stops at supplies and references, and at the far side of an NMOS
+    whose gate is one of the given gates or a driver's cascode bias,
+    which bounds that side below the supply.
+    """
+    reached = {source}
+    changed = True
+    while changed:
+        changed = False
+        for name, (drain, gate, sink) in devices:
+            for near, far in ((drain, sink), (sink, drain)):
+                if near not in reached or far in reached or far in supplies:
+                    continue
+                if (gate in gates or gate.endswith(".cascode")) and "nmos" in name.split("#")[-1]:
+                    continue
+                reached.add(far)
+                changed = True
+    return reached
+
+
+def on_boosted(devices, nets):
+    """Devices with any terminal on one of the nets."""
+    return [(name, terminals) for name, terminals in devices if set(terminals) & nets]
 
 
 def main(folder, tops):
@@ -145,16 +162,18 @@ def main(folder, tops):
     devices = flatten(top, subckts)
     waves = read_raw(os.path.join(folder, "oxide.raw"))
     rows = stress(devices, waves)
-    for value, name, pair in rows[:8]:
-        print(f"stress {name} {pair} {value:.4f} V")
-    on_boosted = boosted(devices, waves, "vddd")
-    boosted_rows = stress(on_boosted, waves)
-    for value, name, pair in boosted_rows[:4]:
-        print(f"stress on a boosted node {name} {pair} {value:.4f} V")
+    for value, name, pair in rows[:4]:
+        print(f"any device: {name} {pair} {value:.4f} V")
+    supplies = {"0", "vddd", "vdda", "vrefn", "vrefp", "vcm", "xrail.refp", "xrail.cm", "switch"}
+    nets = boosted_nets(devices, "vbst", supplies, {"vddd", "vdda"})
+    chosen = on_boosted(devices, nets)
+    boosted_rows = stress(chosen, waves)
+    for value, name, pair in boosted_rows[:8]:
+        print(f"on a boosted node: {name} {pair} {value:.4f} V")
     print(f"devices = {len(devices)}")
-    print(f"boosted_devices = {len(on_boosted)}")
-    print(f"max_v = {rows[0][0]:.4f}")
-    print(f"max_boosted_v = {boosted_rows[0][0]:.4f}")
+    print(f"boosted_devices = {len(chosen)}")
+    print(f"max_all_v = {rows[0][0]:.4f}")
+    print(f"max_v = {boosted_rows[0][0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -33,7 +33,7 @@ def devices():
 
 
 def test_flatten_names_and_terminals():
-    assert devices() == [("x1.xn", ["b", "a", "x1.mid"]), ("x1.xp", ["b", "a", "supply"])]
+    assert devices() == [("x1.xn#sg13_lv_nmos", ["b", "a", "x1.mid"]), ("x1.xp#sg13_lv_pmos", ["b", "a", "supply"])]
 
 
 def test_known_answer():
@@ -44,10 +44,10 @@ def test_known_answer():
     # xn gate-source is 1.3 - (-0.1); xp drain-source is 1.4
     assert rows[0][0] == pytest.approx(1.4)
     assert {(name, pair) for value, name, pair in rows if value == pytest.approx(1.4)} == {
-        ("x1.xn", "gs"), ("x1.xp", "ds")}
+        ("x1.xn#sg13_lv_nmos", "gs"), ("x1.xp#sg13_lv_pmos", "ds")}
     by_key = {(name, pair): value for value, name, pair in rows}
-    assert by_key[("x1.xn", "gd")] == pytest.approx(1.3)
-    assert by_key[("x1.xp", "gs")] == pytest.approx(0.1)
+    assert by_key[("x1.xn#sg13_lv_nmos", "gd")] == pytest.approx(1.3)
+    assert by_key[("x1.xp#sg13_lv_pmos", "gs")] == pytest.approx(0.1)
 
 
 def test_worst_in_either_order():
@@ -89,8 +89,20 @@ def test_wrong_port_count_fails():
         oxide.flatten(["x1 a b 0 pair"], subckts)
 
 
-def test_boosted_picks_devices_above_the_supply():
-    time = np.linspace(0, 1e-9, 3)
-    waves = {"time": time, "v(a)": np.array([0, 1.2, 0]), "v(b)": np.zeros(3), "v(x1.mid)": np.zeros(3),
-             "v(supply)": np.array([0, 1.4, 1.4]), "v(vddd)": np.full(3, 1.2)}
-    assert [name for name, nets in oxide.boosted(devices(), waves, "vddd")] == ["x1.xp"]
+CHAIN = """
+.subckt chain in vbst vdda vddd vss
+xp node in vbst vbst sg13_lv_pmos w=1u l=0.13u
+xc node vdda foot vss sg13_lv_nmos w=1u l=0.13u
+xi foot in vss vss sg13_lv_nmos w=1u l=0.13u
+xg vddd node vddd vss sg13_lv_nmos w=1u l=0.13u
+xl vddd in vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_boosted_walk_stops_at_cascodes_and_supplies():
+    chain = oxide.flatten(["x1 in vbst vdda vddd 0 chain"], oxide.parse_subckts(CHAIN))
+    nets = oxide.boosted_nets(chain, "vbst", {"0", "vddd", "vdda"}, {"vddd", "vdda"})
+    assert nets == {"vbst", "x1.node"}
+    chosen = [name.split("#")[0] for name, terminals in oxide.on_boosted(chain, nets)]
+    assert chosen == ["x1.xp", "x1.xc", "x1.xg"]

@@ -85,7 +85,8 @@ C {sg13g2_pr/cap_cmim.sym} -760 -800 0 0 {name=CW model=cap_cmim w=3e-6 l=3e-6 m
 N -760 -770 -760 -750 {lab=}
 C {lab_pin.sym} -760 -750 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -680 -830 0 0 {name=XENN VDD=vddd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -560 -830 0 0 {name=XEN VDD=vddd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -560 -830 0 0 {name=XEN VDD=vddd VSS=vss prefix=sg13g2_ }
+T {drives the precharge and start gates} -600 -785 0 0 0.2 0.2 {}
 N -760 -830 -720 -830 {lab=}
 N -640 -830 -620 -830 {lab=}
 N -620 -830 -600 -830 {lab=}
@@ -199,7 +200,7 @@ N 720 -510 750 -510 {lab=}
 C {lab_pin.sym} 750 -510 0 1 {name=l52 sig_type=std_logic lab=vbst}
 N 680 -510 640 -510 {lab=}
 N 640 -510 640 -620 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 560 -590 0 0 {name=K4A model=cap_cmim w=13.5e-6 l=13.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -590 0 0 {name=K4A model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
 T {kick 0.65 vddd, so 1.25 V across the output switch at start-up, ff_hot} 585 -600 0 0 0.2 0.2 {}
 N 560 -560 520 -560 {lab=}
 C {lab_pin.sym} 520 -560 0 0 {name=l53 sig_type=std_logic lab=kick_a}
@@ -254,7 +255,7 @@ N 440 -300 420 -300 {lab=}
 C {lab_pin.sym} 420 -300 0 0 {name=l65 sig_type=std_logic lab=charge_n_a}
 N 600 -300 580 -300 {lab=}
 C {lab_pin.sym} 580 -300 0 0 {name=l66 sig_type=std_logic lab=lift_n_a}
-C {sg13g2_pr/cap_cmim.sym} 200 -270 0 0 {name=K2A model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -270 0 0 {name=K2A model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 T {kick of about 0.6 V: enough to open the switch, and little charge into cm} 225 -280 0 0 0.2 0.2 {}
 N 200 -300 280 -300 {lab=}
 N 200 -240 200 -220 {lab=}
@@ -341,7 +342,7 @@ N 720 290 750 290 {lab=}
 C {lab_pin.sym} 750 290 0 1 {name=l93 sig_type=std_logic lab=vbst}
 N 680 290 640 290 {lab=}
 N 640 290 640 180 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 560 210 0 0 {name=K4B model=cap_cmim w=13.5e-6 l=13.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 210 0 0 {name=K4B model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
 T {kick 0.65 vddd, so 1.25 V across the output switch at start-up, ff_hot} 585 200 0 0 0.2 0.2 {}
 N 560 240 520 240 {lab=}
 C {lab_pin.sym} 520 240 0 0 {name=l94 sig_type=std_logic lab=kick_b}
@@ -396,7 +397,7 @@ N 440 500 420 500 {lab=}
 C {lab_pin.sym} 420 500 0 0 {name=l106 sig_type=std_logic lab=charge_n_b}
 N 600 500 580 500 {lab=}
 C {lab_pin.sym} 580 500 0 0 {name=l107 sig_type=std_logic lab=lift_n_b}
-C {sg13g2_pr/cap_cmim.sym} 200 530 0 0 {name=K2B model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 530 0 0 {name=K2B model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 T {kick of about 0.6 V: enough to open the switch, and little charge into cm} 225 520 0 0 0.2 0.2 {}
 N 200 500 280 500 {lab=}
 N 200 560 200 580 {lab=}

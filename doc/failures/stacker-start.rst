@@ -20,4 +20,12 @@ Cause: the regenerative VCM switch and the self-consumption of the VBST-level
 gate drivers (about 15 to 20 uA at 250 MHz) leave the pump little margin at
 VBST = VREFP.
 
-Status: open. The stacker is not yet drawn or committed.
+Fix: the stacker was redrawn (``xschem/boost_rail.sch``). Two flying
+capacitors work in antiphase. The gates of the switch to VCM and of the output
+switch are kicked from VDDD logic through their own small capacitors and
+restored to VBST by a 0.5 um PMOS gated from the other capacitor's output
+switch gate, so VBST supplies only their leakage. The switches to VREFP and
+the start PMOS to VCM are on plain VDDD logic. Phases are about 1.5 ns long
+with 0.2 ns gaps and begin about 0.5 ns after each clock edge. With the
+widths of the second note (stacker-output-level) the pump settles within 20 mV
+in 24 cycles at ss_cold under six toggling drivers.

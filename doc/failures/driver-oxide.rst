@@ -1,0 +1,36 @@
+Boosted driver oxide overshoot at ff_hot
+========================================
+
+Seen in a scratch testbench of the boosted line driver at ff_hot (VBST held at
+1.4 V, one line of eight 2/0.13 um NMOS gates and 8 fF, input from a kit
+buffer with 100 ps edges), with the largest voltage between any two terminals
+of each device taken from the waveforms by ``measure/oxide.py``:
+
+- MN3 gate-source 1.41 V: its source (foot_a) dipped to -92 mV when the input
+  fell, and the cascode gate sat at VDDA = 1.32 V. MN5 and MN7 showed the same
+  at 1.35 V.
+- MP3 and MP5 1.34 V: the 10 um kick capacitor on gate_b, which loads only
+  the 0.4 um latch PMOS, pushed gate_b down to 63 mV, where it stayed while
+  the line was low.
+- The input inverters, the sense inverters and the input node itself swung 20
+  to 80 mV past 0 V and VDDD.
+
+Cause: the input falls in about 40 ps at ff_hot, and the channel charge of the
+input NMOS (MN4) goes to a foot node of a few femtofarads, so any cascode gated
+at the supply sees more than 1.32 V. A kick capacitor sized for gate_a, which
+carries the output PMOS, nearly doubles the swing of gate_b.
+
+Fix: the three NMOS cascodes are gated from a bias one PMOS diode below VBST
+(1.10 V at ff_hot, 0.88 V at ss_cold), held by a 150 fF capacitor and a bleed
+of tens of nA. The output NMOS pair was widened from 5 to 9 um to keep the
+fall at ss_cold near 100 ps. The kick capacitor of gate_a is 7.5 um and that
+of gate_b 3 um, which keeps gate_b above 0.25 V at ff_hot. Two attempts
+failed and were not kept: dummy NMOS on the foot nodes gated from the inverted
+input (the inverted input moves 20 ps after the dip) and a 7 um kick on both
+sides alone (foot dips unchanged).
+
+Open: NMOS switches with their gate at VDDD (the sense clamp MN9) and every
+CMOS gate on VDDD logic still read 1.33 to 1.51 V at ff_hot, because their own
+nodes ring past the rails by the Miller charge of the input edges while the
+rule equals the supply. The oxide row counts only devices on or driving a
+boosted node (the walk is described in the boosted rail note).
