@@ -19,6 +19,11 @@ build/netlist/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
+# the boosted rail's two schematics are written by their placement scripts
+.PHONY: draw
+draw:
+	cd xschem/draw && $(PYTHON) boost_rail.py ../boost_rail.sch && $(PYTHON) boost_driver.py ../boost_driver.sch
+
 # controller
 IVERILOG ?= iverilog -g2012
 VVP ?= vvp -n

@@ -49,19 +49,13 @@ vcolumn column_source 0 pwl(0 0
 vcolumnn columnn_source 0 pwl(0 0 0.5n 0 2.5n {vddd}
 + {tline+10*period} {vddd} {tline+10*period+edge} 0 {tline+11*period} 0 {tline+11*period+edge} {vddd})
 
-* line inputs through 50 ohm and kit buffers
-rreset reset_source reset 50
-rhold hold_source hold 50
-rholdn holdn_source holdn 50
-rshare share_source share 50
-rcolumn column_source column 50
-rcolumnn columnn_source columnn 50
-xbreset reset_in reset vddd 0 sg13g2_buf_4
-xbhold hold_in hold vddd 0 sg13g2_buf_4
-xbholdn holdn_in holdn vddd 0 sg13g2_buf_4
-xbshare share_in share vddd 0 sg13g2_buf_4
-xbcolumn column_in column vddd 0 sg13g2_buf_4
-xbcolumnn columnn_in columnn vddd 0 sg13g2_buf_4
+* line inputs through 50 ohm with 100 ps edges
+rreset reset_source reset_in 50
+rhold hold_source hold_in 50
+rholdn holdn_source holdn_in 50
+rshare share_source share_in 50
+rcolumn column_source column_in 50
+rcolumnn columnn_source columnn_in 50
 
 * six line drivers, each line eight 2/0.13 um switch gates and 8 fF of wire
 * the switches sit at a separate 0.6 V so that their gate charge does not show on vcm

@@ -52,19 +52,13 @@ vcolumn column_source 0 pwl(0 0
 vcolumnn columnn_source 0 pwl(0 {vddd}
 + {10*period} {vddd} {10*period+edge} 0 {11*period} 0 {11*period+edge} {vddd} {16*period} {vddd}) td={tline} r=0
 
-* line inputs through 50 ohm and kit buffers
-rreset reset_source reset 50
-rhold hold_source hold 50
-rholdn holdn_source holdn 50
-rshare share_source share 50
-rcolumn column_source column 50
-rcolumnn columnn_source columnn 50
-xbreset reset_in reset vddd 0 sg13g2_buf_4
-xbhold hold_in hold vddd 0 sg13g2_buf_4
-xbholdn holdn_in holdn vddd 0 sg13g2_buf_4
-xbshare share_in share vddd 0 sg13g2_buf_4
-xbcolumn column_in column vddd 0 sg13g2_buf_4
-xbcolumnn columnn_in columnn vddd 0 sg13g2_buf_4
+* line inputs through 50 ohm with 100 ps edges
+rreset reset_source reset_in 50
+rhold hold_source hold_in 50
+rholdn holdn_source holdn_in 50
+rshare share_source share_in 50
+rcolumn column_source column_in 50
+rcolumnn columnn_source columnn_in 50
 
 * six line drivers, each line eight 2/0.13 um switch gates and 8 fF of wire
 * the switches sit at a separate 0.6 V so that their gate charge does not show on vcm
@@ -88,7 +82,7 @@ cshare share_line 0 8f
 ccolumn column_line 0 8f
 ccolumnn columnn_line 0 8f
 
-.tran 20p 192n
+.tran 100p 192n
 .save v(vbst) v(vcm) v(xrail.en) v(clk_in) i(vvrefp) i(vvcm) i(vvrefn) i(vvddd) i(vvdda)
 
 .control
@@ -142,11 +136,13 @@ let droop_after_cycle_mv = 1000*(vbst_quiet - vbst_next)
 echo "droop_mv = $&droop_mv"
 echo "droop_after_cycle_mv = $&droop_after_cycle_mv"
 
-* vcm around the clock edges of the last operation, the stacker's own refill only
+* vcm around the clock edges of the last operation, the stacker's own refill only;
+* the source's edges are at 3 ns + period/2 + k period/2
 let worst = 0
-let e = 0
-while e < 32
-  let t_edge0 = t_stated + 3n + e*period/2 - 0.25n
+let e = ceil((t_stated - 3n - period/2)/(period/2))
+let e_end = e + 32
+while e < e_end
+  let t_edge0 = 3n + period/2 + e*period/2 - 0.25n
   let t_edge1 = t_edge0 + 0.5n
   meas tran vcm_lo min v(vcm) from=$&t_edge0 to=$&t_edge1
   meas tran vcm_hi max v(vcm) from=$&t_edge0 to=$&t_edge1

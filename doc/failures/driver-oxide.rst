@@ -21,16 +21,25 @@ at the supply sees more than 1.32 V. A kick capacitor sized for gate_a, which
 carries the output PMOS, nearly doubles the swing of gate_b.
 
 Fix: the three NMOS cascodes are gated from a bias one PMOS diode below VBST
-(1.10 V at ff_hot, 0.88 V at ss_cold), held by a 150 fF capacitor and a bleed
-of tens of nA. The output NMOS pair was widened from 5 to 9 um to keep the
-fall at ss_cold near 100 ps. The kick capacitor of gate_a is 7.5 um and that
-of gate_b 3 um, which keeps gate_b above 0.25 V at ff_hot. Two attempts
-failed and were not kept: dummy NMOS on the foot nodes gated from the inverted
-input (the inverted input moves 20 ps after the dip) and a 7 um kick on both
-sides alone (foot dips unchanged).
+(1.12 V at ff_hot, 0.90 V at ss_cold), set by a long NMOS diode of about
+0.1 uA and held by a 150 fF capacitor. A gate at VDDA through a 10 um long
+NMOS bleed drew an estimated 0.6 uA a driver from VBST at ss_cold and lowered VBST by
+14 mV, so the bleed became a diode. The output NMOS pair was widened from 5 to
+9 um to keep the fall at ss_cold near 100 ps. The kick capacitor of gate_a is
+7.5 um and that of gate_b 3 um, which keeps gate_b above 0.25 V at ff_hot. In
+the oxide testbench gate_b of the hold driver came out of power-up at 79 mV and
+stayed there until its first pulse (1.34 V across MP3), so a 1 um PMOS mirrored
+from the cascode bias now lifts it to its cascode floor. Two attempts failed
+and were not kept: dummy NMOS on the foot nodes gated from the inverted input
+(the inverted input moves 20 ps after the dip) and a 7 um kick on both sides
+alone (foot dips unchanged).
 
-Open: NMOS switches with their gate at VDDD (the sense clamp MN9) and every
-CMOS gate on VDDD logic still read 1.33 to 1.51 V at ff_hot, because their own
-nodes ring past the rails by the Miller charge of the input edges while the
-rule equals the supply. The oxide row counts only devices on or driving a
-boosted node (the walk is described in the boosted rail note).
+Open: the sense clamp MN9, gated at VDDD, reads 1.341 V in the oxide
+testbench at ff_hot. The line dips 21 mV below ground at the start of each
+rising edge, when the falling gate of the output NMOS pulls its drain down
+through the still conducting cascode. Every CMOS gate on VDDD logic rings past
+the rails in the same way (up to 1.515 V inside the kit delay cell), because
+the rule equals the ff_hot supply. The oxide row counts the devices on or
+driving a boosted node: those with a terminal on a net reached from VBST
+through device channels, where the walk stops at supplies and references and
+at the far side of an NMOS cascode or clamp.

@@ -1,0 +1,39 @@
+# placement helper: devices, wires and labels into xschem text
+import sys
+lines = ['v {xschem version=3.4.8RC file_version=1.3}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+n = {'l': 0, 'p': 0}
+def um(v):
+    return float(v.rstrip('u'))
+def mos(kind, name, x, y, w, l, note=None, ng=1):
+    W = um(w)
+    a = W * 0.34
+    p = 2 * (W + 0.34)
+    lines.append(f'C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X '
+                 f'as={a:.4g}p ad={a:.4g}p ps={p:.4g}u pd={p:.4g}u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}}')
+    if note:
+        text(note, x + 40, y + (10 if kind == 'nmos' else -30))
+def cap(name, x, y, w, l, note=None):
+    lines.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}')
+    if note:
+        text(note, x + 20, y - 10)
+def res(name, x, y, w, l, note=None):
+    lines.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={w} l={l} model=rppd body=sub! spiceprefix=X b=0 m=1}}')
+    if note:
+        text(note, x + 20, y - 10)
+def cpara(name, x, y, c, note=None):
+    lines.append(f'C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}')
+    if note:
+        text(note, x + 20, y - 10)
+def lab(x, y, net, left=True):
+    n['l'] += 1
+    lines.append(f'C {{lab_pin.sym}} {x} {y} 0 {0 if left else 1} {{name=l{n["l"]} sig_type=std_logic lab={net}}}')
+def pin(kind, x, y, net, flip=0):
+    lines.append(f'C {{{kind}.sym}} {x} {y} 0 {flip} {{name=p{n["p"]} lab={net}}}')
+    n['p'] += 1
+def wire(*pts, net=''):
+    for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
+        lines.append(f'N {x1} {y1} {x2} {y2} {{lab={net}}}')
+def text(s, x, y, size=0.2):
+    lines.append(f'T {{{s}}} {x} {y} 0 0 {size} {size} {{}}')
+def write(path):
+    open(path, 'w').write('\n'.join(lines) + '\n')
