@@ -39,7 +39,9 @@ testbench at ff_hot. The line dips 21 mV below ground at the start of each
 rising edge, when the falling gate of the output NMOS pulls its drain down
 through the still conducting cascode. Every CMOS gate on VDDD logic rings past
 the rails in the same way (up to 1.515 V inside the kit delay cell), because
-the rule equals the ff_hot supply. The oxide row counts the devices on or
+the rule equals the ff_hot supply. A dummy NMOS of 3 or 6 um on the node
+between the output NMOS pair, gated from the delayed input, moved the dip only
+from -20.8 to -20.3 mV and was not kept. The oxide row counts the devices on or
 driving a boosted node: those with a terminal on a net reached from VBST
 through device channels, where the walk stops at supplies and references and
 at the far side of an NMOS cascode or clamp.

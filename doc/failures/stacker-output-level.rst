@@ -23,5 +23,7 @@ Fix: the switch to VCM is 50 um with a 10 um kick capacitor (a kick of about
 delay after the switch to VCM so that it never holds its gate at 0 V against
 a top plate still at VBST, the lift switch is 30 um and the output switch
 60 um. A larger flying capacitor (5 pF against 4 pF) raised VBST by under
-1 mV and was not kept. With a 7 pF reservoir the droop for four line edges at
-once fell from 65 mV to 40 mV.
+1 mV and was not kept. The reservoir went from 4 pF to 9 pF: in the start-up
+testbench four line edges at once pulled VBST down by 68 mV with 4 pF at
+ss_cold, and by 62 mV with 7 pF at ff_hot, where the drivers take the most
+charge; with 9 pF the droop is 35 mV at ss_cold.

@@ -26,6 +26,8 @@ switch are kicked from VDDD logic through their own small capacitors and
 restored to VBST by a 0.5 um PMOS gated from the other capacitor's output
 switch gate, so VBST supplies only their leakage. The switches to VREFP and
 the start PMOS to VCM are on plain VDDD logic. Phases are about 1.5 ns long
-with 0.2 ns gaps and begin about 0.5 ns after each clock edge. With the
-widths of the second note (stacker-output-level) the pump settles within 20 mV
-in 24 cycles at ss_cold under six toggling drivers.
+with 0.2 ns gaps and begin about 0.5 ns after each clock edge. A 40 um PMOS
+brings VBST to VREFP before the enable (it reached only 0.82 V in 15 ns at
+10 um). With the widths of the note on the stacker's output level, each cycle
+stays within 20 mV of the same cycle one operation later from cycle 25 at
+ss_cold under six toggling drivers.
