@@ -428,7 +428,7 @@ N 460 60 420 60 {lab=}
 C {lab_pin.sym} 420 60 0 0 {name=l116 sig_type=std_logic lab=vbst}
 N 760 -740 1300 -740 {lab=}
 N 1300 -740 1500 -740 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 1300 -710 0 0 {name=CR model=cap_cmim w=77e-6 l=77e-6 m=1 spiceprefix=X}
-T {reservoir, 9 pF: four line edges at once take up to 400 fC at ff_hot} 1325 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -710 0 0 {name=CR model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+T {reservoir, 9.6 pF: four line edges at once take up to 450 fC at ff_hot} 1325 -720 0 0 0.2 0.2 {}
 N 1300 -680 1300 -660 {lab=}
 C {lab_pin.sym} 1300 -660 0 0 {name=l117 sig_type=std_logic lab=vss}

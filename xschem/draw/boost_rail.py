@@ -2,7 +2,7 @@ import sys
 from wiring import *
 
 size = dict(ws1='80u', ngs1=16, ws2='50u', ngs2=10, ws2p='20u', ws3='30u', ngs3=6, ws4='60u', ngs4=12,
-            wk2='9e-6', wk4='12.5e-6', wcf='52e-6', wcr='77e-6')
+            wk2='9e-6', wk4='12.5e-6', wcf='52e-6', wcr='80e-6')
 
 # ports, in the subckt's order
 port('ipin', (-1500, 0), 'clk')
@@ -180,7 +180,7 @@ stub((460, 60), 'vbst', dx=-40)
 
 # reservoir and output
 wire((760, -740), (1300, -740)); wire((1300, -740), (1500, -740))
-cap('CR', 1300, -710, size['wcr'], size['wcr'], 'reservoir, 9 pF: four line edges at once take up to 400 fC at ff_hot')
+cap('CR', 1300, -710, size['wcr'], size['wcr'], 'reservoir, 9.6 pF: four line edges at once take up to 450 fC at ff_hot')
 stub(P('CR', 'bot'), 'vss', dy=20)
 
 write(sys.argv[1])
