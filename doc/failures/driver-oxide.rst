@@ -34,8 +34,8 @@ and were not kept: dummy NMOS on the foot nodes gated from the inverted input
 (the inverted input moves 20 ps after the dip) and a 7 um kick on both sides
 alone (foot dips unchanged).
 
-Open: the sense clamp MN9, gated at VDDD, reads 1.341 V in the oxide
-testbench at ff_hot. The line dips 21 mV below ground at the start of each
+Open: the sense clamp MN9, gated at VDDD, reads 1.335 V in the oxide
+testbench at ff_hot (1.341 V in the scratch testbench). The line dips 21 mV below ground at the start of each
 rising edge, when the falling gate of the output NMOS pulls its drain down
 through the still conducting cascode. Every CMOS gate on VDDD logic rings past
 the rails in the same way (up to 1.515 V inside the kit delay cell), because
