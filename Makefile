@@ -58,3 +58,23 @@ test:
 # eight operations at typical, each code against its ideal
 mac: all
 	signoff sim signoff/column.toml mac --corner tt | grep -E 'code_|ideal_|worst_error|flipped|power|undecided|operations|^mac'
+
+# drawn blocks; magic writes build/layout/CELL.gds
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+drawn := readout_dac comparator
+
+.PHONY: layout layout-png
+layout: $(drawn:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# small pictures of the layouts for doc/, made from the GDS above
+layout-png: $(drawn:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py $< $@ 700

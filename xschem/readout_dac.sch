@@ -305,7 +305,3 @@ C {sg13g2_pr/cap_cmim.sym} 300 2600 0 0 {name=XCh model=cap_cmim w=2.0e-6 l=2.0e
 C {lab_pin.sym} 300 2570 0 0 {name=l191 sig_type=std_logic lab=top}
 C {lab_pin.sym} 300 2630 0 0 {name=l192 sig_type=std_logic lab=bottom_half}
 T {half-lsb unit} 340 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2600 0 0 {name=XW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 2570 0 0 {name=l193 sig_type=std_logic lab=top}
-C {lab_pin.sym} 600 2630 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {column line wire load} 640 2640 0 0 0.2 0.2 {}
