@@ -30,20 +30,23 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # unit array: 8 x 8 units inside a ring of dummies, 10 x 10 sites
-set pitch_x 5.8
+set pitch_x 6.2
 set pitch_y 4.0
 set plate 1.6
 
-# bit of each unit, top row first, column 0 on the left (h is the half-LSB unit)
+# bit of each unit, top row first, column 0 on the left (h is the half-LSB unit).
+# Point-symmetric about the centre. The units next to the dummy ring couple a
+# little less to the top plate, so each bit has half as many unit sides on the
+# ring as it has units (a corner counts twice).
 set table {
-    {4 5 3 5 5 3 5 4}
-    {4 5 3 5 5 3 5 4}
-    {4 5 2 5 5 2 5 4}
-    {4 5 0 5 5 1 5 4}
-    {4 5 1 5 5 h 5 4}
-    {4 5 2 5 5 2 5 4}
-    {4 5 3 5 5 3 5 4}
-    {4 5 3 5 5 3 5 4}
+    {5 4 3 5 5 2 4 5}
+    {4 5 4 5 3 4 5 4}
+    {5 5 3 5 5 2 5 5}
+    {1 4 5 0 5 5 4 3}
+    {3 4 5 5 h 5 4 1}
+    {5 5 2 5 5 3 5 5}
+    {4 5 4 3 5 4 5 4}
+    {5 4 2 5 5 3 4 5}
 }
 
 proc site_x {i} { return [expr {$i * $::pitch_x}] }
@@ -74,8 +77,11 @@ proc bus_y {bit} {
 }
 
 # bottom plates: a metal5 tab from each unit into the channel on its right,
+# all tabs as long as the widest channel needs so that every unit is alike,
 # one metal4 wire a bit in that channel, down to the metal3 buses.
-# Nothing of the top plate is drawn over a channel.
+# Nothing of the top plate is drawn over a channel, and metal5 on vss covers
+# the channel between the tabs: unshielded, the wires added 0.003 fF/um of
+# top-plate coupling, which made the short-wired low bits 1.5 % heavier.
 foreach bit $buses { set span($bit) {} }
 for {set a 0} {$a < 8} {incr a} {
     set i [expr {$a + 1}]
@@ -92,17 +98,30 @@ for {set a 0} {$a < 8} {incr a} {
     for {set b 0} {$b < 8} {incr b} {
         set bit [lindex $table [expr {7 - $b}] $a]
         set y [site_y [expr {$b + 1}]]
-        set wire_x [expr {$x + $plate + 0.3 + 0.42 * [lsearch $slots $bit]}]
-        rect metal5 [expr {$x + $plate - 0.1}] [expr {$y - 0.25}] [expr {$wire_x + 0.15}] [expr {$y + 0.25}]
+        set wire_x [expr {$x + $plate + 0.82 + 0.42 * [lsearch $slots $bit]}]
+        rect metal5 [expr {$x + $plate - 0.1}] [expr {$y - 0.25}] [expr {$x + $plate + 0.82 + 0.42 * 3 + 0.15}] [expr {$y + 0.25}]
         via via4 $wire_x $y 0.2 0
     }
     set k 0
     foreach bit $slots {
-        set wire_x [expr {$x + $plate + 0.3 + 0.42 * $k}]
+        set wire_x [expr {$x + $plate + 0.82 + 0.42 * $k}]
         rect metal4 [expr {$wire_x - 0.1}] [expr {[bus_y $bit] - 0.15}] [expr {$wire_x + 0.1}] [expr {[dict get $top_row $bit] + 0.15}]
         via via3 $wire_x [bus_y $bit] 0.2 0
         lappend span($bit) $wire_x
         incr k
+    }
+}
+
+# channel shield, tied to the ring at both ends by its own metal4 wire
+for {set a 0} {$a < 8} {incr a} {
+    set x [site_x [expr {$a + 1}]]
+    set shield_x [expr {$x + $plate + 0.4}]
+    rect metal4 [expr {$shield_x - 0.1}] -0.15 [expr {$shield_x + 0.1}] [expr {[site_y 9] + 0.15}]
+    for {set j 0} {$j < 9} {incr j} {
+        set low [expr {$j == 0 ? [site_y 0] : [site_y $j] + 0.49}]
+        set high [expr {$j == 8 ? [site_y 9] : [site_y [expr {$j + 1}]] - 0.49}]
+        rect metal5 [expr {$x + $plate + 0.24}] $low [expr {$x + $pitch_x - $plate - 0.24}] $high
+        via via4 $shield_x [expr {($low + $high) / 2.0}] 0.2 0
     }
 }
 
@@ -127,14 +146,19 @@ rect metal6 -0.82 -0.82 0.82 [expr {$top_y + 0.82}]
 rect metal6 [expr {$last - 0.82}] -0.82 [expr {$last + 0.82}] [expr {$top_y + 0.82}]
 via via5 [expr {$pitch_x / 2.0}] 0 0.62
 
-# top plate: topmetal1 over each column, topmetal2 up to the bus above the ring
+# top plate: a topmetal1 pad and a topvia2 on each unit, and topmetal2 over
+# each column from below the ring up to the bus above it. Every unit then has
+# the same top-plate metal around it; a topmetal1 strap along the column
+# stopped at the edge rows and left their units 1 % lighter.
 set column_top [expr {$top_y + 3.0}]
 for {set i 1} {$i < 9} {incr i} {
     set x [site_x $i]
-    rect metal6 [expr {$x - 1.0}] [expr {[site_y 1] - 0.82}] [expr {$x + 1.0}] [expr {[site_y 8] + 0.82}]
-    set middle [expr {([site_y 4] + [site_y 5]) / 2.0}]
-    via via6 $x $middle 2.0
-    rect metal7 [expr {$x - 1.0}] [expr {$middle - 1.0}] [expr {$x + 1.0}] [expr {$column_top + 2.0}]
+    for {set j 1} {$j < 9} {incr j} {
+        set y [site_y $j]
+        rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+        via via6 $x $y 1.9
+    }
+    rect metal7 [expr {$x - 1.0}] [expr {[site_y 0] - $plate}] [expr {$x + 1.0}] [expr {$column_top + 2.0}]
 }
 rect metal7 [expr {[site_x 1] - 1.0}] $column_top [expr {[site_x 8] + 1.0}] [expr {$column_top + 2.0}]
 pin top metal7 [expr {[site_x 1] - 1.0}] $column_top [expr {[site_x 8] + 1.0}] [expr {$column_top + 2.0}]
@@ -142,24 +166,26 @@ pin top metal7 [expr {[site_x 1] - 1.0}] $column_top [expr {[site_x 8] + 1.0}] [
 # bottom-plate drivers
 # order of the inverters from the left, with their nmos and pmos widths;
 # half_select drives the half-LSB unit from dummy_n, half_invert makes dummy_n
+# name, nmos and pmos width of each finger, fingers; the widths settle the
+# extracted load of each bottom plate (units and wiring) within 1.9 ns at ss_cold
 set drivers {
-    {5 2.0 4.0}
-    {4 1.0 2.0}
-    {3 0.5 1.0}
-    {2 0.3 0.6}
-    {1 0.15 0.3}
-    {0 0.15 0.3}
-    {half_select 0.3 0.3}
-    {half_invert 0.3 0.45}
+    {5 2.2 4.4 3}
+    {4 2.1 4.2 2}
+    {3 1.2 2.4 2}
+    {2 1.2 2.4 1}
+    {1 0.8 1.6 1}
+    {0 0.5 1.0 1}
+    {half_select 0.5 1.0 1}
+    {half_invert 0.3 0.45 1}
 }
-set nmos_y -18.0
-set pmos_y -11.5
+set nmos_y -24.0
+set pmos_y -14.0
 set ntap_y1 -8.6
 set ntap_y2 -7.6
-set ptap_y1 -21.5
-set ptap_y2 -20.5
-set rail_y [dict create vrefp -6.75 vrefn -22.2 vcm -22.8]
-set between_y -15.5
+set ptap_y1 -29.5
+set ptap_y2 -28.5
+set rail_y [dict create vrefp -6.75 vrefn -30.2 vcm -30.8]
+set between_y -20.4
 
 proc half_height {w} { return [expr {$w / 2.0 < 0.15 ? 0.15 : $w / 2.0}] }
 
@@ -175,41 +201,64 @@ set slot 0
 set first_x [site_x 1]
 set last_x $first_x
 foreach driver $drivers {
-    lassign $driver name wn wp
+    lassign $driver name wn wp fingers
     set x [expr {[site_x 1] + $pitch_x * $slot}]
     set last_x $x
     incr slot
 
-    box values $x $nmos_y $x $nmos_y
-    magic::gencell sg13g2::sg13_lv_nmos n_$name w $wn l 0.13 nf 1 m 1 doports 0 viasrc 0 viadrn 0 viagate 0
-    select cell n_$name
-    move to [expr {$x - [lindex [box size] 0] / 2.0}] [expr {$nmos_y - [lindex [box size] 1] / 2.0}]
-    box values $x $pmos_y $x $pmos_y
-    magic::gencell sg13g2::sg13_lv_pmos p_$name w $wp l 0.13 nf 1 m 1 doports 0 viasrc 0 viadrn 0 viagate 0
-    select cell p_$name
-    move to [expr {$x - [lindex [box size] 0] / 2.0}] [expr {$pmos_y - [lindex [box size] 1] / 2.0}]
-    select clear
+    set x0 $x
+    for {set f 0} {$f < $fingers} {incr f} {
+    set x [expr {$x0 + 1.8 * $f}]
+        box values $x $nmos_y $x $nmos_y
+        magic::gencell sg13g2::sg13_lv_nmos n_${name}_$f w $wn l 0.13 nf 1 m 1 doports 0 viasrc 0 viadrn 0 viagate 0
+        select cell n_${name}_$f
+        move to [expr {$x - [lindex [box size] 0] / 2.0}] [expr {$nmos_y - [lindex [box size] 1] / 2.0}]
+        box values $x $pmos_y $x $pmos_y
+        magic::gencell sg13g2::sg13_lv_pmos p_${name}_$f w $wp l 0.13 nf 1 m 1 doports 0 viasrc 0 viadrn 0 viagate 0
+        select cell p_${name}_$f
+        move to [expr {$x - [lindex [box size] 0] / 2.0}] [expr {$pmos_y - [lindex [box size] 1] / 2.0}]
+        select clear
 
-    # gates joined between the rows
-    set gate_low [expr {$nmos_y + [half_height $wn] + 0.14}]
-    set gate_high [expr {$pmos_y - [half_height $wp] - 0.14}]
-    rect metal1 [expr {$x - 0.13}] $gate_low [expr {$x + 0.13}] $gate_high
+        # gates joined between the rows
+        set gate_low [expr {$nmos_y + [half_height $wn] + 0.14}]
+        set gate_high [expr {$pmos_y - [half_height $wp] - 0.14}]
+        rect metal1 [expr {$x - 0.13}] $gate_low [expr {$x + 0.13}] $gate_high
 
-    # drains on the right, sources on the left
+        # drains on the right, sources on the left
+        set drain_x [expr {$x + 0.34}]
+        set source_x [expr {$x - 0.34}]
+        terminal $drain_x $nmos_y 1
+        terminal $drain_x $pmos_y 1
+        terminal $source_x $nmos_y -1
+        terminal $source_x $pmos_y -1
+        set nvia_y $nmos_y
+        set pvia_y $pmos_y
+
+        # the unused gate contacts, grown to the least metal1 area
+        set low [expr {$nmos_y - [half_height $wn] - 0.14}]
+        rect metal1 [expr {$x - 0.13}] [expr {$low - 0.36}] [expr {$x + 0.13}] $low
+        set high [expr {$pmos_y + [half_height $wp] + 0.14}]
+        rect metal1 [expr {$x - 0.13}] $high [expr {$x + 0.13}] [expr {$high + 0.36}]
+
+        if {$f > 0} {
+            rect metal2 [expr {$drain_x - 0.1}] [expr {$nvia_y - 0.1}] [expr {$drain_x + 0.1}] [expr {$pvia_y + 0.1}]
+            set ry [dict get $rail_y vrefn]
+            rect metal2 [expr {$source_x - 0.1}] [expr {$ry - 0.15}] [expr {$source_x + 0.1}] [expr {$nvia_y + 0.1}]
+            via via2 $source_x $ry
+            set ry [dict get $rail_y vrefp]
+            rect metal2 [expr {$source_x - 0.1}] [expr {$pvia_y - 0.1}] [expr {$source_x + 0.1}] [expr {$ry + 0.15}]
+            via via2 $source_x $ry
+        }
+    }
+
+    # fingers side by side: gates and drains joined between the rows
+    if {$fingers > 1} {
+        rect metal1 [expr {$x0 - 0.13}] [expr {$between_y - 0.13}] [expr {$x + 0.13}] [expr {$between_y + 0.13}]
+        rect metal2 [expr {$x0 + 0.24}] [expr {$between_y + 0.7}] [expr {$drain_x + 0.1}] [expr {$between_y + 0.9}]
+    }
+    set x $x0
     set drain_x [expr {$x + 0.34}]
     set source_x [expr {$x - 0.34}]
-    terminal $drain_x $nmos_y 1
-    terminal $drain_x $pmos_y 1
-    terminal $source_x $nmos_y -1
-    terminal $source_x $pmos_y -1
-    set nvia_y $nmos_y
-    set pvia_y $pmos_y
-
-    # the unused gate contacts, grown to the least metal1 area
-    set low [expr {$nmos_y - [half_height $wn] - 0.14}]
-    rect metal1 [expr {$x - 0.13}] [expr {$low - 0.36}] [expr {$x + 0.13}] $low
-    set high [expr {$pmos_y + [half_height $wp] + 0.14}]
-    rect metal1 [expr {$x - 0.13}] $high [expr {$x + 0.13}] [expr {$high + 0.36}]
 
     switch $name {
         half_invert {
@@ -281,7 +330,7 @@ dict for {net y} $rail_y {
 }
 
 # nwell with its tap on vdd, substrate tap on vss
-rect nwell [expr {$first_x - 1.5}] -14.4 [expr {$last_x + 1.5}] -7.2
+rect nwell [expr {$first_x - 1.5}] -18.9 [expr {$last_x + 1.5}] -7.2
 rect nsd [expr {$first_x - 1.0}] $ntap_y1 [expr {$last_x + 1.0}] $ntap_y2
 rect nsc [expr {$first_x - 0.8}] [expr {$ntap_y1 + 0.2}] [expr {$last_x + 0.8}] [expr {$ntap_y2 - 0.2}]
 rect metal1 [expr {$first_x - 0.8}] [expr {$ntap_y1 + 0.2}] [expr {$last_x + 0.8}] [expr {$ntap_y2 - 0.2}]
