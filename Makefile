@@ -62,7 +62,7 @@ mac: all
 # drawn blocks; magic writes build/layout/CELL.gds
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-drawn := readout_dac comparator
+drawn := readout_dac
 
 .PHONY: layout layout-png
 layout: $(drawn:%=build/layout/%.gds)
