@@ -1,0 +1,384 @@
+drc off
+snap internal
+units microns
+cellname rename (UNNAMED) comparator
+load comparator -silent
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# a via centred on x y with pads of both metals
+array set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+proc via {type x y} {
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    paint $type
+    foreach metal $::via_metals($type) {
+        rect $metal [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Every device is a single finger with its gate contact on top. Sources and
+# drains go down in metal2 to the channel below their row, gates go up to the
+# channel above; each channel holds one metal3 track a net, and a net in more
+# than one channel, or a port, runs on its own metal4 spine on the right.
+
+# rows from the bottom: kind, then name, width, length, source, gate, drain.
+# Fingers of one device carry its name and a number; d is a dummy on vss.
+set rows {
+    {nmos
+        tap 1 0 vss vss vss
+        d_pair_1 5 0.25 vss vss vss
+        m1_1 5 0.25 tail inp drain_p
+        m2_1 5 0.25 tail inn drain_n
+        m2_2 5 0.25 tail inn drain_n
+        m1_2 5 0.25 tail inp drain_p
+        m1_3 5 0.25 tail inp drain_p
+        m2_3 5 0.25 tail inn drain_n
+        m2_4 5 0.25 tail inn drain_n
+        m1_4 5 0.25 tail inp drain_p
+        d_pair_2 5 0.25 vss vss vss
+        gap 0.6 0 - - -
+        m3_1 5 0.25 drain_p cascode amp_n
+        m4_1 5 0.25 drain_n cascode amp_p
+        m4_2 5 0.25 drain_n cascode amp_p
+        m3_2 5 0.25 drain_p cascode amp_n
+        m3_3 5 0.25 drain_p cascode amp_n
+        m4_3 5 0.25 drain_n cascode amp_p
+        m4_4 5 0.25 drain_n cascode amp_p
+        m3_4 5 0.25 drain_p cascode amp_n
+    }
+    {nmos
+        tap 1 0 vss vss vss
+        m5_1 5 1 vss ibias tail
+        m5_2 5 1 vss ibias tail
+        m5_3 5 1 vss ibias tail
+        m5_4 5 1 vss ibias tail
+        m6_1 5 1 vss ibias ibias
+        m6_2 5 1 vss ibias ibias
+        m5_5 5 1 vss ibias tail
+        m5_6 5 1 vss ibias tail
+        m5_7 5 1 vss ibias tail
+        m5_8 5 1 vss ibias tail
+        m10 1 1 vss ibias bias_p
+        m7 0.2 2 tail cascode cascode
+    }
+    {nmos
+        tap 1 0 vss vss vss
+        inverter1 1 0.13 vss autozero az_b
+        inverter2 2 0.13 vss az_b az_late
+        inverter3 2 0.13 vss az_late az_late_b
+        column_1 4.5 0.35 inn az_late inp
+        column_2 4.5 0.35 inn az_late inp
+        dummy 3.75 0.35 inp az_late_b inp
+        hold_p 2 0.35 inn autozero hold_p
+        short 2 0.35 hold_n autozero hold_p
+        hold_n 2 0.35 inn autozero hold_n
+        latch_tail 2 0.13 vss latch l_tail
+        d_latch_1 2 0.5 vss vss vss
+        latch_m1_1 2 0.5 l_tail hold_p l_drain_p
+        latch_m2_1 2 0.5 l_tail hold_n l_drain_n
+        latch_m2_2 2 0.5 l_tail hold_n l_drain_n
+        latch_m1_2 2 0.5 l_tail hold_p l_drain_p
+        d_latch_2 2 0.5 vss vss vss
+        latch_m3 1 0.25 l_drain_p reset_n set_n
+        latch_m4 1 0.25 l_drain_n set_n reset_n
+        latch_m21 0.5 0.13 vss set_n set
+        latch_m23 0.5 0.13 vss reset_n reset
+        latch_m25 0.5 0.13 vss set set_b
+        latch_m27 0.5 0.13 vss reset reset_b
+        latch_m14 1 0.13 stack_p set_b decision
+        latch_m15 1 0.13 vss decision_n stack_p
+        latch_m18 1 0.13 stack_n reset_b decision_n
+        latch_m19 1 0.13 vss decision stack_n
+    }
+    {pmos
+        tap 1 0 vdd vdd vdd
+        m8 1 2 vdd bias_p cascode
+        m9 1 2 vdd bias_p bias_p
+        inverter1 2 0.13 vdd autozero az_b
+        inverter2 4 0.13 vdd az_b az_late
+        inverter3 4 0.13 vdd az_late az_late_b
+        column_1 4.5 0.13 inn az_late_b inp
+        column_2 4.5 0.13 inn az_late_b inp
+        column_3 4.5 0.13 inn az_late_b inp
+        column_4 4.5 0.13 inn az_late_b inp
+        dummy_1 4.5 0.13 inp az_late inp
+        dummy_2 4.5 0.13 inp az_late inp
+        hold_p 4 0.13 inn az_b hold_p
+        short 4 0.13 hold_n az_b hold_p
+        hold_n 4 0.13 inn az_b hold_n
+        latch_m9 0.5 0.13 vdd latch l_drain_p
+        latch_m7 0.5 0.13 vdd latch set_n
+        latch_m5 1 0.25 vdd reset_n set_n
+        latch_m6 1 0.25 vdd set_n reset_n
+        latch_m8 0.5 0.13 vdd latch reset_n
+        latch_m10 0.5 0.13 vdd latch l_drain_n
+        latch_m20 1 0.13 vdd set_n set
+        latch_m22 1 0.13 vdd reset_n reset
+        latch_m24 1 0.13 vdd set set_b
+        latch_m26 1 0.13 vdd reset reset_b
+        latch_m12 1 0.13 vdd set_b decision
+        latch_m13 1 0.13 vdd decision_n decision
+        latch_m16 1 0.13 vdd reset_b decision_n
+        latch_m17 1 0.13 vdd decision decision_n
+    }
+}
+
+set ports {inp inn autozero latch ibias decision vdd vss}
+
+# the two loads lie below the rows, the storage capacitors above them
+set row_base 0.0
+set track_pitch 0.6
+set gap 0.5
+
+# sources and drains sit l/2 + 0.19 from the gate centre (0.22 on a 0.2 um finger),
+# the diffusion is centred 0.095 below the origin, the gate pad spans 0.075 to 0.365 above it
+proc contact_offset {w l} { return [expr {$l / 2.0 + ($w < 0.3 ? 0.22 : 0.19)}] }
+proc half_width {w l} { return [expr {$l / 2.0 + ($w < 0.3 ? 0.37 : 0.34)}] }
+
+# x of each finger, and the nets of each channel: channel k lies below row k
+set channel_count [expr {[llength $rows] + 1}]
+for {set k 0} {$k < $channel_count} {incr k} {
+    set low($k) {}
+    set high($k) {}
+}
+set right 0.0
+set r 0
+foreach row $rows {
+    set kind [lindex $row 0]
+    set x 0.0
+    set previous 0.0
+    set placed($r) {}
+    foreach {name w l s g d} [lrange $row 1 end] {
+        if {$name eq "gap"} {
+            set x [expr {$x + $w}]
+            continue
+        }
+        if {$name eq "tap"} {
+            set hw 0.5
+        } else {
+            set hw [half_width $w $l]
+        }
+        set x [expr {$x + $previous + $hw + $gap}]
+        set previous $hw
+        lappend placed($r) [list $name $w $l $s $g $d $x]
+        foreach net [list $s $d] {
+            if {[lsearch $high($r) $net] < 0} { lappend high($r) $net }
+        }
+        if {$name ne "tap" && [lsearch $low([expr {$r + 1}]) $g] < 0} {
+            lappend low([expr {$r + 1}]) $g
+        }
+    }
+    set right [expr {max($right, $x + $previous)}]
+    incr r
+}
+# the loads' terminals rise into channel 0
+lappend low(0) vdd amp_n amp_p
+
+# tracks: gate nets in the lower half of a channel, drain and source nets in the
+# upper half, so that no rising drop meets a falling one. A net in both halves
+# gets a track in each, joined on its spine.
+proc order {k} {
+    set tracks {}
+    foreach net $::low($k) { lappend tracks [list $net low] }
+    foreach net $::high($k) { lappend tracks [list $net high] }
+    return $tracks
+}
+
+# heights: each row is as tall as its widest finger plus the gate pad
+set y $row_base
+set load_y [expr {$y - 1.0}]
+for {set k 0} {$k < $channel_count} {incr k} {
+    set tracks($k) [order $k]
+    set y [expr {$y + 0.8}]
+    set n 0
+    foreach track $tracks($k) {
+        set track_y($k,[join $track ,]) [expr {$y + $track_pitch * $n}]
+        incr n
+    }
+    set y [expr {$y + $track_pitch * max($n - 1, 0) + 0.8}]
+    if {$k < [llength $rows]} {
+        set tallest 1.0
+        foreach finger $placed($k) {
+            set tallest [expr {max($tallest, [lindex $finger 1])}]
+        }
+        set row_bottom($k) $y
+        set y [expr {$y + $tallest + 0.6}]
+        set row_top($k) $y
+        set y [expr {$y + 0.3}]
+    }
+}
+set top_y $y
+
+# each net's reach in every channel
+proc reach {k net x} {
+    global span
+    if {![info exists span($k,$net)]} { set span($k,$net) [list $x $x] }
+    lassign $span($k,$net) a b
+    set span($k,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+
+# a metal2 drop from y0 to the track of net in channel k
+proc drop {k net part x y0} {
+    set y1 $::track_y($k,$net,$part)
+    rect metal2 [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}]
+    via via2 $x $y1
+    reach $k $net,$part $x
+}
+
+# one generated cell for each kind and size, placed by its origin
+proc place {kind w l name x y} {
+    set key $kind,$w,$l
+    if {![info exists ::made($key)]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_$kind made w $w l $l nf 1 m 1 doports 0 botc 0
+        set ::made($key) [instance list celldef made]
+        select cell made
+        delete
+    }
+    box values $x $y $x $y
+    getcell $::made($key) child 0 0
+    identify $name
+    select clear
+}
+
+# fingers
+set r 0
+foreach row $rows {
+    set kind [lindex $row 0]
+    foreach finger $placed($r) {
+        lassign $finger name w l s g d x
+        set bottom $row_bottom($r)
+        if {$name eq "tap"} {
+            # substrate or well tap, one micron wide, a column beside the row
+            set diffusion [expr {$kind eq "nmos" ? "psd" : "nsd"}]
+            set cut [expr {$kind eq "nmos" ? "psc" : "nsc"}]
+            set top [expr {$row_top($r) - 0.6}]
+            rect $diffusion [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
+            rect $cut [expr {$x - 0.3}] [expr {$bottom + 0.2}] [expr {$x + 0.3}] [expr {$top - 0.2}]
+            rect metal1 [expr {$x - 0.3}] [expr {$bottom + 0.2}] [expr {$x + 0.3}] [expr {$top - 0.2}]
+            via via1 $x [expr {$bottom + 0.4}]
+            drop $r $s high $x [expr {$bottom + 0.4}]
+            continue
+        }
+        set origin_y [expr {$bottom + $w / 2.0 + 0.095}]
+        place $kind $w $l ${name}_$r $x $origin_y
+        set offset [contact_offset $w $l]
+        set contact_bottom [expr {$bottom + min(0.25, $w / 2.0)}]
+        drop $r $s high [expr {$x - $offset}] $contact_bottom
+        drop $r $d high [expr {$x + $offset}] $contact_bottom
+        drop [expr {$r + 1}] $g low $x [expr {$bottom + $w + 0.2}]
+    }
+    incr r
+}
+
+# loads: two rppd bars below channel 0, vdd on the left, each offset by 1 um so
+# that the four terminals rise at their own x
+set centre [expr {$right / 2.0}]
+box values 0 0 0 0
+magic::gencell sg13g2::rppd made w 0.5 l 36 bar 0 guard 0 doports 0
+set load [instance list celldef made]
+select cell made
+delete
+foreach {name net y shift} {load_n amp_n -1.2 0.0 load_p amp_p -3.4 1.0} {
+    set x [expr {$centre + $shift}]
+    box values $x $y $x $y
+    getcell $load 90 child 0 0
+    identify $name
+    select clear
+    drop 0 vdd low [expr {$x - 18.24}] $y
+    drop 0 $net low [expr {$x + 18.24}] $y
+}
+
+# storage capacitors above the rows, mirrored about the centre; each bottom
+# plate is reached from its spine under the plate centre, each top plate by a
+# topmetal1 tab on its outer side
+set cap_y [expr {$top_y + 1.5 + 6.35}]
+set cap_top [expr {$cap_y + 6.35}]
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim made w 11.5 l 11.5 doports 0
+set store [instance list celldef made]
+select cell made
+delete
+foreach {name bottom top side} {store_p amp_p hold_p -1 store_n amp_n hold_n 1} {
+    set x [expr {$centre + 7.25 * $side}]
+    box values $x $cap_y $x $cap_y
+    getcell $store child 0 0
+    identify $name
+    select clear
+    rect metal6 [expr {$x - 5.75}] [expr {$cap_y - 5.75}] [expr {$x + 5.75}] [expr {$cap_y + 5.75}]
+    set tab_x [expr {$x + 7.4 * $side}]
+    rect metal6 [expr {min($x, $tab_x + 0.7 * $side)}] [expr {$cap_y - 0.9}] [expr {max($x, $tab_x + 0.7 * $side)}] [expr {$cap_y + 0.9}]
+    rect via5 [expr {$tab_x - 0.31}] [expr {$cap_y - 0.31}] [expr {$tab_x + 0.31}] [expr {$cap_y + 0.31}]
+    rect metal5 [expr {$tab_x - 0.45}] [expr {$cap_y - 1.45}] [expr {$tab_x + 0.45}] [expr {$cap_y + 0.45}]
+    rect via4 [expr {$tab_x - 0.1}] [expr {$cap_y - 1.2}] [expr {$tab_x + 0.1}] [expr {$cap_y - 1.0}]
+    set spine($top) $tab_x
+    set spine_end($top) [expr {$cap_y - 0.95}]
+    rect via4 [expr {$x - 0.1}] [expr {$cap_y - 5.0}] [expr {$x + 0.1}] [expr {$cap_y - 4.8}]
+    set spine($bottom) $x
+    set spine_end($bottom) [expr {$cap_y - 4.75}]
+}
+
+# spines: every port, and every net on more than one track
+set nets {}
+for {set k 0} {$k < $channel_count} {incr k} {
+    foreach track $tracks($k) {
+        set net [lindex $track 0]
+        if {[lsearch $nets $net] < 0} { lappend nets $net }
+        lappend on($net) [list $k [lindex $track 1]]
+    }
+}
+set x [expr {$right + 1.5}]
+foreach net $nets {
+    if {[info exists spine($net)]} continue
+    if {[llength $on($net)] > 1 || [lsearch $ports $net] >= 0} {
+        set spine($net) $x
+        set x [expr {$x + 0.8}]
+    }
+}
+set outer $x
+
+# tracks, run on to their spine
+foreach net $nets {
+    set low_y 1e9
+    set high_y -1e9
+    foreach place $on($net) {
+        lassign $place k part
+        lassign $span($k,$net,$part) a b
+        set y $track_y($k,$net,$part)
+        if {[info exists spine($net)]} {
+            set a [expr {min($a, $spine($net))}]
+            set b [expr {max($b, $spine($net))}]
+            via via3 $spine($net) $y
+        }
+        rect metal3 [expr {$a - 0.15}] [expr {$y - 0.15}] [expr {$b + 0.15}] [expr {$y + 0.15}]
+        set low_y [expr {min($low_y, $y)}]
+        set high_y [expr {max($high_y, $y)}]
+    }
+    if {[info exists spine($net)]} {
+        if {[info exists spine_end($net)]} { set high_y $spine_end($net) }
+        set x $spine($net)
+        rect metal4 [expr {$x - 0.15}] [expr {$low_y - 0.15}] [expr {$x + 0.15}] [expr {$high_y + 0.15}]
+        if {[lsearch $ports $net] >= 0} {
+            pin $net metal4 [expr {$x - 0.15}] [expr {$high_y - 0.15}] [expr {$x + 0.15}] [expr {$high_y + 0.15}]
+        }
+    }
+}
+
+# n-well over the pmos row
+set last [expr {[llength $rows] - 1}]
+rect nwell -0.6 [expr {$row_bottom($last) - 0.6}] [expr {$right + 0.6}] [expr {$row_top($last) - 0.1}]
+
+select top cell
+file mkdir build/layout
+cellname filepath comparator build/layout
+gds write build/layout/comparator.gds
+quit -noprompt
