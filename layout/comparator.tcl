@@ -54,6 +54,7 @@ set rows {
         m4_3 5 0.25 drain_n cascode amp_p
         m4_4 5 0.25 drain_n cascode amp_p
         m3_4 5 0.25 drain_p cascode amp_n
+        tap 1 0 vss vss vss
     }
     {nmos
         tap 1 0 vss vss vss
@@ -69,6 +70,7 @@ set rows {
         m5_8 5 1 vss ibias tail
         m10 1 1 vss ibias bias_p
         m7 0.2 2 tail cascode cascode
+        tap 1 0 vss vss vss
     }
     {nmos
         tap 1 0 vss vss vss
@@ -98,6 +100,7 @@ set rows {
         latch_m15 1 0.13 vss decision_n stack_p
         latch_m18 1 0.13 stack_n reset_b decision_n
         latch_m19 1 0.13 vss decision stack_n
+        tap 1 0 vss vss vss
     }
     {pmos
         tap 1 0 vdd vdd vdd
@@ -112,6 +115,7 @@ set rows {
         column_4 4.5 0.13 inn az_late_b inp
         dummy_1 4.5 0.13 inp az_late inp
         dummy_2 4.5 0.13 inp az_late inp
+        tap 1 0 vdd vdd vdd
         hold_p 4 0.13 inn az_b hold_p
         short 4 0.13 hold_n az_b hold_p
         hold_n 4 0.13 inn az_b hold_n
@@ -129,6 +133,7 @@ set rows {
         latch_m13 1 0.13 vdd decision_n decision
         latch_m16 1 0.13 vdd reset_b decision_n
         latch_m17 1 0.13 vdd decision decision_n
+        tap 1 0 vdd vdd vdd
     }
 }
 
@@ -211,7 +216,7 @@ for {set k 0} {$k < $channel_count} {incr k} {
             set tallest [expr {max($tallest, [lindex $finger 1])}]
         }
         set row_bottom($k) $y
-        set y [expr {$y + $tallest + 0.6}]
+        set y [expr {$y + $tallest + 0.9}]
         set row_top($k) $y
         set y [expr {$y + 0.3}]
     }
@@ -239,7 +244,8 @@ proc place {kind w l name x y} {
     set key $kind,$w,$l
     if {![info exists ::made($key)]} {
         box values 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_$kind made w $w l $l nf 1 m 1 doports 0 botc 0
+        magic::gencell sg13g2::sg13_lv_$kind made w $w l $l nf 1 m 1 doports 0 botc 0 viagate 0 \
+            polycov [expr {$w < 0.3 ? 30 : 100}]
         set ::made($key) [instance list celldef made]
         select cell made
         delete
@@ -261,7 +267,7 @@ foreach row $rows {
             # substrate or well tap, one micron wide, a column beside the row
             set diffusion [expr {$kind eq "nmos" ? "psd" : "nsd"}]
             set cut [expr {$kind eq "nmos" ? "psc" : "nsc"}]
-            set top [expr {$row_top($r) - 0.6}]
+            set top [expr {$row_top($r) - 0.9}]
             rect $diffusion [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
             rect $cut [expr {$x - 0.3}] [expr {$bottom + 0.2}] [expr {$x + 0.3}] [expr {$top - 0.2}]
             rect metal1 [expr {$x - 0.3}] [expr {$bottom + 0.2}] [expr {$x + 0.3}] [expr {$top - 0.2}]
@@ -275,7 +281,20 @@ foreach row $rows {
         set contact_bottom [expr {$bottom + min(0.25, $w / 2.0)}]
         drop $r $s high [expr {$x - $offset}] $contact_bottom
         drop $r $d high [expr {$x + $offset}] $contact_bottom
-        drop [expr {$r + 1}] $g low $x [expr {$bottom + $w + 0.2}]
+
+        # gate via 0.4 above the contact, clear of the drain and source vias
+        set gate_y [expr {$bottom + $w + 0.22}]
+        rect metal1 [expr {$x - 0.15}] $gate_y [expr {$x + 0.15}] [expr {$gate_y + 0.55}]
+        via via1 $x [expr {$gate_y + 0.4}]
+        drop [expr {$r + 1}] $g low $x [expr {$gate_y + 0.4}]
+
+        # the contacts of a 0.2 um finger are short of metal1 area
+        if {$w < 0.3} {
+            foreach side {-1 1} {
+                set c [expr {$x + $side * $offset}]
+                rect metal1 [expr {$c - 0.15}] [expr {$bottom - 0.15}] [expr {$c + 0.15}] [expr {$bottom + 0.25}]
+            }
+        }
     }
     incr r
 }
@@ -283,6 +302,7 @@ foreach row $rows {
 # loads: two rppd bars below channel 0, vdd on the left, each offset by 1 um so
 # that the four terminals rise at their own x
 set centre [expr {$right / 2.0}]
+puts "rows [format %.2f $right] um wide, top at [format %.2f $top_y] um"
 box values 0 0 0 0
 magic::gencell sg13g2::rppd made w 0.5 l 36 bar 0 guard 0 doports 0
 set load [instance list celldef made]

@@ -5,10 +5,6 @@ xlatch hold_p hold_n latch decision decision_n vdd vss latch
 * output offset storage, bottom plates on the preamp side
 xstore_p hold_p amp_p cap_cmim w=11.5u l=11.5u m=1
 xstore_n hold_n amp_n cap_cmim w=11.5u l=11.5u m=1
-xwire_ap amp_p vss cparasitic c=3f
-xwire_an amp_n vss cparasitic c=3f
-xwire_hp hold_p vss cparasitic c=2f
-xwire_hn hold_n vss cparasitic c=2f
 
 * autozero phases
 * The hold switches open on autozero itself and the column switch two gates later,

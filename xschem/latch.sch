@@ -77,14 +77,6 @@ C {lab_pin.sym} 220 770 0 0 {name=l75 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 830 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l77 sig_type=std_logic lab=vss}
 T {clocked tail} 260 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l80 sig_type=std_logic lab=set_n}
-C {lab_pin.sym} 800 30 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {regenerative node wire} 840 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l84 sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 1000 30 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {regenerative node wire} 1040 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 600 0 0 {name=l88 sig_type=std_logic lab=set_n}
 C {lab_pin.sym} 1620 570 0 0 {name=l89 sig_type=std_logic lab=vdd}
@@ -182,3 +174,13 @@ C {lab_pin.sym} 2420 370 0 0 {name=l180 sig_type=std_logic lab=stack_n}
 C {lab_pin.sym} 2420 430 0 0 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 400 0 0 {name=l182 sig_type=std_logic lab=vss}
 T {nand, reset side} 2460 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 800 0 0 {name=MD1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -420 800 0 0 {name=ld1-200 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 770 0 0 {name=ld120-30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 830 0 0 {name=ld12030 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 800 0 0 {name=ld1200 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 800 0 0 {name=MD2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -320 800 0 0 {name=ld2-200 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 770 0 0 {name=ld220-30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 830 0 0 {name=ld22030 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 800 0 0 {name=ld2200 sig_type=std_logic lab=vss}

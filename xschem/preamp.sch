@@ -19,14 +19,6 @@ C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2 w=0.5e-6 l=36e-6 model=rppd body=vss s
 C {lab_pin.sym} 400 -30 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 30 0 0 {name=l19 sig_type=std_logic lab=outp}
 T {matches R1} 440 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l22 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 800 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {output wire} 840 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l26 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1000 30 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {output wire} 1040 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -20 200 0 0 {name=l30 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 20 170 0 0 {name=l31 sig_type=std_logic lab=outn}
@@ -87,3 +79,13 @@ C {lab_pin.sym} 1620 370 0 0 {name=l85 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 1620 430 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 400 0 0 {name=l87 sig_type=std_logic lab=vss}
 T {ibias over 10} 1660 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 800 0 0 {name=MD1 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -420 800 0 0 {name=ld1-200 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 770 0 0 {name=ld120-30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 830 0 0 {name=ld12030 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 800 0 0 {name=ld1200 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 800 0 0 {name=MD2 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -320 800 0 0 {name=ld2-200 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 770 0 0 {name=ld220-30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 830 0 0 {name=ld22030 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 800 0 0 {name=ld2200 sig_type=std_logic lab=vss}
