@@ -356,15 +356,51 @@ for {set k 0} {$k < $channel_count} {incr k} {
         lappend on($net) [list $k [lindex $track 1]]
     }
 }
-set x [expr {$right + 1.5}]
+
+# Each spine stands near the middle of its net's tracks, moved sideways in
+# steps of 0.8 um until it clears every spine beside it in height; spines on
+# the right of the rows gave the latch nodes 50 fF of track each.
+proc extent {net} {
+    set a 1e9
+    set b -1e9
+    set low 1e9
+    set high -1e9
+    foreach place $::on($net) {
+        lassign $place k part
+        lassign $::span($k,$net,$part) left right
+        set a [expr {min($a, $left)}]
+        set b [expr {max($b, $right)}]
+        set y $::track_y($k,$net,$part)
+        set low [expr {min($low, $y)}]
+        set high [expr {max($high, $y)}]
+    }
+    if {[info exists ::spine_end($net)]} { set high $::spine_end($net) }
+    return [list [expr {($a + $b) / 2.0}] [expr {$low - 0.5}] [expr {$high + 0.5}]]
+}
+set taken {}
+foreach net [array names spine] {
+    lassign [extent $net] middle reach_low reach_high
+    lappend taken [list $spine($net) $reach_low $reach_high]
+}
 foreach net $nets {
     if {[info exists spine($net)]} continue
-    if {[llength $on($net)] > 1 || [lsearch $ports $net] >= 0} {
-        set spine($net) $x
-        set x [expr {$x + 0.8}]
+    if {[llength $on($net)] < 2 && [lsearch $ports $net] < 0} continue
+    lassign [extent $net] middle reach_low reach_high
+    for {set step 0} {$step < 200} {incr step} {
+        set x [expr {$middle + 0.8 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        set clear 1
+        foreach other $taken {
+            lassign $other ox olow ohigh
+            if {abs($x - $ox) < 0.8 && $reach_low < $ohigh && $olow < $reach_high} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} break
     }
+    set spine($net) $x
+    lappend taken [list $x $reach_low $reach_high]
 }
-set outer $x
 
 # tracks, run on to their spine
 foreach net $nets {
