@@ -83,6 +83,28 @@ set rows {
         hold_p 2 0.35 inn autozero hold_p
         short 2 0.35 hold_n autozero hold_p
         hold_n 2 0.35 inn autozero hold_n
+        tap 1 0 vss vss vss
+    }
+    {pmos
+        tap 1 0 vdd vdd vdd
+        m8 1 2 vdd bias_p cascode
+        m9 1 2 vdd bias_p bias_p
+        inverter1 2 0.13 vdd autozero az_b
+        inverter2 4 0.13 vdd az_b az_late
+        inverter3 4 0.13 vdd az_late az_late_b
+        column_1 4.5 0.13 inn az_late_b inp
+        column_2 4.5 0.13 inn az_late_b inp
+        column_3 4.5 0.13 inn az_late_b inp
+        column_4 4.5 0.13 inn az_late_b inp
+        dummy_1 4.5 0.13 inp az_late inp
+        dummy_2 4.5 0.13 inp az_late inp
+        hold_p 4 0.13 inn az_b hold_p
+        short 4 0.13 hold_n az_b hold_p
+        hold_n 4 0.13 inn az_b hold_n
+        tap 1 0 vdd vdd vdd
+    }
+    {nmos
+        tap 1 0 vss vss vss
         latch_tail 2 0.13 vss latch l_tail
         d_latch_1 2 0.5 vss vss vss
         latch_m1_1 2 0.5 l_tail hold_p l_drain_p
@@ -104,21 +126,6 @@ set rows {
     }
     {pmos
         tap 1 0 vdd vdd vdd
-        m8 1 2 vdd bias_p cascode
-        m9 1 2 vdd bias_p bias_p
-        inverter1 2 0.13 vdd autozero az_b
-        inverter2 4 0.13 vdd az_b az_late
-        inverter3 4 0.13 vdd az_late az_late_b
-        column_1 4.5 0.13 inn az_late_b inp
-        column_2 4.5 0.13 inn az_late_b inp
-        column_3 4.5 0.13 inn az_late_b inp
-        column_4 4.5 0.13 inn az_late_b inp
-        dummy_1 4.5 0.13 inp az_late inp
-        dummy_2 4.5 0.13 inp az_late inp
-        tap 1 0 vdd vdd vdd
-        hold_p 4 0.13 inn az_b hold_p
-        short 4 0.13 hold_n az_b hold_p
-        hold_n 4 0.13 inn az_b hold_n
         latch_m9 0.5 0.13 vdd latch l_drain_p
         latch_m7 0.5 0.13 vdd latch set_n
         latch_m5 1 0.25 vdd reset_n set_n
@@ -139,9 +146,9 @@ set rows {
 
 set ports {inp inn autozero latch ibias decision vdd vss}
 
-# the two loads lie below the rows, the storage capacitors above them
+# the two loads and below them the storage capacitors lie under the rows
 set row_base 0.0
-set track_pitch 0.6
+set track_pitch 0.8
 set gap 0.5
 
 # sources and drains sit l/2 + 0.19 from the gate centre (0.22 on a 0.2 um finger),
@@ -185,16 +192,103 @@ foreach row $rows {
     set right [expr {max($right, $x + $previous)}]
     incr r
 }
+# each net's reach in every channel
+proc reach {k net x} {
+    global span
+    if {![info exists span($k,$net)]} { set span($k,$net) [list $x $x] }
+    lassign $span($k,$net) a b
+    set span($k,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+
 # the loads' terminals rise into channel 0
 lappend low(0) vdd amp_n amp_p
+set centre [expr {$right / 2.0}]
+foreach {net x} [list vdd [expr {$centre - 18.24}] vdd [expr {$centre - 17.24}] amp_n [expr {$centre + 18.24}] amp_p [expr {$centre + 19.24}]] {
+    reach 0 $net,low $x
+}
 
-# tracks: gate nets in the lower half of a channel, drain and source nets in the
-# upper half, so that no rising drop meets a falling one. A net in both halves
-# gets a track in each, joined on its spine.
+# where each drop meets its track
+set r 0
+foreach row $rows {
+    foreach finger $placed($r) {
+        lassign $finger name w l s g d x
+        if {$name eq "tap"} {
+            reach $r $s,high $x
+            continue
+        }
+        set offset [contact_offset $w $l]
+        reach $r $s,high [expr {$x - $offset}]
+        reach $r $d,high [expr {$x + $offset}]
+        reach [expr {$r + 1}] $g,low $x
+    }
+    incr r
+}
+
+# spines of the storage capacitor plates, fixed by the capacitors below the loads
+foreach {net x} [list amp_p [expr {$centre - 7.25}] hold_p [expr {$centre - 14.65}] amp_n [expr {$centre + 7.25}] hold_n [expr {$centre + 14.65}]] {
+    set spine($net) $x
+}
+
+# Every net on more than one track, and every port, gets a metal4 spine near
+# the middle of its reach, at most four steps of 0.8 um to either side.
+set window 4.0
+foreach key [array names span] {
+    lassign [split $key ,] k net part
+    lappend on($net) [list $k $part]
+}
+foreach net [array names on] {
+    if {[llength $on($net)] < 2 && [lsearch $ports $net] < 0} continue
+    set a 1e9
+    set b -1e9
+    foreach place $on($net) {
+        lassign $place k part
+        lassign $span($k,$net,$part) west east
+        set a [expr {min($a, $west)}]
+        set b [expr {max($b, $east)}]
+    }
+    set middle($net) [expr {($a + $b) / 2.0}]
+}
+
+# Tracks: gate nets in the lower half of a channel, drain and source nets in
+# the upper half, so that no rising drop meets a falling one; a net in both
+# halves gets a track in each, joined on its spine. Tracks whose reach, with
+# the room their spine may take, is apart share a level.
 proc order {k} {
     set tracks {}
-    foreach net $::low($k) { lappend tracks [list $net low] }
-    foreach net $::high($k) { lappend tracks [list $net high] }
+    set level 0
+    foreach part {low high} {
+        set items {}
+        foreach net [set ::${part}($k)] {
+            lassign $::span($k,$net,$part) a b
+            if {[info exists ::spine($net)]} {
+                set a [expr {min($a, $::spine($net))}]
+                set b [expr {max($b, $::spine($net))}]
+            } elseif {[info exists ::middle($net)]} {
+                set a [expr {min($a, $::middle($net) - $::window)}]
+                set b [expr {max($b, $::middle($net) + $::window)}]
+            }
+            lappend items [list $net [expr {$a - 0.6}] [expr {$b + 0.6}]]
+        }
+        set ends {}
+        foreach item [lsort -real -index 1 $items] {
+            lassign $item net a b
+            set found -1
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lindex $ends $i] < $a - 0.5} {
+                    set found $i
+                    break
+                }
+            }
+            if {$found < 0} {
+                lappend ends $b
+                set found [expr {[llength $ends] - 1}]
+            } else {
+                lset ends $found $b
+            }
+            lappend tracks [list $net $part [expr {$level + $found}]]
+        }
+        incr level [llength $ends]
+    }
     return $tracks
 }
 
@@ -206,8 +300,9 @@ for {set k 0} {$k < $channel_count} {incr k} {
     set y [expr {$y + 0.8}]
     set n 0
     foreach track $tracks($k) {
-        set track_y($k,[join $track ,]) [expr {$y + $track_pitch * $n}]
-        incr n
+        lassign $track net part level
+        set track_y($k,$net,$part) [expr {$y + $track_pitch * $level}]
+        set n [expr {max($n, $level + 1)}]
     }
     set y [expr {$y + $track_pitch * max($n - 1, 0) + 0.8}]
     if {$k < [llength $rows]} {
@@ -222,14 +317,6 @@ for {set k 0} {$k < $channel_count} {incr k} {
     }
 }
 set top_y $y
-
-# each net's reach in every channel
-proc reach {k net x} {
-    global span
-    if {![info exists span($k,$net)]} { set span($k,$net) [list $x $x] }
-    lassign $span($k,$net) a b
-    set span($k,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-}
 
 # a metal2 drop from y0 to the track of net in channel k
 proc drop {k net part x y0} {
@@ -301,8 +388,8 @@ foreach row $rows {
 
 # loads: two rppd bars below channel 0, vdd on the left, each offset by 1 um so
 # that the four terminals rise at their own x
-set centre [expr {$right / 2.0}]
 puts "rows [format %.2f $right] um wide, top at [format %.2f $top_y] um"
+for {set k 0} {$k < $channel_count} {incr k} { puts "channel $k: [llength $tracks($k)] tracks, " }
 box values 0 0 0 0
 magic::gencell sg13g2::rppd made w 0.5 l 36 bar 0 guard 0 doports 0
 set load [instance list celldef made]
@@ -318,11 +405,10 @@ foreach {name net y shift} {load_n amp_n -1.2 0.0 load_p amp_p -3.4 1.0} {
     drop 0 $net low [expr {$x + 18.24}] $y
 }
 
-# storage capacitors above the rows, mirrored about the centre; each bottom
-# plate is reached from its spine under the plate centre, each top plate by a
-# topmetal1 tab on its outer side
-set cap_y [expr {$top_y + 1.5 + 6.35}]
-set cap_top [expr {$cap_y + 6.35}]
+# storage capacitors below the loads, mirrored about the centre, next to the
+# preamp outputs; each bottom plate is reached from its spine under the plate,
+# each top plate by a topmetal1 tab on its outer side
+set cap_y -12.0
 box values 0 0 0 0
 magic::gencell sg13g2::cap_cmim made w 11.5 l 11.5 doports 0
 set store [instance list celldef made]
@@ -338,56 +424,46 @@ foreach {name bottom top side} {store_p amp_p hold_p -1 store_n amp_n hold_n 1} 
     set tab_x [expr {$x + 7.4 * $side}]
     rect metal6 [expr {min($x, $tab_x + 0.7 * $side)}] [expr {$cap_y - 0.9}] [expr {max($x, $tab_x + 0.7 * $side)}] [expr {$cap_y + 0.9}]
     rect via5 [expr {$tab_x - 0.31}] [expr {$cap_y - 0.31}] [expr {$tab_x + 0.31}] [expr {$cap_y + 0.31}]
-    rect metal5 [expr {$tab_x - 0.45}] [expr {$cap_y - 1.45}] [expr {$tab_x + 0.45}] [expr {$cap_y + 0.45}]
-    rect via4 [expr {$tab_x - 0.1}] [expr {$cap_y - 1.2}] [expr {$tab_x + 0.1}] [expr {$cap_y - 1.0}]
+    rect metal5 [expr {$tab_x - 0.45}] [expr {$cap_y - 0.45}] [expr {$tab_x + 0.45}] [expr {$cap_y + 1.45}]
+    rect via4 [expr {$tab_x - 0.1}] [expr {$cap_y + 1.0}] [expr {$tab_x + 0.1}] [expr {$cap_y + 1.2}]
     set spine($top) $tab_x
-    set spine_end($top) [expr {$cap_y - 0.95}]
-    rect via4 [expr {$x - 0.1}] [expr {$cap_y - 5.0}] [expr {$x + 0.1}] [expr {$cap_y - 4.8}]
+    set spine_end($top) [expr {$cap_y + 0.95}]
+    rect via4 [expr {$x - 0.1}] [expr {$cap_y + 4.8}] [expr {$x + 0.1}] [expr {$cap_y + 5.0}]
     set spine($bottom) $x
-    set spine_end($bottom) [expr {$cap_y - 4.75}]
+    set spine_end($bottom) [expr {$cap_y + 4.75}]
 }
 
-# spines: every port, and every net on more than one track
+# spines, each moved sideways until it clears every spine beside it in
+# height; spines right of the rows gave the latch nodes 50 fF of wiring each
 set nets {}
 for {set k 0} {$k < $channel_count} {incr k} {
     foreach track $tracks($k) {
         set net [lindex $track 0]
         if {[lsearch $nets $net] < 0} { lappend nets $net }
-        lappend on($net) [list $k [lindex $track 1]]
     }
 }
-
-# Each spine stands near the middle of its net's tracks, moved sideways in
-# steps of 0.8 um until it clears every spine beside it in height; spines on
-# the right of the rows gave the latch nodes 50 fF of track each.
-proc extent {net} {
-    set a 1e9
-    set b -1e9
+proc height {net} {
     set low 1e9
     set high -1e9
     foreach place $::on($net) {
         lassign $place k part
-        lassign $::span($k,$net,$part) left right
-        set a [expr {min($a, $left)}]
-        set b [expr {max($b, $right)}]
         set y $::track_y($k,$net,$part)
         set low [expr {min($low, $y)}]
         set high [expr {max($high, $y)}]
     }
-    if {[info exists ::spine_end($net)]} { set high $::spine_end($net) }
-    return [list [expr {($a + $b) / 2.0}] [expr {$low - 0.5}] [expr {$high + 0.5}]]
+    if {[info exists ::spine_end($net)]} { set low $::spine_end($net) }
+    return [list [expr {$low - 0.5}] [expr {$high + 0.5}]]
 }
 set taken {}
 foreach net [array names spine] {
-    lassign [extent $net] middle reach_low reach_high
-    lappend taken [list $spine($net) $reach_low $reach_high]
+    lappend taken [concat $spine($net) [height $net]]
 }
 foreach net $nets {
-    if {[info exists spine($net)]} continue
-    if {[llength $on($net)] < 2 && [lsearch $ports $net] < 0} continue
-    lassign [extent $net] middle reach_low reach_high
-    for {set step 0} {$step < 200} {incr step} {
-        set x [expr {$middle + 0.8 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+    if {[info exists spine($net)] || ![info exists middle($net)]} continue
+    lassign [height $net] reach_low reach_high
+    set clear 0
+    for {set step 0} {$step < 11} {incr step} {
+        set x [expr {$middle($net) + 0.8 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
         set clear 1
         foreach other $taken {
             lassign $other ox olow ohigh
@@ -398,6 +474,7 @@ foreach net $nets {
         }
         if {$clear} break
     }
+    if {!$clear} { error "no room for the spine of $net" }
     set spine($net) $x
     lappend taken [list $x $reach_low $reach_high]
 }
@@ -420,7 +497,7 @@ foreach net $nets {
         set high_y [expr {max($high_y, $y)}]
     }
     if {[info exists spine($net)]} {
-        if {[info exists spine_end($net)]} { set high_y $spine_end($net) }
+        if {[info exists spine_end($net)]} { set low_y $spine_end($net) }
         set x $spine($net)
         rect metal4 [expr {$x - 0.15}] [expr {$low_y - 0.15}] [expr {$x + 0.15}] [expr {$high_y + 0.15}]
         if {[lsearch $ports $net] >= 0} {
@@ -429,9 +506,15 @@ foreach net $nets {
     }
 }
 
-# n-well over the pmos row
-set last [expr {[llength $rows] - 1}]
-rect nwell -0.6 [expr {$row_bottom($last) - 0.6}] [expr {$right + 0.6}] [expr {$row_top($last) - 0.1}]
+# n-well over every pmos row
+set r 0
+foreach row $rows {
+    if {[lindex $row 0] eq "pmos"} {
+        set last_x [lindex $placed($r) end end]
+        rect nwell -0.6 [expr {$row_bottom($r) - 0.6}] [expr {$last_x + 1.1}] [expr {$row_top($r) - 0.1}]
+    }
+    incr r
+}
 
 select top cell
 file mkdir build/layout
