@@ -105,41 +105,41 @@ set rows {
     }
     {nmos
         tap 1 0 vss vss vss
-        latch_tail 2 0.13 vss latch l_tail
-        d_latch_1 2 0.5 vss vss vss
-        latch_m1_1 2 0.5 l_tail hold_p l_drain_p
-        latch_m2_1 2 0.5 l_tail hold_n l_drain_n
-        latch_m2_2 2 0.5 l_tail hold_n l_drain_n
-        latch_m1_2 2 0.5 l_tail hold_p l_drain_p
-        d_latch_2 2 0.5 vss vss vss
-        latch_m3 1 0.25 l_drain_p reset_n set_n
-        latch_m4 1 0.25 l_drain_n set_n reset_n
-        latch_m21 0.5 0.13 vss set_n set
-        latch_m23 0.5 0.13 vss reset_n reset
-        latch_m25 0.5 0.13 vss set set_b
-        latch_m27 0.5 0.13 vss reset reset_b
-        latch_m14 1 0.13 stack_p set_b decision
-        latch_m15 1 0.13 vss decision_n stack_p
-        latch_m18 1 0.13 stack_n reset_b decision_n
-        latch_m19 1 0.13 vss decision stack_n
+        latch_tail 4 0.13 vss latch l_tail
+        d_latch_1 4 0.5 vss vss vss
+        latch_m1_1 4 0.5 l_tail hold_p l_drain_p
+        latch_m2_1 4 0.5 l_tail hold_n l_drain_n
+        latch_m2_2 4 0.5 l_tail hold_n l_drain_n
+        latch_m1_2 4 0.5 l_tail hold_p l_drain_p
+        d_latch_2 4 0.5 vss vss vss
+        latch_m3 2 0.25 l_drain_p reset_n set_n
+        latch_m4 2 0.25 l_drain_n set_n reset_n
+        latch_m21 1 0.13 vss set_n set
+        latch_m23 1 0.13 vss reset_n reset
+        latch_m25 1 0.13 vss set set_b
+        latch_m27 1 0.13 vss reset reset_b
+        latch_m14 2 0.13 stack_p set_b decision
+        latch_m15 2 0.13 vss decision_n stack_p
+        latch_m18 2 0.13 stack_n reset_b decision_n
+        latch_m19 2 0.13 vss decision stack_n
         tap 1 0 vss vss vss
     }
     {pmos
         tap 1 0 vdd vdd vdd
-        latch_m9 0.5 0.13 vdd latch l_drain_p
-        latch_m7 0.5 0.13 vdd latch set_n
-        latch_m5 1 0.25 vdd reset_n set_n
-        latch_m6 1 0.25 vdd set_n reset_n
-        latch_m8 0.5 0.13 vdd latch reset_n
-        latch_m10 0.5 0.13 vdd latch l_drain_n
-        latch_m20 1 0.13 vdd set_n set
-        latch_m22 1 0.13 vdd reset_n reset
-        latch_m24 1 0.13 vdd set set_b
-        latch_m26 1 0.13 vdd reset reset_b
-        latch_m12 1 0.13 vdd set_b decision
-        latch_m13 1 0.13 vdd decision_n decision
-        latch_m16 1 0.13 vdd reset_b decision_n
-        latch_m17 1 0.13 vdd decision decision_n
+        latch_m9 1 0.13 vdd latch l_drain_p
+        latch_m7 1 0.13 vdd latch set_n
+        latch_m5 2 0.25 vdd reset_n set_n
+        latch_m6 2 0.25 vdd set_n reset_n
+        latch_m8 1 0.13 vdd latch reset_n
+        latch_m10 1 0.13 vdd latch l_drain_n
+        latch_m20 2 0.13 vdd set_n set
+        latch_m22 2 0.13 vdd reset_n reset
+        latch_m24 2 0.13 vdd set set_b
+        latch_m26 2 0.13 vdd reset reset_b
+        latch_m12 2 0.13 vdd set_b decision
+        latch_m13 2 0.13 vdd decision_n decision
+        latch_m16 2 0.13 vdd reset_b decision_n
+        latch_m17 2 0.13 vdd decision decision_n
         tap 1 0 vdd vdd vdd
     }
 }

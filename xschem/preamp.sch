@@ -4,88 +4,103 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p_inp lab=inp}
-C {ipin.sym} -400 40 0 0 {name=p_inn lab=inn}
-C {opin.sym} -400 80 0 0 {name=p_outp lab=outp}
-C {opin.sym} -400 120 0 0 {name=p_outn lab=outn}
-C {ipin.sym} -400 160 0 0 {name=p_ibias lab=ibias}
-C {iopin.sym} -400 200 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 30 0 0 {name=l15 sig_type=std_logic lab=outn}
-T {load, sets gain near 11 at tt} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -30 0 0 {name=l18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 30 0 0 {name=l19 sig_type=std_logic lab=outp}
-T {matches R1} 440 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 200 0 0 {name=l30 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 20 170 0 0 {name=l31 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 230 0 0 {name=l32 sig_type=std_logic lab=drain_p}
-C {lab_pin.sym} 20 200 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {cascode, same size as pair} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 380 200 0 0 {name=l36 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 420 170 0 0 {name=l37 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 420 230 0 0 {name=l38 sig_type=std_logic lab=drain_n}
-C {lab_pin.sym} 420 200 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {cascode, same size as pair} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M1 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 400 0 0 {name=l42 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 370 0 0 {name=l43 sig_type=std_logic lab=drain_p}
-C {lab_pin.sym} 20 430 0 0 {name=l44 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 20 400 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {2 ua/um, vgs under 0.42 v at ss_cold} 60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M2 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 380 400 0 0 {name=l48 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 420 370 0 0 {name=l49 sig_type=std_logic lab=drain_n}
-C {lab_pin.sym} 420 430 0 0 {name=l50 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 420 400 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {matches M1} 460 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M5 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=9.1p ad=7.6p ps=53.64u pd=43.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 600 0 0 {name=l54 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 570 0 0 {name=l55 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 20 630 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {4x bias, 80 ua tail} 60 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M6 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 380 600 0 0 {name=l60 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 420 570 0 0 {name=l61 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 420 630 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 600 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {ibias diode, 2 ua/um} 460 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M7 l=2u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 780 200 0 0 {name=l66 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 820 170 0 0 {name=l67 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 820 230 0 0 {name=l68 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 820 200 0 0 {name=l69 sig_type=std_logic lab=vss}
-T {long diode on tail, sets pair vds} 860 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M8 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 200 0 0 {name=l72 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 1220 170 0 0 {name=l73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 230 0 0 {name=l74 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 1220 200 0 0 {name=l75 sig_type=std_logic lab=vdd}
-T {2 ua into cascode diode} 1260 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M9 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 200 0 0 {name=l78 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 1620 170 0 0 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 230 0 0 {name=l80 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 1620 200 0 0 {name=l81 sig_type=std_logic lab=vdd}
-T {matches M8} 1660 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 400 0 0 {name=l84 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1620 370 0 0 {name=l85 sig_type=std_logic lab=bias_p}
-C {lab_pin.sym} 1620 430 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 400 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {ibias over 10} 1660 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 800 0 0 {name=MD1 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -420 800 0 0 {name=ld1-200 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 770 0 0 {name=ld120-30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 830 0 0 {name=ld12030 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380 800 0 0 {name=ld1200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 800 0 0 {name=MD2 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -320 800 0 0 {name=ld2-200 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 770 0 0 {name=ld220-30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 830 0 0 {name=ld22030 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -280 800 0 0 {name=ld2200 sig_type=std_logic lab=vss}
+C {ipin.sym} -300 -60 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 180 0 0 {name=p2 lab=inn}
+C {opin.sym} 900 -240 0 0 {name=p3 lab=outp}
+C {opin.sym} 900 -260 0 0 {name=p4 lab=outn}
+C {ipin.sym} -300 20 0 0 {name=p5 lab=ibias}
+C {iopin.sym} -300 -400 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 400 0 0 {name=p7 lab=vss}
+N -300 -400 1000 -400 {}
+N -300 400 1000 400 {}
+C {sg13g2_pr/rppd.sym} 300 -320 0 0 {name=R1 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 300 -350 300 -400 {}
+T {load, sets gain near 11 at tt} 320 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -320 0 0 {name=R2 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 600 -350 600 -400 {}
+T {matches R1} 620 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -200 0 0 {name=M3 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 300 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {cascode, same size as pair} 320 -192 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -200 0 0 {name=M4 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 600 -200 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -60 0 0 {name=M1 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 300 -60 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {pair, 4 fingers interdigitated with M2, 1 uA/um} 320 -52 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -60 0 0 {name=M2 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 600 -60 0 1 {name=l11 sig_type=std_logic lab=vss}
+N 300 -290 300 -230 {}
+N 600 -290 600 -230 {}
+N 300 -170 300 -90 {}
+N 600 -170 600 -90 {}
+N 300 -260 900 -260 {}
+N 600 -240 900 -240 {}
+N 300 -30 300 0 {}
+N 600 -30 600 0 {}
+N 300 0 600 0 {}
+N 450 0 450 50 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 80 0 0 {name=M5 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=9.1p ad=7.6p ps=53.64u pd=43.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 450 80 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {tail, 40 uA from a 4:1 mirror} 470 88 0 0 0.2 0.2 {}
+N 450 110 450 400 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -170 80 0 0 {name=M6 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -150 80 0 1 {name=l13 sig_type=std_logic lab=vss}
+T {diode of the 20 uA bias} -130 88 0 0 0.2 0.2 {}
+N -300 20 390 20 {}
+N 390 20 390 80 {}
+N 390 80 410 80 {}
+N -150 20 -150 50 {}
+N -190 20 -190 80 {}
+N -150 110 -150 400 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -150 0 0 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 0 -150 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {sinks the pmos bias diode} 20 -142 0 0 0.2 0.2 {}
+N -100 20 -100 -150 {}
+N -100 -150 -40 -150 {}
+N 0 -120 0 400 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -320 0 0 {name=M9 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 0 -320 0 1 {name=l15 sig_type=std_logic lab=vdd}
+T {diode} 20 -312 0 0 0.2 0.2 {}
+N 0 -350 0 -400 {}
+N 0 -290 0 -180 {}
+N -40 -320 -40 -270 {}
+N -40 -270 0 -270 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 130 -320 0 0 {name=M8 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 150 -320 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {feeds the cascode diode} 170 -312 0 0 0.2 0.2 {}
+N 150 -350 150 -400 {}
+N 0 -270 60 -270 {}
+N 60 -270 60 -320 {}
+N 60 -320 110 -320 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 -100 0 0 {name=M7 l=2u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.068p ad=0.068p ps=1.08u pd=1.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 150 -100 0 1 {name=l17 sig_type=std_logic lab=vss}
+T {cascode diode, drops one VGS above the tail} 170 -92 0 0 0.2 0.2 {}
+N 150 -290 150 -130 {}
+N 110 -100 110 -250 {}
+N 110 -250 150 -250 {}
+N 150 -250 540 -250 {}
+N 540 -250 540 -200 {}
+N 540 -200 560 -200 {}
+N 150 -200 260 -200 {}
+N 150 -70 150 0 {}
+N 150 0 300 0 {}
+C {lab_pin.sym} 300 -130 0 0 {name=l18 sig_type=std_logic lab=drain_p}
+C {lab_pin.sym} 600 -130 0 1 {name=l19 sig_type=std_logic lab=drain_n}
+C {lab_pin.sym} 450 0 0 1 {name=l20 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 150 -250 0 0 {name=l21 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 0 -270 0 0 {name=l22 sig_type=std_logic lab=bias_p}
+N -300 -60 260 -60 {}
+N -300 180 520 180 {}
+N 520 180 520 -60 {}
+N 520 -60 560 -60 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=MD1 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 320 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {pair dummy} 840 328 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 320 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 290 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 350 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 0 {name=MD2 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 320 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 320 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 290 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 350 0 1 {name=l30 sig_type=std_logic lab=vss}
