@@ -105,41 +105,42 @@ set rows {
     }
     {nmos
         tap 1 0 vss vss vss
-        latch_tail 4 0.13 vss latch l_tail
+        latch_m25 1 0.13 vss set set_b
+        latch_m21 1 0.13 vss set_n set
+        latch_m15 2 0.13 vss decision_n stack_p
+        latch_m14 2 0.13 stack_p set_b decision
+        latch_m3 2 0.25 l_drain_p reset_n set_n
         d_latch_1 4 0.5 vss vss vss
         latch_m1_1 4 0.5 l_tail hold_p l_drain_p
         latch_m2_1 4 0.5 l_tail hold_n l_drain_n
-        latch_m2_2 4 0.5 l_tail hold_n l_drain_n
-        latch_m1_2 4 0.5 l_tail hold_p l_drain_p
+        latch_tail_1 2 0.13 vss latch l_tail
+        latch_tail_2 2 0.13 l_tail latch vss
+        latch_m1_2 4 0.5 l_drain_p hold_p l_tail
+        latch_m2_2 4 0.5 l_drain_n hold_n l_tail
         d_latch_2 4 0.5 vss vss vss
-        latch_m3 2 0.25 l_drain_p reset_n set_n
-        latch_m4 2 0.25 l_drain_n set_n reset_n
-        latch_m21 1 0.13 vss set_n set
-        latch_m23 1 0.13 vss reset_n reset
-        latch_m25 1 0.13 vss set set_b
-        latch_m27 1 0.13 vss reset reset_b
-        latch_m14 2 0.13 stack_p set_b decision
-        latch_m15 2 0.13 vss decision_n stack_p
-        latch_m18 2 0.13 stack_n reset_b decision_n
-        latch_m19 2 0.13 vss decision stack_n
+        latch_m4 2 0.25 reset_n set_n l_drain_n
+        latch_m18 2 0.13 decision_n reset_b stack_n
+        latch_m19 2 0.13 stack_n decision vss
+        latch_m23 1 0.13 reset reset_n vss
+        latch_m27 1 0.13 reset_b reset vss
         tap 1 0 vss vss vss
     }
     {pmos
         tap 1 0 vdd vdd vdd
-        latch_m9 1 0.13 vdd latch l_drain_p
-        latch_m7 1 0.13 vdd latch set_n
-        latch_m5 2 0.25 vdd reset_n set_n
-        latch_m6 2 0.25 vdd set_n reset_n
-        latch_m8 1 0.13 vdd latch reset_n
-        latch_m10 1 0.13 vdd latch l_drain_n
-        latch_m20 2 0.13 vdd set_n set
-        latch_m22 2 0.13 vdd reset_n reset
         latch_m24 2 0.13 vdd set set_b
-        latch_m26 2 0.13 vdd reset reset_b
+        latch_m20 2 0.13 vdd set_n set
         latch_m12 2 0.13 vdd set_b decision
         latch_m13 2 0.13 vdd decision_n decision
-        latch_m16 2 0.13 vdd reset_b decision_n
-        latch_m17 2 0.13 vdd decision decision_n
+        latch_m7 1 0.13 vdd latch set_n
+        latch_m5 2 0.25 vdd reset_n set_n
+        latch_m9 1 0.13 vdd latch l_drain_p
+        latch_m10 1 0.13 l_drain_n latch vdd
+        latch_m6 2 0.25 reset_n set_n vdd
+        latch_m8 1 0.13 reset_n latch vdd
+        latch_m17 2 0.13 decision_n decision vdd
+        latch_m16 2 0.13 decision_n reset_b vdd
+        latch_m22 2 0.13 reset reset_n vdd
+        latch_m26 2 0.13 reset_b reset vdd
         tap 1 0 vdd vdd vdd
     }
 }
@@ -200,9 +201,27 @@ proc reach {k net x} {
     set span($k,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
 }
 
+# The latch rows are mirror images about the block's centre, and so are the
+# tracks and spines of each pair of its nets: an imbalance of 1 fF between its
+# drain nodes gave the extracted latch 12 mV of offset. The input pair is
+# interdigitated as ABAB about the tail, which the mirror maps onto BABA.
+set centre [expr {$right / 2.0}]
+set mirrored {4 5}
+array set partner {set_n reset_n reset_n set_n set reset reset set set_b reset_b reset_b set_b
+    stack_p stack_n stack_n stack_p decision decision_n decision_n decision
+    l_drain_p l_drain_n l_drain_n l_drain_p hold_p hold_n hold_n hold_p}
+foreach r $mirrored {
+    set shift [expr {$centre - ([lindex $placed($r) 0 end] + [lindex $placed($r) end end]) / 2.0}]
+    set moved {}
+    foreach finger $placed($r) {
+        lset finger end [expr {[lindex $finger end] + $shift}]
+        lappend moved $finger
+    }
+    set placed($r) $moved
+}
+
 # the loads' terminals rise into channel 0
 lappend low(0) vdd amp_n amp_p
-set centre [expr {$right / 2.0}]
 foreach {net x} [list vdd [expr {$centre - 18.24}] vdd [expr {$centre - 17.24}] amp_n [expr {$centre + 18.24}] amp_p [expr {$centre + 19.24}]] {
     reach 0 $net,low $x
 }
@@ -229,9 +248,22 @@ foreach {net x} [list amp_p [expr {$centre - 7.25}] hold_p [expr {$centre - 14.6
     set spine($net) $x
 }
 
+# vdd and vss run on a spine at each side of the block, so that their tracks
+# are mirror images about the centre like the latch
+set edge 20.0
+foreach r [array names placed] {
+    foreach finger $placed($r) {
+        set edge [expr {max($edge, abs([lindex $finger end] - $centre) + 1.0)}]
+    }
+}
+set spine(vdd) [expr {$centre - $edge - 1.0}]
+set extra(vdd) [expr {$centre + $edge + 1.0}]
+set spine(vss) [expr {$centre - $edge - 1.8}]
+set extra(vss) [expr {$centre + $edge + 1.8}]
+
 # Every net on more than one track, and every port, gets a metal4 spine near
-# the middle of its reach, at most four steps of 0.8 um to either side.
-set window 4.0
+# the middle of its reach, at most eight steps of 0.8 um to either side.
+set window 6.4
 foreach key [array names span] {
     lassign [split $key ,] k net part
     lappend on($net) [list $k $part]
@@ -263,31 +295,49 @@ proc order {k} {
             if {[info exists ::spine($net)]} {
                 set a [expr {min($a, $::spine($net))}]
                 set b [expr {max($b, $::spine($net))}]
+                if {[info exists ::extra($net)]} { set b [expr {max($b, $::extra($net))}] }
             } elseif {[info exists ::middle($net)]} {
                 set a [expr {min($a, $::middle($net) - $::window)}]
                 set b [expr {max($b, $::middle($net) + $::window)}]
             }
             lappend items [list $net [expr {$a - 0.6}] [expr {$b + 0.6}]]
         }
-        set ends {}
+        # levels as lists of taken reaches; a net and its mirror partner share one
+        set levels {}
+        set given [dict create]
         foreach item [lsort -real -index 1 $items] {
             lassign $item net a b
-            set found -1
-            for {set i 0} {$i < [llength $ends]} {incr i} {
-                if {[lindex $ends $i] < $a - 0.5} {
-                    set found $i
-                    break
+            if {[dict exists $given $net]} continue
+            set want [list [list $a $b]]
+            set pair {}
+            if {[info exists ::partner($net)]} {
+                foreach other $items {
+                    if {[lindex $other 0] eq $::partner($net)} {
+                        lassign $other - c d
+                        if {$d < $a - 0.5 || $c > $b + 0.5} {
+                            set pair $::partner($net)
+                            lappend want [list $c $d]
+                        }
+                    }
                 }
             }
-            if {$found < 0} {
-                lappend ends $b
-                set found [expr {[llength $ends] - 1}]
-            } else {
-                lset ends $found $b
+            for {set i 0} {1} {incr i} {
+                if {$i == [llength $levels]} { lappend levels {} }
+                set free 1
+                foreach taken [lindex $levels $i] {
+                    foreach reach $want {
+                        if {[lindex $reach 0] < [lindex $taken 1] + 0.5 && [lindex $taken 0] < [lindex $reach 1] + 0.5} { set free 0 }
+                    }
+                }
+                if {$free} break
             }
-            lappend tracks [list $net $part [expr {$level + $found}]]
+            lset levels $i [concat [lindex $levels $i] $want]
+            foreach one [concat $net $pair] {
+                dict set given $one 1
+                lappend tracks [list $one $part [expr {$level + $i}]]
+            }
         }
-        incr level [llength $ends]
+        incr level [llength $levels]
     }
     return $tracks
 }
@@ -457,19 +507,28 @@ proc height {net} {
 set taken {}
 foreach net [array names spine] {
     lappend taken [concat $spine($net) [height $net]]
+    if {[info exists extra($net)]} { lappend taken [concat $extra($net) [height $net]] }
 }
-foreach net $nets {
+# the latch clock and tail first, so that they stand on the centre line
+foreach net [concat latch l_tail $nets] {
     if {[info exists spine($net)] || ![info exists middle($net)]} continue
     lassign [height $net] reach_low reach_high
+    set pair {}
+    if {[info exists partner($net)] && [info exists middle($partner($net))]} { set pair $partner($net) }
     set clear 0
-    for {set step 0} {$step < 11} {incr step} {
+    for {set step 0} {$step < 17} {incr step} {
         set x [expr {$middle($net) + 0.8 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        set spots [list $x]
+        if {$pair ne ""} {
+            set mirror [expr {2 * $centre - $x}]
+            if {abs($mirror - $x) < 0.8} continue
+            lappend spots $mirror
+        }
         set clear 1
-        foreach other $taken {
-            lassign $other ox olow ohigh
-            if {abs($x - $ox) < 0.8 && $reach_low < $ohigh && $olow < $reach_high} {
-                set clear 0
-                break
+        foreach spot $spots {
+            foreach other $taken {
+                lassign $other ox olow ohigh
+                if {abs($spot - $ox) < 0.8 && $reach_low < $ohigh && $olow < $reach_high} { set clear 0 }
             }
         }
         if {$clear} break
@@ -477,6 +536,10 @@ foreach net $nets {
     if {!$clear} { error "no room for the spine of $net" }
     set spine($net) $x
     lappend taken [list $x $reach_low $reach_high]
+    if {$pair ne ""} {
+        set spine($pair) [lindex $spots 1]
+        lappend taken [concat $spine($pair) [height $pair]]
+    }
 }
 
 # tracks, run on to their spine
@@ -491,6 +554,10 @@ foreach net $nets {
             set a [expr {min($a, $spine($net))}]
             set b [expr {max($b, $spine($net))}]
             via via3 $spine($net) $y
+            if {[info exists extra($net)]} {
+                set b [expr {max($b, $extra($net))}]
+                via via3 $extra($net) $y
+            }
         }
         rect metal3 [expr {$a - 0.15}] [expr {$y - 0.15}] [expr {$b + 0.15}] [expr {$y + 0.15}]
         set low_y [expr {min($low_y, $y)}]
@@ -500,6 +567,9 @@ foreach net $nets {
         if {[info exists spine_end($net)]} { set low_y $spine_end($net) }
         set x $spine($net)
         rect metal4 [expr {$x - 0.15}] [expr {$low_y - 0.15}] [expr {$x + 0.15}] [expr {$high_y + 0.15}]
+        if {[info exists extra($net)]} {
+            rect metal4 [expr {$extra($net) - 0.15}] [expr {$low_y - 0.15}] [expr {$extra($net) + 0.15}] [expr {$high_y + 0.15}]
+        }
         if {[lsearch $ports $net] >= 0} {
             pin $net metal4 [expr {$x - 0.15}] [expr {$high_y - 0.15}] [expr {$x + 0.15}] [expr {$high_y + 0.15}]
         }
