@@ -559,6 +559,11 @@ foreach net $nets {
                 via via3 $extra($net) $y
             }
         }
+        # a lone via pad is short of the least metal3 area
+        if {$b - $a < 0.5} {
+            set a [expr {$a - 0.25}]
+            set b [expr {$b + 0.25}]
+        }
         rect metal3 [expr {$a - 0.15}] [expr {$y - 0.15}] [expr {$b + 0.15}] [expr {$y + 0.15}]
         set low_y [expr {min($low_y, $y)}]
         set high_y [expr {max($high_y, $y)}]
