@@ -59,10 +59,11 @@ test:
 mac: all
 	signoff sim signoff/column.toml mac --corner tt | grep -E 'code_|ideal_|worst_error|flipped|power|undecided|operations|^mac'
 
-# drawn blocks; magic writes build/layout/CELL.gds
+# drawn blocks; magic writes build/layout/CELL.gds, and extblock.py adds the
+# resistor marker that magic leaves out
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-drawn := readout_dac
+drawn := readout_dac comparator
 
 .PHONY: layout layout-png
 layout: $(drawn:%=build/layout/%.gds)
@@ -72,6 +73,7 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # small pictures of the layouts for doc/, made from the GDS above
 layout-png: $(drawn:%=doc/%_layout.png)
