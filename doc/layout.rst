@@ -1,12 +1,14 @@
 Layout
 ======
 
-The readout DAC is drawn by ``layout/readout_dac.tcl``, a Magic script that
-places the kit's device generators (cap_cmim, sg13_lv_nmos, sg13_lv_pmos)
-and paints the wiring in plain boxes. ``make layout`` runs it in batch and
-writes ``build/layout/readout_dac.gds``, and ``make layout-png`` draws the
-pictures in this folder from that GDS with KLayout. The comparator is not
-drawn yet, and the column still simulates its schematic.
+The readout DAC and the comparator are drawn by ``layout/readout_dac.tcl``
+and ``layout/comparator.tcl``, Magic scripts that place the kit's device
+generators (cap_cmim, rppd, sg13_lv_nmos, sg13_lv_pmos) and paint the wiring
+in plain boxes. ``make layout`` runs them in batch and writes
+``build/layout/CELL.gds``; ``layout/extblock.py`` then adds the EXTBlock
+marker that Magic leaves out around each rppd. ``make layout-png`` draws the
+pictures in this folder from those files with KLayout. The column simulates
+both blocks from their extracted netlists.
 
 Readout DAC
 -----------
@@ -175,3 +177,112 @@ smallest line of the typical error budget (share-ratio imbalance and
 settling each take 0.05 LSB), because the DAC's systematic step error adds
 to the analog error at every code near a major transition. The mismatch of
 the units (about 0.05 LSB sigma at mid code) is not in this figure.
+
+Comparator
+----------
+
+The comparator is one drawn leaf: the preamp, the two storage capacitors,
+the auto-zero switches and their phase inverters of ``spice/comparator.spice``,
+and the StrongARM latch with its SR latch. Every transistor is drawn as
+single fingers of the kit's generator, with its gate contact on top, in six
+rows from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - 0, nmos
+     - preamp pair, 4 + 4 fingers of 5 um interdigitated ABBAABBA with a
+       dummy at each end, and the cascodes in the same order
+   * - 1, nmos
+     - tail (8 fingers), bias diode (2 fingers), M10 and the cascode diode M7
+   * - 2, nmos
+     - phase inverters, column switch and its dummy, hold and short switches
+   * - 3, pmos
+     - the same switches' pmos halves, and the bias pair M8 and M9
+   * - 4, nmos
+     - latch: pair of 2 + 2 fingers of 4 um, ABAB about the two tail fingers
+       with a dummy at each end, cross-coupled nmos and the SR latch nmos
+   * - 5, pmos
+     - latch precharge, cross-coupled pmos and the SR latch pmos
+
+Sources and drains drop in metal2 to a channel of metal3 tracks below their
+row, gates rise to the channel above, and a net on more than one track runs
+on a metal4 spine beside its tracks. Tracks whose reach is apart share a
+level. The two latch rows are mirror images about the block's centre line,
+devices, tracks and spines alike, with the latch clock and tail spines on
+that line; vdd and vss run on a spine at each side of the block. Each row has
+a substrate or well tap at both ends.
+
+The two rppd loads (36 um bars) lie below the rows, and below them the two
+storage capacitors (cap_cmim 11.5 x 11.5 um) sit side by side, mirrored
+about the centre line. Each bottom plate (``amp_p``, ``amp_n``) is reached
+from a metal4 spine under the plate; each top plate (``hold_p``,
+``hold_n``) leaves by a topmetal1 tab on its outer side. The ports are
+labelled on metal4 at the top of their spines. The block is 43.9 x 121.1 um.
+
+.. image:: comparator_layout.png
+
+Comparator results
+------------------
+
+From ``signoff run signoff/comparator.toml -j 2`` on commit 735e991, which
+ended in SIGNOFF PASS in 30 s (57 s of CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck
+     - no violation
+   * - LVS
+     - 61 devices and 8 ports match
+   * - Wiring capacitance
+     - 381.5 fF
+   * - Area
+     - 5316 um2
+   * - Decision delay from the latch clock, extracted (``benches/comparator.sp``)
+     - 0.665 ns at tt, 0.997 ns at ss_cold, 0.531 ns at ff_hot, against 1.25 ns
+
+The testbench auto-zeroes the comparator as the offset testbench does, finds
+the trip point of the first decision by an eight-step search, and then moves
+the column line half an LSB above it for a decision at 10 ns and half an LSB
+below it for one at 14 ns. The figure is the slower of the two, from the
+latch clock crossing half the supply to ``decision`` crossing it. The bound
+is the whole SAR loop's budget at ss_cold (buffer, regeneration, SR latch
+and register setup), so the latch's own delay leaves 0.25 ns of it to the
+rest of the loop at ss_cold.
+
+The offset rows of ``signoff/column.toml`` on the extracted comparator, from
+``signoff sim signoff/column.toml offset --corner CORNER --samples 30
+-j 2`` on commit 735e991's layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - offset after auto-zero, sigma (at most 2 mV)
+     - 0.481 mV
+     - 0.923 mV
+   * - offset after auto-zero, range of 30 samples
+     - 0.14 to 2.32 mV
+     - 1.00 to 4.85 mV
+   * - offset before auto-zero, sigma
+     - 2.82 mV
+     - 2.60 mV
+   * - preamp gain, 1.8 ns after the input step
+     - 8.9 to 9.3
+     - 6.1 to 6.8
+   * - decision delay of the offset testbench
+     - 0.77 to 0.81 ns
+     - 0.50 to 0.53 ns
+
+The schematic gave 0.54 and 1.04 mV of sigma after auto-zero. The offset
+after auto-zero is no longer centred on zero (see the failure note
+"Comparator after extraction"). The lone latch of the offset testbench, whose
+offset enters the figure before auto-zero, is still simulated from
+``build/netlist/latch.spice``, since no layout of the latch alone exists.
