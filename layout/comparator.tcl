@@ -243,6 +243,14 @@ foreach row $rows {
     incr r
 }
 
+# The pair drains cross the centre line and so take neighbouring track
+# levels, and l_drain_p came out 2.9 fF heavier than l_drain_n, which gave
+# the latch 12 mV of offset. The l_drain_n track below the latch runs on
+# past its last drop to make up the difference.
+set trim 7.0
+lassign $span(4,l_drain_n,high) a b
+reach 4 l_drain_n,high [expr {$a - $trim}]
+
 # spines of the storage capacitor plates, fixed by the capacitors below the loads
 foreach {net x} [list amp_p [expr {$centre - 7.25}] hold_p [expr {$centre - 14.65}] amp_n [expr {$centre + 7.25}] hold_n [expr {$centre + 14.65}]] {
     set spine($net) $x
