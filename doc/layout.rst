@@ -227,8 +227,8 @@ labelled on metal4 at the top of their spines. The block is 43.9 x 121.1 um.
 Comparator results
 ------------------
 
-From ``signoff run signoff/comparator.toml -j 2`` on commit 735e991, which
-ended in SIGNOFF PASS in 30 s (57 s of CPU time):
+From ``signoff run signoff/comparator.toml -j 1`` on commit 471cda6, which
+ended in SIGNOFF PASS in 69 s (68 s of CPU time):
 
 .. list-table::
    :header-rows: 1
@@ -240,11 +240,11 @@ ended in SIGNOFF PASS in 30 s (57 s of CPU time):
    * - LVS
      - 61 devices and 8 ports match
    * - Wiring capacitance
-     - 381.5 fF
+     - 382.2 fF
    * - Area
      - 5316 um2
    * - Decision delay from the latch clock, extracted (``benches/comparator.sp``)
-     - 0.665 ns at tt, 0.997 ns at ss_cold, 0.531 ns at ff_hot, against 1.25 ns
+     - 0.637 ns at tt, 0.960 ns at ss_cold, 0.504 ns at ff_hot, against 1.25 ns
 
 The testbench auto-zeroes the comparator as the offset testbench does, finds
 the trip point of the first decision by an eight-step search, and then moves
@@ -253,11 +253,12 @@ below it for one at 14 ns. The figure is the slower of the two, from the
 latch clock crossing half the supply to ``decision`` crossing it. The bound
 is the whole SAR loop's budget at ss_cold (buffer, regeneration, SR latch
 and register setup), so the latch's own delay leaves 0.25 ns of it to the
-rest of the loop at ss_cold.
+rest of the loop at ss_cold. The trip points that the same runs found, in
+drive (about 1.25 times the line), are 0.44, 1.19 and -1.31 mV.
 
 The offset rows of ``signoff/column.toml`` on the extracted comparator, from
 ``signoff sim signoff/column.toml offset --corner CORNER --samples 30
--j 2`` on commit 735e991's layout:
+-j 1`` on commit 471cda6:
 
 .. list-table::
    :header-rows: 1
@@ -266,23 +267,25 @@ The offset rows of ``signoff/column.toml`` on the extracted comparator, from
      - ss_cold
      - ff_hot
    * - offset after auto-zero, sigma (at most 2 mV)
-     - 0.481 mV
-     - 0.923 mV
+     - 0.482 mV
+     - 0.905 mV
    * - offset after auto-zero, range of 30 samples
-     - 0.14 to 2.32 mV
-     - 1.00 to 4.85 mV
+     - -1.39 to 0.75 mV
+     - -2.85 to 0.88 mV
    * - offset before auto-zero, sigma
      - 2.82 mV
-     - 2.60 mV
+     - 2.58 mV
    * - preamp gain, 1.8 ns after the input step
      - 8.9 to 9.3
-     - 6.1 to 6.8
+     - 6.1 to 7.0
    * - decision delay of the offset testbench
      - 0.77 to 0.81 ns
-     - 0.50 to 0.53 ns
+     - 0.49 to 0.51 ns
 
 The schematic gave 0.54 and 1.04 mV of sigma after auto-zero. The offset
-after auto-zero is no longer centred on zero (see the failure note
-"Comparator after extraction"). The lone latch of the offset testbench, whose
+after auto-zero is not centred on zero (see the failure note "Comparator
+after extraction"). The preamp gain at ff_hot, read 1.8 ns after the step,
+is below the 8 to 15 of the architecture, because the preamp output carries
+the storage capacitor's bottom-plate parasitic and wiring. The lone latch of the offset testbench, whose
 offset enters the figure before auto-zero, is still simulated from
 ``build/netlist/latch.spice``, since no layout of the latch alone exists.

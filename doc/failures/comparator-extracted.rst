@@ -25,11 +25,19 @@ systematic offset after auto-zero at tt from -1.79 mV to 1.37 mV
 (``--samples 0``), and the testbench now searches the trip point before it
 measures the delay.
 
-The drain nodes still differ: ``l_drain_p`` couples 3.2 fF to the latch
+The drain nodes still differed: ``l_drain_p`` coupled 3.2 fF to the latch
 tail and 1.4 fF to vdd, ``l_drain_n`` 1.9 and 0.7 fF, because the two nets
 cross the centre and so take neighbouring track levels. Over 30 samples the
-offset after auto-zero lies between 0.14 and 2.32 mV at ss_cold and between
-1.00 and 4.85 mV at ff_hot. Its sigma (0.48 and 0.92 mV) meets the 2 mV
-limit, but the mean of about 1.2 and 2.9 mV is a shift of up to half an LSB
-on every code. A latch layout whose drain nodes take one track level each
-side, or a trim of the two, is the next step.
+offset after auto-zero then lay between 0.14 and 2.32 mV at ss_cold and
+between 1.00 and 4.85 mV at ff_hot: its sigma (0.48 and 0.92 mV) met the
+2 mV limit, but its mean was up to half an LSB. A capacitor of 2.95 fF added
+by hand to ``l_drain_n`` in the extracted netlist moved the trip point of
+the decision testbench at tt from 3.44 mV to 0.06 mV of drive, so the
+imbalance of the drain nodes was the cause.
+
+Fix: the ``l_drain_n`` track below the latch runs on 7 um past its last
+drop. The trip point of the decision testbench (in drive, about 1.25 times
+the line) is then 1.19, 0.44 and -1.31 mV at ss_cold, tt and ff_hot, against
+3.06, 3.44 and 3.94 mV before. The rest differs between corners, so a latch
+layout whose drain nodes are mirror images in height as well is still the
+better cure.
