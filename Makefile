@@ -6,7 +6,7 @@ leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(leaves:%=build/netlist/%.spice)
 
 .PHONY: all netlists controller test mac clean
-all: netlists controller
+all: netlists controller layout
 
 netlists: $(netlists)
 
@@ -19,10 +19,10 @@ build/netlist/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
-# the boosted rail's two schematics are written by their placement scripts
+# the unit and boosted rail schematics are written by their placement scripts
 .PHONY: draw
 draw:
-	cd xschem/draw && $(PYTHON) boost_rail.py ../boost_rail.sch && $(PYTHON) boost_driver.py ../boost_driver.sch
+	cd xschem/draw && $(PYTHON) boost_rail.py ../boost_rail.sch && $(PYTHON) boost_driver.py ../boost_driver.sch && $(PYTHON) leaves.py
 
 # controller
 IVERILOG ?= iverilog -g2012
@@ -67,7 +67,7 @@ mac: all
 # drawn blocks; magic writes build/layout/CELL.gds, and extblock.py adds the
 # resistor marker that magic leaves out
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 drawn := readout_dac comparator
 
 .PHONY: layout layout-png

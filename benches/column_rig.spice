@@ -16,7 +16,8 @@ ribias vdda ibias 1meg
 vclk clk_source 0 pulse(0 {vddd} {3n+period/2} 100p 100p {period/2-100p} {period})
 rclk clk_source clk 50
 xclkbuf clk_in clk vddd 0 sg13g2_buf_1
-vrst rst_source 0 pwl(0 0 6n 0 6.1n {vddd})
+* RST_N is held for 32 cycles, which the boosted rail needs from power-up at ss_cold
+vrst rst_source 0 pwl(0 0 {6n+reset_cycles*period} 0 {6.1n+reset_cycles*period} {vddd})
 rrst rst_source rst_n 50
 xrstbuf rst_in rst_n vddd 0 sg13g2_buf_1
 

@@ -1,7 +1,8 @@
 hold: floating dac nodes over a gap, accumulation node and column line over the search
 
-.param t0=6n
+* the rail needs 32 cycles from power-up at ss_cold, as the column's reset does
 .param period=4n
+.param t0={6n+32*period}
 .param edge=100p
 .param active=1
 .csparam t0={t0}
@@ -25,7 +26,7 @@ vwwl wwl_source 0 pwl(0 0 3n 0 {3n+edge} {vddd} 5.5n {vddd} {5.5n+edge} 0)
 rwwl wwl_source wwl 50
 
 * clock for the boosted rail, rising at the start of each cycle
-vclk clk_source 0 pulse(0 {vddd} {t0-period} {edge} {edge} {period/2-edge} {period})
+vclk clk_source 0 pulse(0 {vddd} {3n} {edge} {edge} {period/2-edge} {period})
 rclk clk_source clk_pad 50
 xclkbuf clk clk_pad vddd 0 sg13g2_buf_1
 
@@ -143,7 +144,7 @@ xcolumn vdda vddd 0 vrefp vrefn vcm ibias clk reset read charge share autozero c
 .include $ROOT/spice/comparator.spice
 xdecisionload decision_load decision vddd 0 sg13g2_buf_1
 
-.tran 0.5n 66n
+.tran 0.5n {t0+60n}
 .save v(vddd) v(vcm) v(xcolumn.cl) v(xcolumn.xunit0.xacc.acc) v(xcolumn.xunit0.dac1) v(xcolumn.xunit0.dac2)
 + v(xcolumn.xunit0.xdac.en1) v(xcolumn.xunit0.xdac.en1_n) v(xcolumn.xunit0.xdac.en2) v(xcolumn.xunit0.xdac.en2_n)
 + v(xcolumn.share_n)
@@ -226,11 +227,13 @@ print acc_share
 set acc_share_value = $&acc_share
 set before_time = $&before
 set after_time = $&after
+let stop = t0 + 9*period
+set stop_time = $&stop
 
 * second run with no activation bits, so the accumulation nodes hold only their own channel charge
 alterparam active=0
 reset
-tran 0.5n 42n
+tran 0.5n $stop_time
 meas tran acc_before find v(xcolumn.xunit0.xacc.acc) at=$before_time
 meas tran cl_before find v(xcolumn.cl) at=$before_time
 meas tran cl_after find v(xcolumn.cl) at=$after_time

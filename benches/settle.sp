@@ -1,7 +1,8 @@
 settle: one unit with its real lines and loads, residual of each phase at its end
 
-.param t0=18n
+* the rail needs 32 cycles from power-up at ss_cold, as the column's reset does
 .param period=4n
+.param t0={3n+32*period}
 .param edge=100p
 .param active=1
 .csparam t0={t0}
@@ -23,7 +24,7 @@ xdecouplen vrefn 0 cap_cmim w=36u l=36u
 xdecouplecm vcm 0 cap_cmim w=36u l=36u
 
 * clock through 50 ohm into a kit buffer, rising at the start of each cycle
-vclk clk_source 0 pulse(0 {vddd} {t0-4*period} {edge} {edge} {period/2-edge} {period})
+vclk clk_source 0 pulse(0 {vddd} {3n} {edge} {edge} {period/2-edge} {period})
 rclk clk_source clk_pad 50
 xclkbuf clk clk_pad vddd 0 sg13g2_buf_1
 
@@ -263,7 +264,8 @@ print residual_lsb gap_min_ns gap_max_ns vcm_ripple_mv
 * switches close; the second comes from the comparator's auto-zero release
 alterparam active=0
 reset
-tran 0.5n 56n
+let stop = t0 + 9.5*period
+tran 0.5n $&stop
 let open_end = t0 + 8.5*period - 0.05e-9
 meas tran acc_open find v(xacc0.acc) at=$&open_end
 meas tran cl_open find v(cl) at=$&open_end

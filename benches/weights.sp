@@ -2,13 +2,14 @@ weights: six operations with weights +1, +3, -2 and 0, the first right after res
 
 .param fclk_mhz=250
 .param period={1u/fclk_mhz}
+.param reset_cycles=32
 .csparam period={period}
 
 .include $ROOT/benches/column_rig.spice
 .model driver d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/controller/weights_driver.vvp"]
 
 * six operations of 16 cycles after four cycles of reset and the first write
-.tran 0.5n {3n+(4+16*6+2)*period}
+.tran 0.5n {3n+(reset_cycles+4+16*6+2)*period}
 .save v(vdda) v(vddd) v(vrefp_source) v(vrefn_source) v(vcm_source) v(valid) v(undecided) v(wwl) v(reset) v(read) v(xcolumn.cl) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(wbl4) v(wbl5) v(wbl6) v(wbl7) v(wbl8) v(wbl9) v(wbl10) v(wbl11)
 + v(wbl12) v(wbl13) v(wbl14) v(wbl15) v(wbl16) v(wbl17) v(wbl18) v(wbl19) v(wbl20) v(wbl21) v(wbl22) v(wbl23)
