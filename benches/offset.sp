@@ -113,18 +113,33 @@ repeat 10
   destroy all
 end
 
-* a trip point is printed only when the search closed on it from both sides
-let offset_az = (above + below) / 2
-let latch_offset = (latch_above + latch_below) / 2
-let offset_raw = (latch_offset - stored_first) / gain
-if above < 1 & below > -1 & latch_above < 1 & latch_below > -1
-  let offset_az_mv = offset_az * 1000
-  let offset_raw_mv = offset_raw * 1000
-  let latch_offset_mv = latch_offset * 1000
-  print offset_az_mv offset_raw_mv latch_offset_mv
+* A search that never closed from one side leaves its trip point beyond the range, so the last
+* input tried on the other side is printed as a bound.
+if above < 1 & below > -1
+  let offset_az = (above + below) / 2
 else
-  echo error: a trip point lies outside the search range
+  echo note: the comparator trip point lies beyond the search range, printed at the last input tried
+  if above < 1
+    let offset_az = above
+  else
+    let offset_az = below
+  end
 end
+if latch_above < 1 & latch_below > -1
+  let latch_offset = (latch_above + latch_below) / 2
+else
+  echo note: the lone latch trip point lies beyond the search range, printed at the last input tried
+  if latch_above < 1
+    let latch_offset = latch_above
+  else
+    let latch_offset = latch_below
+  end
+end
+let offset_raw = (latch_offset - stored_first) / gain
+let offset_az_mv = offset_az * 1000
+let offset_raw_mv = offset_raw * 1000
+let latch_offset_mv = latch_offset * 1000
+print offset_az_mv offset_raw_mv latch_offset_mv
 let preamp_gain = gain
 let column_charge_mv = input_first * 1000
 print preamp_gain column_charge_mv

@@ -201,8 +201,10 @@ signoff/column.toml, and its figures are those of the CI run in the README.
        and its VCM switch sits in the dead zone unless gated from VBST,
        which makes the stacker regenerative.
      - serious
-     - Cascoded level shifters on the stacker's own gates, the VCM switch
-       gated from VBST, and start-up shown from VBST = VREFP at ss_cold.
+     - The stacker's output PMOS and its VCM switch are kicked from VDDD and
+       restored to VBST from the other flying capacitor's side, a PMOS on
+       VDDD logic beside the VCM switch lets the pump start, and start-up is
+       shown from VBST = VREFP at ss_cold.
      - boost_startup; boost_oxide
    * - S11
      - VBST exceeds 1.52 V if VCM lags VREFP at power-up, and the
