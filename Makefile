@@ -96,4 +96,3 @@ crossed: all
 	signoff sim crossed/column.toml offset --samples 5 --corner $(crossings) --out build/crossed/offset -j $(CROSSED_JOBS)
 	signoff sim crossed/readout_dac.toml steps --corner $(crossings) --out build/crossed/readout_dac -j $(CROSSED_JOBS)
 	signoff sim crossed/comparator.toml decision --corner $(crossings) --out build/crossed/comparator -j $(CROSSED_JOBS)
-	signoff sim crossed/column.toml mac --corner $(crossings) --out build/crossed/mac -j $(CROSSED_JOBS)

@@ -42,6 +42,7 @@ vdda, vss                      supply    units, bitcells, comparator, readout DA
 vddd                           supply    control-line buffers and write drivers
 vrefp, vrefn, vcm              reference 1.0, 0.2 and 0.6 V, decoupled on chip by 2 pF each
 ibias                          in        20 uA into the comparator's bias diode
+clk                            in        the controller's clock, which also runs the boosted rail
 reset, read, charge, share     in        phase requests from the controller
 autozero, column, latch        in        comparator and column switch phases
 dac5 to dac0, dummy            in        readout DAC bits and the half-LSB unit
@@ -53,8 +54,15 @@ decision                       out       1 when the column line is above VCM
 ============================== ========= ==================================================
 
 Every control input passes a kit buffer. The charge and share requests pass a
-non-overlap generator of kit cells, which also makes the hold phase that keeps
-the DAC nodes at VCM outside their charge and share phases.
+non-overlap generator of kit cells, which also makes a hold pulse of about
+0.5 ns at the start of each charge cycle that returns every DAC node to VCM.
+The hold, share, reset and column lines, and the antiphase lines of the hold,
+reset and column dummies, are driven between 0 and VBST by one boosted line
+driver each, and the non-overlap generator takes its feedback from copies of
+those lines. VBST is made from the references by a switched-capacitor stacker
+clocked by clk. RST_N must be held low for 32 cycles after power-up, so that
+VBST reaches its level before the first operation; the accumulators are held
+in reset while RST_N is low or the column is idle.
 
 Changes from the published circuit
 ----------------------------------
@@ -71,11 +79,20 @@ IEEE Transactions on VLSI Systems, 2021). The changes are:
 - The reference is chosen by one PMOS to VREFP and one NMOS to VREFN, not by
   transmission gates, because at 1.08 V only one half of each gate conducts
   at 1.0 V or 0.2 V.
-- The switches between the DAC capacitors and their references and VCM carry
-  half-width antiphase dummies, and each column switch has a dummy of equal
-  channel area on the column line, to cancel channel charge. The share
-  switches carry no dummy, because their own charge cancels on the
-  accumulation capacitor over a close and an open.
+- The NMOS half of every switch that works near VCM (hold, share, reset and
+  column) is gated from a boosted rail of 2 VREFP - VCM = 1.4 V, and the
+  PMOS halves stay on logic levels, because at 1.08 V and -20 C both halves
+  of a transmission gate are off near 0.6 V. The hold and reset switches are
+  NMOS only. The rail is fixed and made from the references, so no device
+  sees more than 1.2 V in steady state and no switch takes a bootstrap's
+  charge from a floating node.
+- The DAC nodes are returned to VCM by an unconditional hold pulse at the
+  start of each charge cycle, and only the enabled capacitors then go to
+  their reference. The hold and reset switches carry half-width dummies on
+  antiphase boosted lines that turn on only after their switch has cut off,
+  and each column switch has a dummy of equal channel area on the column
+  line. The share switches carry no dummy, because their own charge cancels
+  on the accumulation capacitor over a close and an open.
 - The column sum is digitised on chip by a 6-bit SAR whose DAC top plate is
   the column line itself, so the line's own parasitic capacitance scales the
   signal and the DAC step alike and drops out of the code. A half-LSB unit

@@ -131,13 +131,14 @@ xdecouplecm vcm vss cap_cmim w=36u l=36u
 + column_p column_n column_b column_bn vrefp vcm vrefn vdda vddd vss
 
 * hold pulse
-* Each charge cycle opens with every dac node held at vcm. Select is armed three delay cells after
+* Each charge cycle opens with every dac node held at vcm. Select is armed four delay cells after
 * the hold driver's input rose, and stays armed to the end of the charge cycle, so the hold keeps
 * its width however late the share line falls. The driver's sense output rises too slowly at
 * ss_cold to time this, and misses a pulse this short.
 xholddelay1 hold_delay1 hold_in vddd vss sg13g2_dlygate4sd1_1
 xholddelay2 hold_delay2 hold_delay1 vddd vss sg13g2_dlygate4sd1_1
-xholddelay3 arm_late hold_delay2 vddd vss sg13g2_dlygate4sd1_1
+xholddelay3 hold_delay3 hold_delay2 vddd vss sg13g2_dlygate4sd1_1
+xholddelay4 arm_late hold_delay3 vddd vss sg13g2_dlygate4sd1_1
 xarm select_req_n arm_late armed charge vddd vss sg13g2_o21ai_1
 xholdlate hold_late hold_in vddd vss sg13g2_buf_1
 xarminv armed select_req_n vddd vss sg13g2_inv_1

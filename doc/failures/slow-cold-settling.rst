@@ -132,3 +132,22 @@ stand-in and took 25 min 45 s of CPU. Operation 3 (D = -147) and operation
 4 (D = +42) sit exactly on a code, so they read low once the column line is
 about half an LSB low. Open: the zero-weight offset at ss_cold, which the
 comparator's auto-zero release dominates, and the stacker's start-up.
+
+Attempt 7, the whole column with the final stacker, the extracted comparator
+and readout DAC, the logic at the corner's own supply (see the note on the
+logic supply fixed at 1.2 V) and 32 cycles of reset, settle testbench
+(``signoff sim signoff/column.toml settle --corner ss_cold,ff_hot``): with the
+hold of three delay cells the worst residual at ss_cold was 0.33 LSB, in the
+hold phase (a DAC node coming from 0.95 V ended 47 mV from VCM), because the
+delay cells and the drivers at 1.08 V leave the boosted hold line high for
+too short a time. Four delay cells gave 0.10 LSB (hold) and 0.029 LSB
+(charge). Five gave a hold residual under 0.02 LSB but left the charge phase
+0.58 LSB short, so four were kept. The zero-weight offset was -0.41 LSB at
+ss_cold and -0.96 LSB at ff_hot in the bench's own LSB (the half-LSB step,
+9.5 and 3.3 mV at the two corners, which differ because the step is read
+while the column line still settles). Most of it is the extracted
+comparator's auto-zero release, which moves the open column line by -3.5 mV
+(ss_cold) and -1.7 mV (ff_hot), and the accumulation nodes, -2.9 and
+-0.5 mV from VCM. Both rows stay open. A wider hold NMOS, and dummies on
+the comparator's input switch balanced against the extracted layout, are
+the next changes.
