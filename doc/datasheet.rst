@@ -103,28 +103,33 @@ IEEE Transactions on VLSI Systems, 2021). The changes are:
 Results
 -------
 
-Figures from the schematic with estimated wire loads, from the whole
-sign-off run of commit 7d0dabd that the README names. Nothing is extracted
-yet.
+Figures from the clean-clone CI run of commit 3d9b49d that the README names.
+The comparator and the readout DAC are simulated from their extracted
+layouts; the units, the boosted rail and the kit cells are schematics with
+estimated wire loads.
 
 =============================================  =========  ==================  ==================
 Figure                                         Limit      Result              Corner
 =============================================  =========  ==================  ==================
-worst code error, eight operations             1 LSB      0 LSB               tt
-worst code error, eight operations             2 LSB      1 LSB               sf_cold, ff_hot, fs_hot
-worst code error, eight operations             2 LSB      4 LSB, open         ss_cold
+worst code error, eight operations             1 LSB      1 LSB               tt
+worst code error, eight operations             2 LSB      1 LSB               every corner
 worst code error, 400 MHz (stretch)            1 LSB      1 LSB               tt
-power in continuous operation                  1 mW       0.211 mW            tt
+power in continuous operation                  1 mW       0.676 mW            tt
 stored bits flipped                            0          0                   all five
 read errors of a written pattern               0          0                   ss_cold, sf_cold
-comparator offset after auto-zero, sigma       2 mV       1.04 mV             ff_hot, 30 samples
-comparator offset after auto-zero, sigma       2 mV       0.54 mV             ss_cold, 30 samples
-comparator offset before auto-zero, sigma      none       3.20 mV             ss_cold, 30 samples
-column line leakage over the search            0.1 LSB    0.056 LSB           ff_hot
-transistors in the column                                 1,339
+comparator offset after auto-zero, sigma       2 mV       0.905 mV            ff_hot, 30 samples
+comparator offset after auto-zero, sigma       2 mV       0.482 mV            ss_cold, 30 samples
+comparator offset before auto-zero, sigma      none       2.82 mV             ss_cold, 30 samples
+comparator decision delay, extracted           1.25 ns    0.96 ns             ss_cold
+readout DAC worst step error, extracted        0.05 LSB   0.046 LSB           ss_cold
+boosted rail start-up error after 28 cycles    20 mV      13.5 mV             ss_cold
+largest device voltage on the boosted rail     1.32 V     1.335 V, open       ff_hot
+phase residual                                 0.05 LSB   0.10 LSB, open      ss_cold
+zero-weight offset                             0.25 LSB   -0.96 LSB, open     ff_hot
+column line leakage over the search            0.1 LSB    0.79 LSB, open      ff_hot
+transistors in the column                                 1,431
 =============================================  =========  ==================  ==================
 
-The miss at ss_cold comes from switch settling near VCM and is described in
-the note on slow cold settling among the failure notes. The Python model,
-the controller's flow and the layouts are not built yet.
-
+The open rows are described in the failure notes on slow cold settling, on
+the driver's oxide voltage and on leakage over the search. The Python model
+and the controller's flow are not built yet.
