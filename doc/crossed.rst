@@ -1,0 +1,72 @@
+Crossed corners
+===============
+
+The locked corners pair slow devices with the cold end and low supply and
+fast devices with the hot end and high supply. Four crossings of the
+specification's ranges are kept in ``crossed/corners.toml`` and run outside CI
+by ``make crossed``, each block's shortest testbench once at each crossing.
+
+==============  =======  =======  ==========  ============
+Corner          Devices  Supply   Temperature Passives
+==============  =======  =======  ==========  ============
+ss_cold_high    ss       1.32 V   -20 C       wcs
+ff_hot_low      ff       1.08 V   100 C       bcs
+ss_cold_bcs     ss       1.08 V   -20 C       bcs
+ff_hot_wcs      ff       1.32 V   100 C       wcs
+==============  =======  =======  ==========  ============
+
+Results
+-------
+
+Run on commit d15f8cd (the design of the CI run in the README; only the
+documents differ), with ``signoff sim`` of the configurations in crossed/ on
+each bench, one thread an ngspice run. The column's own mac testbench was not
+run at the crossings, because it takes 40 to 45 CPU minutes a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - Block
+     - Testbench and figure
+     - Result at ss_cold_high, ff_hot_low, ss_cold_bcs, ff_hot_wcs
+   * - bitcell
+     - memory, read errors
+     - 0, 0, 0, 0 (hold errors 0)
+   * - readout DAC
+     - steps, worst step error (row at most 0.05 LSB)
+     - 0.022, 0.020, 0.031, 0.017 LSB
+   * - comparator
+     - decision, delay from the latch clock (row at most 1.25 ns)
+     - 0.75, 0.63, 0.97, 0.50 ns
+   * - comparator
+     - offset, 5 samples: sigma after auto-zero (row at most 2 mV)
+     - 0.27, 1.53, 0.38, 0.75 mV
+   * - comparator
+     - offset, 5 samples: preamp gain
+     - 9.5 to 10.0, 2.2 to 3.1, 8.5 to 8.9, 4.0 to 4.5
+   * - boosted rail
+     - startup, VBST error after 28 cycles (row at most 20 mV)
+     - 6.6, 0.04, 6.2, 0.6 mV (final 1.346, 1.309, 1.337, 1.341 V)
+   * - boosted rail
+     - oxide, largest device voltage (row at most 1.32 V)
+     - 1.363, 1.217, 1.224, 1.335 V
+   * - units
+     - settle, worst residual and zero-weight offset
+     - SETTLE_RESULTS
+
+Failures
+--------
+
+The preamplifier loses most of its gain at fast devices, 100 C and 1.08 V
+(2.2 to 3.1 against 8 to 15), and with wcs resistors at 1.32 V (4.0 to 4.5).
+The offset after auto-zero still meets its limit there, but it centres at
+about -4 mV at ff_hot_low, close to one LSB on the column line. The decision
+delay stays within its budget.
+
+The oxide rule is missed at ss_cold_high by the stacker's output PMOS
+(xi4b, gate-drain 1.363 V) and by the sense clamps of the share and hold
+drivers (1.356 V), and at ff_hot_wcs by the sense clamps (1.335 V), as at
+ff_hot. The row is already open at ff_hot.
+
+Both are listed in signoff/pending. Nothing else failed at the crossings.
