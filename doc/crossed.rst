@@ -53,7 +53,8 @@ run at the crossings, because it takes 40 to 45 CPU minutes a corner.
      - 1.363, 1.217, 1.224, 1.335 V
    * - units
      - settle, worst residual and zero-weight offset
-     - SETTLE_RESULTS
+     - residual 0.61, 0.019, 0.045, 0.024 LSB; zero-weight offset -0.83,
+       -1.30, -0.46, -0.64 LSB (rows at most 0.05 and 0.25 LSB)
 
 Failures
 --------
@@ -69,4 +70,12 @@ The oxide rule is missed at ss_cold_high by the stacker's output PMOS
 drivers (1.356 V), and at ff_hot_wcs by the sense clamps (1.335 V), as at
 ff_hot. The row is already open at ff_hot.
 
-Both are listed in signoff/pending. Nothing else failed at the crossings.
+The hold pulse is four delay cells of VDDD logic, while the hold switch's
+conductance follows the slow devices and VBST. At ss_cold_high the delay
+cells run at 1.32 V and end the hold before a DAC node coming from 0.95 V
+has returned to VCM (residual 0.61 LSB, in the hold phase), where ss_cold
+gives 0.10 LSB. The zero-weight offset is outside its row at every crossing,
+as it is at the locked corners. Both settle rows are already open.
+
+These failures are listed in signoff/pending. Nothing else failed at the
+crossings.
