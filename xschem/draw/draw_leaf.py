@@ -1,12 +1,12 @@
 """Draw an xschem leaf from a device list: one horizontal track a net, every pin wired to its track."""
 import sys
 
+from kit import HEADER, MOS_FORMAT, junction
+
 NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
 PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
 CMIM = "sg13g2_pr/cap_cmim.sym"
 CPARA = "sg13g2_pr/cap_cpara.sym"
-MOS_FORMAT = ('format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m '
-              'as=@as ad=@ad ps=@ps pd=@pd"')
 PITCH = 200
 TRACK = 20
 
@@ -19,10 +19,6 @@ def cap(name, kind, top, bottom, reason, w=None, c=None):
     return dict(name=name, kind=kind, pins=dict(c0=top, c1=bottom), w=w, c=c, reason=reason)
 
 
-def junction(w):
-    # drain and source 0.34 um long
-    return f"as={w * 0.34:.4g}p ad={w * 0.34:.4g}p ps={2 * (w + 0.34):.4g}u pd={2 * (w + 0.34):.4g}u"
-
 
 def pin_offsets(device):
     if device["kind"] in ("nmos", "pmos"):
@@ -32,7 +28,7 @@ def pin_offsets(device):
 
 
 def draw(ports, inputs, devices, supply_high="vdd", supply_low="vss", note="", references=()):
-    lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines = list(HEADER)
     outputs = [net for net in ports if net not in inputs and net not in (supply_high, supply_low)
                and net not in references]
     signal_nets = []

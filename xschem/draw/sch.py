@@ -1,15 +1,13 @@
 # placement helper: devices, wires and labels into xschem text
 import sys
-lines = ['v {xschem version=3.4.8RC file_version=1.3}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+from kit import HEADER, MOS_FORMAT, junction
+lines = list(HEADER)
 n = {'l': 0, 'p': 0}
 def um(v):
     return float(v.rstrip('u'))
 def mos(kind, name, x, y, w, l, note=None, ng=1):
-    W = um(w)
-    a = W * 0.34
-    p = 2 * (W + 0.34)
     lines.append(f'C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X '
-                 f'as={a:.4g}p ad={a:.4g}p ps={p:.4g}u pd={p:.4g}u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}}')
+                 f'{junction(um(w))} {MOS_FORMAT}}}')
     if note:
         text(note, x + 40, y + (10 if kind == 'nmos' else -30))
 def cap(name, x, y, w, l, note=None):

@@ -1,5 +1,6 @@
 # placement helper for the stacker: devices, wires and labels into xschem text
-lines = ['v {xschem version=3.4.8RC file_version=1.3}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+from kit import HEADER, MOS_FORMAT, junction
+lines = list(HEADER)
 count = {'l': 0, 'p': 0}
 pinpos = {}
 
@@ -13,10 +14,8 @@ def mos(kind, name, x, y, w, l, note=None, ng=1):
     W = um(w)
     wf = W / ng
     strips = ng // 2 + 1 if ng > 1 else 1
-    a = wf * 0.34 * strips
-    p = 2 * (wf + 0.34) * strips
     lines.append(f'C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X '
-                 f'as={a:.4g}p ad={a:.4g}p ps={p:.4g}u pd={p:.4g}u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}}')
+                 f'{junction(wf, strips)} {MOS_FORMAT}}}')
     pinpos[name] = {'g': (x - 20, y), 'top': (x + 20, y - 30), 'bot': (x + 20, y + 30), 'b': (x + 20, y)}
     if note:
         text(note, x + 40, y - 25)

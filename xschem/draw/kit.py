@@ -1,0 +1,10 @@
+# text shared by the placement scripts
+HEADER = ['v {xschem version=3.4.8RC file_version=1.3}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+MOS_FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
+
+
+def junction(finger_width, strips=1):
+    # drain and source 0.34 um long, one strip per shared diffusion
+    area = finger_width * 0.34 * strips
+    perimeter = 2 * (finger_width + 0.34) * strips
+    return f'as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u'
