@@ -144,10 +144,10 @@ xcolumn vdda vddd 0 vrefp vrefn vcm ibias clk reset read charge share autozero c
 .include $ROOT/spice/comparator.spice
 xdecisionload decision_load decision vddd 0 sg13g2_buf_1
 
-.tran 0.5n {t0+60n}
+.tran 0.5n {t0+62n}
 .save v(vddd) v(vcm) v(xcolumn.cl) v(xcolumn.xunit0.xacc.acc) v(xcolumn.xunit0.dac1) v(xcolumn.xunit0.dac2)
 + v(xcolumn.xunit0.xdac.en1) v(xcolumn.xunit0.xdac.en1_n) v(xcolumn.xunit0.xdac.en2) v(xcolumn.xunit0.xdac.en2_n)
-+ v(xcolumn.share_n)
++ v(xcolumn.share_n) v(xcolumn.share_b)
 
 .control
 run
@@ -155,8 +155,10 @@ meas tran vddd_level find v(vddd) at=5n
 let open_level = 0.1*vddd_level
 let close_level = 0.9*vddd_level
 
-* Each gap runs from the later of en falling through 10 % and en_n rising through 90 % to share_n
-* falling through 90 %. The slow last tenth of en_n still couples into the node inside that window.
+* Each gap runs from the later of en falling through 10 % and en_n rising through 90 % to the
+* earlier of share_b rising through 10 % and share_n falling through 90 %. The boosted n half of the
+* share switch leads its p half by about 0.1 ns, so share_n alone would close the window after the
+* dac node has already shared. The slow last tenth of en_n still couples into the node inside it.
 let worst = 0
 let shortest = 1
 foreach bit 0 1 2
@@ -165,7 +167,12 @@ foreach bit 0 1 2
   meas tran rise1 when v(xcolumn.xunit0.xdac.en1_n)=$&close_level rise=1 td=$&start
   meas tran fall2 when v(xcolumn.xunit0.xdac.en2)=$&open_level fall=1 td=$&start
   meas tran rise2 when v(xcolumn.xunit0.xdac.en2_n)=$&close_level rise=1 td=$&start
-  meas tran close when v(xcolumn.share_n)=$&close_level fall=1 td=$&start
+  meas tran close_n when v(xcolumn.share_b)=$&open_level rise=1 td=$&start
+  meas tran close_p when v(xcolumn.share_n)=$&close_level fall=1 td=$&start
+  let close = close_p
+  if close_n < close_p
+    let close = close_n
+  end
   let open1 = fall1
   if rise1 > fall1
     let open1 = rise1
@@ -193,21 +200,26 @@ foreach bit 0 1 2
     let shortest = close - open2
   end
 * a failed measure keeps its old value, so drop each one to make a failure an error
-  unlet fall1 rise1 fall2 rise2 close open1 open2 dac1_open dac1_close dac2_open dac2_close
+  unlet fall1 rise1 fall2 rise2 close_n close_p close open1 open2 dac1_open dac1_close dac2_open dac2_close
 end
 let dac_gap_droop_mv = worst
 let dac_gap_ns = 1e9*shortest
 print dac_gap_droop_mv dac_gap_ns
 
-* The search window opens at the first latch edge, because the column line is still settling
-* from the dummy step for about 2 ns before it.
+* Each end of the search window is a mean over half a cycle, one period of the ripple that the
+* rail's transfers at both clock edges put on the references, so that the figure does not depend on
+* where in that ripple a sample falls. The first mean starts at the first latch edge, because the
+* column line is still settling from the dummy step for about 2 ns before it, and the last starts
+* 5.5 cycles later, so the window spans the 22 ns from the first latch edge to the end of cycle 14.
 let search_start = t0 + 9.5*period
-let search_end = t0 + 15*period - 0.1e-9
-meas tran acc_start find v(xcolumn.xunit0.xacc.acc) at=$&search_start
-meas tran acc_end find v(xcolumn.xunit0.xacc.acc) at=$&search_end
-meas tran cl_start find v(xcolumn.cl) at=$&search_start
-meas tran cl_end find v(xcolumn.cl) at=$&search_end
-meas tran vcm_level find v(vcm) at=$&search_start
+let search_start_end = search_start + period/2
+let search_end = t0 + 15*period
+let search_end_end = search_end + period/2
+meas tran acc_start avg v(xcolumn.xunit0.xacc.acc) from=$&search_start to=$&search_start_end
+meas tran acc_end avg v(xcolumn.xunit0.xacc.acc) from=$&search_end to=$&search_end_end
+meas tran cl_start avg v(xcolumn.cl) from=$&search_start to=$&search_start_end
+meas tran cl_end avg v(xcolumn.cl) from=$&search_end to=$&search_end_end
+meas tran vcm_level avg v(vcm) from=$&search_start to=$&search_start_end
 let cl_offset_mv = 1000*(cl_start - vcm_level)
 let acc_search_droop_mv = 1000*(acc_end - acc_start)
 let cl_search_droop_mv = 1000*(cl_end - cl_start)
