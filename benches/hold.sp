@@ -207,8 +207,8 @@ let dac_gap_ns = 1e9*shortest
 print dac_gap_droop_mv dac_gap_ns
 
 * Each end of the search window is a mean over half a cycle, one period of the ripple that the
-* rail's transfers at both clock edges put on the references, so that the figure does not depend on
-* where in that ripple a sample falls. The first mean starts at the first latch edge, because the
+* rail's transfers, one after each clock edge, put on the references and the column line, so that
+* the figure does not depend on where in that ripple a sample falls. The first mean starts at the first latch edge, because the
 * column line is still settling from the dummy step for about 2 ns before it, and the last starts
 * 5.5 cycles later, so the window spans the 22 ns from the first latch edge to the end of cycle 14.
 let search_start = t0 + 9.5*period
