@@ -1,8 +1,10 @@
 hold: floating dac nodes over a gap, accumulation node and column line over the search
 
 * the rail needs 32 cycles from power-up at ss_cold, as the column's reset does
+* Cycle 0 starts on a rising clock edge, as the controller's phases do, so that the rail's transfers
+* fall where they fall in an operation.
 .param period=4n
-.param t0={6n+32*period}
+.param t0={3n+32*period}
 .param edge=100p
 .param active=1
 .csparam t0={t0}
