@@ -88,23 +88,31 @@ Fix
 
 The testbench's measures were corrected. Each gap now closes at the earlier
 of share_b rising through 10 % and share_n falling through 90 %, and each end
-of the search window is the mean over half a cycle, one period of the
-rail's ripple, from the first latch edge and from the end of cycle 14, 22 ns
-apart. The transient runs 2 ns longer for the second mean. With these
-measures the testbench at ff_hot (``signoff sim signoff/column.toml hold
---corner ff_hot`` at commit 0bdeab8) gave:
+of the search window is the mean over half a cycle, one period of the rail's
+ripple, from the first latch edge and from the end of cycle 14, 22 ns apart.
+The transient runs 2 ns longer for the second mean. Cycle 0 of the testbench
+also started 0.75 cycles after a rising clock edge, where the settle
+testbench and the controller start it on the edge, so the rail's transfers
+fell 0.25 cycles later in each phase than in an operation. It now starts on
+the edge. Runs of the testbench at ff_hot (``signoff sim signoff/column.toml
+hold --corner ff_hot``):
 
-=======================  =============  =============
-Figure                   Old measures   New measures
-=======================  =============  =============
-leakage_lsb              0.786          0.396
-acc_search_droop_mv      +4.48          +2.26
-cl_search_droop_mv       +3.92          +2.25
-dac_gap_droop_mv         231.2          7.36
-dac_gap_ns               0.401          0.244
-=======================  =============  =============
+=======================  ============  ==================  ================
+Figure                   96809e4       0bdeab8, measures   c9f449d, cycle 0
+                                                           on the edge
+=======================  ============  ==================  ================
+leakage_lsb              0.786         0.396               0.409
+acc_search_droop_mv      +4.48         +2.26               +2.33
+cl_search_droop_mv       +3.92         +2.25               +2.33
+dac_gap_droop_mv         231.2         7.36                7.05
+dac_gap_ns               0.401         0.244               0.245
+acc_offset_mv            -5.81         -5.81               -0.35
+column_charge_mv         -0.007        -0.007              -0.64
+=======================  ============  ==================  ================
 
-The 7.4 mV over a 0.24 ns gap is the feedthrough of the enable edges and
+The probe runs above used the deck of 96809e4.
+
+The 7 mV over a 0.25 ns gap is the feedthrough of the enable edges and
 their late dummies, not leakage.
 
 No switch of the unit was changed. The column NMOS carries the largest of
@@ -114,6 +122,9 @@ stand-in for the rail (attempt 6 in the note on slow cold settling). Without
 any coupling through the unit's boosted gates, the other paths would still
 move the line by about 1.0 mV over 20 ns, 0.18 LSB, while with VBST and the
 references held it moves by 0.04 LSB. The row stays open in signoff/pending
-at 0.40 LSB. Meeting it needs the rail to hold VBST and VREFP through an
+at 0.41 LSB. Meeting it needs the rail to hold VBST and VREFP through an
 operation, as the plan asks of it (a droop recovered within a cycle); the
-rail and its stacker were not changed here.
+rail and its stacker were not changed here. The settle testbench at ss_cold
+(``signoff sim signoff/column.toml settle --corner ss_cold`` at c9f449d)
+gave a residual of 0.102 LSB and a zero-weight offset of -0.410 LSB, the
+figures of the CI run, as no circuit was changed.
