@@ -125,6 +125,6 @@ references held it moves by 0.04 LSB. The row stays open in signoff/pending
 at 0.41 LSB. Meeting it needs the rail to hold VBST and VREFP through an
 operation, as the plan asks of it (a droop recovered within a cycle); the
 rail and its stacker were not changed here. The settle testbench at ss_cold
-(``signoff sim signoff/column.toml settle --corner ss_cold`` at c9f449d)
+(``signoff sim signoff/column.toml settle --corner ss_cold`` at 36b8fee)
 gave a residual of 0.102 LSB and a zero-weight offset of -0.410 LSB, the
 figures of the CI run, as no circuit was changed.
