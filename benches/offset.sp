@@ -60,8 +60,9 @@ let stored_first = 0
 let gain = 0
 let count = 0
 
-* ten steps, the comparator and the lone latch searched in the same runs
-repeat 10
+* eight steps, the comparator and the lone latch searched in the same runs
+* The last input step is 125 uV, under a tenth of the 2 mV limit on sigma.
+repeat 8
   alterparam vin = $&vin_try
   alterparam vlone = $&latch_try
   reset
