@@ -77,9 +77,10 @@ set rows {
         inverter1 1 0.13 vss autozero az_b
         inverter2 2 0.13 vss az_b az_late
         inverter3 2 0.13 vss az_late az_late_b
+        inverter4 2 0.13 vss az_late_b az_last
         column_1 4.5 0.35 inn az_late inp
         column_2 4.5 0.35 inn az_late inp
-        dummy 3.75 0.35 inp az_late_b inp
+        dummy 4.5 0.35 inp az_late_b inp
         hold_p 2 0.35 inn autozero hold_p
         short 2 0.35 hold_n autozero hold_p
         hold_n 2 0.35 inn autozero hold_n
@@ -92,12 +93,13 @@ set rows {
         inverter1 2 0.13 vdd autozero az_b
         inverter2 4 0.13 vdd az_b az_late
         inverter3 4 0.13 vdd az_late az_late_b
+        inverter4 4 0.13 vdd az_late_b az_last
         column_1 4.5 0.13 inn az_late_b inp
         column_2 4.5 0.13 inn az_late_b inp
         column_3 4.5 0.13 inn az_late_b inp
         column_4 4.5 0.13 inn az_late_b inp
-        dummy_1 4.5 0.13 inp az_late inp
-        dummy_2 4.5 0.13 inp az_late inp
+        dummy_1 4.5 0.13 inp az_last inp
+        dummy_2 4.5 0.13 inp az_last inp
         hold_p 4 0.13 inn az_b hold_p
         short 4 0.13 hold_n az_b hold_p
         hold_n 4 0.13 inn az_b hold_n
@@ -289,6 +291,12 @@ foreach net [array names on] {
     set middle($net) [expr {($a + $b) / 2.0}]
 }
 
+# The column line's spine runs between two spines of inn, which keep the
+# switching lines of the auto-zero chain off it.
+set spine(inp) $middle(inp)
+set spine(inn) [expr {$middle(inp) + 0.8}]
+set extra(inn) [expr {$middle(inp) - 0.8}]
+
 # Tracks: gate nets in the lower half of a channel, drain and source nets in
 # the upper half, so that no rising drop meets a falling one; a net in both
 # halves gets a track in each, joined on its spine. Tracks whose reach, with
@@ -303,7 +311,10 @@ proc order {k} {
             if {[info exists ::spine($net)]} {
                 set a [expr {min($a, $::spine($net))}]
                 set b [expr {max($b, $::spine($net))}]
-                if {[info exists ::extra($net)]} { set b [expr {max($b, $::extra($net))}] }
+                if {[info exists ::extra($net)]} {
+                    set a [expr {min($a, $::extra($net))}]
+                    set b [expr {max($b, $::extra($net))}]
+                }
             } elseif {[info exists ::middle($net)]} {
                 set a [expr {min($a, $::middle($net) - $::window)}]
                 set b [expr {max($b, $::middle($net) + $::window)}]
@@ -563,6 +574,7 @@ foreach net $nets {
             set b [expr {max($b, $spine($net))}]
             via via3 $spine($net) $y
             if {[info exists extra($net)]} {
+                set a [expr {min($a, $extra($net))}]
                 set b [expr {max($b, $extra($net))}]
                 via via3 $extra($net) $y
             }

@@ -15,14 +15,18 @@ xinv2n az_late az_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p
 xinv2p az_late az_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xinv3n az_late_b az_late vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinv3p az_late_b az_late vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xinv4n az_last az_late_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinv4p az_last az_late_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * column switch, inp to inn
 * The pmos is twice the nmos width because the nmos, near threshold at ss_cold, conducts less.
 xcolumn_n inp az_late inn vss sg13_lv_nmos w=9u l=0.35u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xcolumn_p inp az_late_b inn vdd sg13_lv_pmos w=18u l=0.13u ng=1 m=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-* antiphase dummies, near half width
-xdummy_n inp az_late_b inp vss sg13_lv_nmos w=3.75u l=0.35u ng=1 m=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-xdummy_p inp az_late inp vdd sg13_lv_pmos w=9u l=0.13u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+* antiphase dummies of half width on inp, each turned on after its own switch is off
+* The pmos dummy waits one more gate (az_last), because on az_late it turned on while the
+* pmos switch still conducted and took part of its channel from inn.
+xdummy_n inp az_late_b inp vss sg13_lv_nmos w=4.5u l=0.35u ng=1 m=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xdummy_p inp az_last inp vdd sg13_lv_pmos w=9u l=0.13u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * hold switches, latch side to inn and across
 xhold_pn hold_p autozero inn vss sg13_lv_nmos w=2u l=0.35u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
