@@ -63,10 +63,12 @@ xautozerobuf autozero autozero_pad vddd 0 sg13g2_buf_2
 xdummybuf dummy dummy_pad vddd 0 sg13g2_buf_1
 xlatchbuf latch latch_pad vddd 0 sg13g2_buf_4
 
-* search path of code 36, one dac bit a line
+* search path of code 36, one dac bit a line; probe raises dac3 at the dummy's edge in the lsb run
+.param probe=0
 vdac5 dac5_source 0 pwl(0 0 2.5n 0 {2.5n+edge} {vddd})
 vdac4 dac4_source 0 pwl(0 0 {t0+10*period} 0 {t0+10*period+edge} {vddd} {t0+11*period} {vddd} {t0+11*period+edge} 0)
-vdac3 dac3_source 0 pwl(0 0 {t0+11*period} 0 {t0+11*period+edge} {vddd} {t0+12*period} {vddd} {t0+12*period+edge} 0)
+vdac3 dac3_source 0 pwl(0 0 {t0+9*period} 0 {t0+9*period+edge} {probe*vddd} {t0+11*period} {probe*vddd}
++ {t0+11*period+edge} {vddd} {t0+12*period} {vddd} {t0+12*period+edge} 0)
 vdac2 dac2_source 0 pwl(0 0 {t0+12*period} 0 {t0+12*period+edge} {vddd})
 vdac1 dac1_source 0 pwl(0 0 {t0+13*period} 0 {t0+13*period+edge} {vddd} {t0+14*period} {vddd} {t0+14*period+edge} 0)
 vdac0 dac0_source 0 pwl(0 0 {t0+14*period} 0 {t0+14*period+edge} {vddd} {t0+15*period} {vddd} {t0+15*period+edge} 0)
@@ -145,6 +147,8 @@ let worst = 0
 let gap_low = 1
 let gap_high = 0
 let ripple = 0
+let zero_offset_v = 0
+let zero_line = 0
 
 run
 meas tran vddd_level find v(vddd) at=5n
@@ -259,7 +263,7 @@ let gap_max_ns = gap_high
 let vcm_ripple_mv = 1000*ripple
 print residual_lsb gap_min_ns gap_max_ns vcm_ripple_mv
 
-* zero weight in every unit, three bits and the column share; the dummy's half-LSB step scales it
+* zero weight in every unit, three bits and the column share
 * acc_offset_mv is a unit's node and release_offset_mv the column line, both just before the column
 * switches close; the second comes from the comparator's auto-zero release
 alterparam active=0
@@ -274,12 +278,24 @@ let acc_offset_mv = 1000*(acc_open - cm_open)
 let release_offset_mv = 1000*(cl_open - cm_open)
 print acc_offset_mv release_offset_mv
 let before = t0 + 9*period - 0.05e-9
-let after = t0 + 9*period + 1.5e-9
+let read = t0 + 9.5*period - 0.05e-9
 meas tran cl_before find v(cl) at=$&before
-meas tran cl_after find v(cl) at=$&after
 meas tran cm_before find v(vcm) at=$&before
-let lsb_v = 2*(cl_after - cl_before)
-let zero_offset_lsb = (cl_before - cm_before)/lsb_v
+meas tran line_read find v(cl) at=$&read
+let zero_offset_v = cl_before - cm_before
+let zero_line = line_read
+
+* The lsb is an eighth of the step that dac3 makes on the column line, read just before the first
+* latch edge against the zero-weight run at the same instant. Two readings within one run are not
+* used, because VCM and the references move by up to 12 mV within each half cycle.
+alterparam probe=1
+reset
+let stop = t0 + 9.5*period
+tran 0.5n $&stop
+let read = t0 + 9.5*period - 0.05e-9
+meas tran line_probe find v(cl) at=$&read
+let lsb_v = (line_probe - zero_line)/8
+let zero_offset_lsb = zero_offset_v/lsb_v
 print lsb_v zero_offset_lsb
 .endc
 .end
