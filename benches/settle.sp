@@ -285,16 +285,16 @@ meas tran line_read find v(cl) at=$&read
 let zero_offset_v = cl_before - cm_before
 let zero_line = line_read
 
-* The lsb is an eighth of the step that dac3 makes on the column line, read just before the first
-* latch edge against the zero-weight run at the same instant. Two readings within one run are not
-* used, because VCM and the references move by up to 12 mV within each half cycle.
+* The lsb is an eighth of the step, downward, that dac3 makes on the column line, read just before
+* the first latch edge against the zero-weight run at the same instant. Two readings within one run
+* are not used, because VCM and the references move by up to 12 mV within each half cycle.
 alterparam probe=1
 reset
 let stop = t0 + 9.5*period
 tran 0.5n $&stop
 let read = t0 + 9.5*period - 0.05e-9
 meas tran line_probe find v(cl) at=$&read
-let lsb_v = (line_probe - zero_line)/8
+let lsb_v = abs(line_probe - zero_line)/8
 let zero_offset_lsb = zero_offset_v/lsb_v
 print lsb_v zero_offset_lsb
 .endc
