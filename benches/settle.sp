@@ -287,7 +287,7 @@ let zero_line = line_read
 
 * The lsb is an eighth of the step, downward, that dac3 makes on the column line, read just before
 * the first latch edge against the zero-weight run at the same instant. Two readings within one run
-* are not used, because VCM and the references move by up to 12 mV within each half cycle.
+* are not used, because VCM and the references jump by up to 13 mV twice a cycle.
 alterparam probe=1
 reset
 let stop = t0 + 9.5*period

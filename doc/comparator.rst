@@ -17,6 +17,15 @@ column switch opens two inverter delays later, so the channel charge of the
 column switch reaches the latch as input signal and is not stored. The latch
 offset is not cancelled and is divided by the preamplifier gain.
 
+Each half of the column switch has an antiphase dummy of half its width on
+inp, and each dummy turns on only after its own switch is off: the NMOS
+switch opens on az_late and its dummy closes on az_late_b, the PMOS switch
+opens on az_late_b and its dummy closes on az_last, one inverter later. The
+metal4 spine of inp runs between two spines of inn, so that the phase lines
+couple less than 0.6 fF each into the column line. The release then moves
+the open column line by -0.24 to +0.47 mV over the three corners (failure
+note "Auto-zero release on the column line").
+
 Ports
 -----
 
@@ -88,8 +97,8 @@ Sizes
      - NMOS 9/0.35, PMOS 18/0.13
      - settles the 560 fF line within about two cycles at ss_cold
    * - column switch dummies
-     - NMOS 3.75/0.35, PMOS 9/0.13
-     - cancel most of the channel charge on the column line
+     - NMOS 4.5/0.35, PMOS 9/0.13
+     - half of each switch, so that each takes back the half of its switch's channel and overlap charge that lands on the column line
    * - hold switches
      - NMOS 2/0.35, PMOS 4/0.13
      - with the short between the plates, a differential time constant under 1 ns at ss_cold (estimate)

@@ -198,7 +198,7 @@ rows from the bottom:
    * - 1, nmos
      - tail (8 fingers), bias diode (2 fingers), M10 and the cascode diode M7
    * - 2, nmos
-     - phase inverters, column switch and its dummy, hold and short switches
+     - four phase inverters, column switch and its dummy, hold and short switches
    * - 3, pmos
      - the same switches' pmos halves, and the bias pair M8 and M9
    * - 4, nmos
@@ -209,26 +209,27 @@ rows from the bottom:
 
 Sources and drains drop in metal2 to a channel of metal3 tracks below their
 row, gates rise to the channel above, and a net on more than one track runs
-on a metal4 spine beside its tracks. Tracks whose reach is apart share a
-level. The two latch rows are mirror images about the block's centre line,
-devices, tracks and spines alike, with the latch clock and tail spines on
-that line; vdd and vss run on a spine at each side of the block. Each row has
-a substrate or well tap at both ends.
+on a metal4 spine beside its tracks. The spine of the column line (``inp``)
+stands between two spines of ``inn``, which keep the phase lines off it.
+Tracks whose reach is apart share a level. The two latch rows are mirror
+images about the block's centre line, devices, tracks and spines alike, with
+the latch clock and tail spines on that line; vdd and vss run on a spine at
+each side of the block. Each row has a substrate or well tap at both ends.
 
 The two rppd loads (36 um bars) lie below the rows, and below them the two
 storage capacitors (cap_cmim 11.5 x 11.5 um) sit side by side, mirrored
 about the centre line. Each bottom plate (``amp_p``, ``amp_n``) is reached
 from a metal4 spine under the plate; each top plate (``hold_p``,
 ``hold_n``) leaves by a topmetal1 tab on its outer side. The ports are
-labelled on metal4 at the top of their spines. The block is 43.9 x 121.1 um.
+labelled on metal4 at the top of their spines. The block is 43.9 x 123.5 um.
 
 .. image:: comparator_layout.png
 
 Comparator results
 ------------------
 
-From ``signoff run signoff/comparator.toml -j 1`` on commit 471cda6, which
-ended in SIGNOFF PASS in 69 s (68 s of CPU time):
+From ``signoff run signoff/comparator.toml -j 2 --out build/work/comp_run``
+on commit 7b520f9, which ended in SIGNOFF PASS in 45 s:
 
 .. list-table::
    :header-rows: 1
@@ -238,13 +239,13 @@ ended in SIGNOFF PASS in 69 s (68 s of CPU time):
    * - DRC, the kit's KLayout deck
      - no violation
    * - LVS
-     - 61 devices and 8 ports match
+     - 67 devices and 8 ports match
    * - Wiring capacitance
-     - 382.2 fF
+     - 402.0 fF
    * - Area
-     - 5316 um2
+     - 5422 um2
    * - Decision delay from the latch clock, extracted (``benches/comparator.sp``)
-     - 0.637 ns at tt, 0.960 ns at ss_cold, 0.504 ns at ff_hot, against 1.25 ns
+     - 0.659 ns at tt, 0.961 ns at ss_cold, 0.523 ns at ff_hot, against 1.25 ns
 
 The testbench auto-zeroes the comparator as the offset testbench does, finds
 the trip point of the first decision by an eight-step search, and then moves
@@ -254,7 +255,7 @@ latch clock crossing half the supply to ``decision`` crossing it. The bound
 is the whole SAR loop's budget at ss_cold (buffer, regeneration, SR latch
 and register setup), so the latch's own delay leaves 0.25 ns of it to the
 rest of the loop at ss_cold. The trip points that the same runs found, in
-drive (about 1.25 times the line), are 0.44, 1.19 and -1.31 mV.
+drive (about 1.25 times the line), are -0.06, 0.31 and -1.44 mV.
 
 The offset rows of ``signoff/column.toml`` on the extracted comparator, from
 ``signoff sim signoff/column.toml offset --corner CORNER --samples 30
@@ -282,7 +283,10 @@ The offset rows of ``signoff/column.toml`` on the extracted comparator, from
      - 0.77 to 0.81 ns
      - 0.49 to 0.51 ns
 
-The schematic gave 0.54 and 1.04 mV of sigma after auto-zero. The offset
+After the release was balanced (commit 7b520f9), 10 samples gave 0.244 mV
+(ss_cold) and 0.535 mV (ff_hot) and the 30 samples at ff_hot 0.709 mV; the
+30 samples at ss_cold were not rerun (failure note "Auto-zero release on the
+column line"). The schematic gave 0.54 and 1.04 mV of sigma after auto-zero. The offset
 after auto-zero is not centred on zero (see the failure note "Comparator
 after extraction"). The preamp gain at ff_hot, read 1.8 ns after the step,
 is below the 8 to 15 of the architecture, because the preamp output carries

@@ -151,3 +151,61 @@ comparator's auto-zero release, which moves the open column line by -3.5 mV
 -0.5 mV from VCM. Both rows stay open. A wider hold NMOS, and dummies on
 the comparator's input switch balanced against the extracted layout, are
 the next changes.
+
+Attempt 8: the comparator's auto-zero release, balanced as the note
+"Auto-zero release on the column line" describes (NMOS dummy at half
+width, PMOS dummy on a fourth inverter, the inp spine between two spines of
+VCM), moves the open column line by -0.24 mV (ss_cold) and +0.47 mV
+(ff_hot) in a deck of its own, against -1.33 and -1.92 mV before. In the
+settle testbench the open line's reading went from -3.46 to -2.44 mV
+(ss_cold) and from -1.67 to +0.74 mV (ff_hot).
+
+The same runs showed that the testbench's lsb was wrong. It was twice the
+step of the half-LSB dummy, read 0.05 ns before and 1.5 ns after its edge,
+and came out 9.55 mV (ss_cold) and 3.26 mV (ff_hot), because VCM and the
+references jump by up to 13 mV twice a cycle and relax over up to 1 ns,
+and the two readings fall at different points of that ripple. (At
+ss_cold the half-LSB unit's bottom plate also sat at 0.68 V instead of VCM
+before its edge, see below.) The testbench now runs the zero-weight case
+once more with dac3 raised at the dummy's edge and takes an eighth of the
+difference of the column line between the two runs just before the first
+latch edge, where the ripple is the same in both. That reads 4.46 and
+4.28 mV on the first layout and 4.43 and 4.25 mV on the balanced one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - zero_offset_lsb
+     - ss_cold
+     - ff_hot
+   * - first layout, old lsb (attempt 7)
+     - -0.410
+     - -0.955
+   * - first layout, new lsb
+     - -0.878
+     - -0.728
+   * - balanced release, old lsb
+     - -0.335
+     - -0.490
+   * - balanced release, new lsb
+     - -0.739
+     - -0.382
+
+Runs: ``signoff sim signoff/column.toml settle --corner ss_cold --out
+build/work/settle_ss_new -j 1`` and the same at ff_hot on commit 167eb16
+with two lines added that also printed the old lsb, and the same deck on
+a copy of commit 96809e4 for the first layout. That deck took the dac3
+step with its sign, downward, so its lsb and the new-lsb figures came out
+negated; the table gives them with the sign of commit b623701, which takes
+the step's size. The row stays open.
+
+What is left is not the comparator. The numerator is still the column line
+against VCM at one instant, 0.05 ns before the dummy's edge: -3.27 mV
+(ss_cold) and -1.62 mV (ff_hot). At ff_hot that instant falls about 1 ns
+into the relaxation after a VCM jump, and a saved run of the zero-weight case
+showed the column line against VCM moving from -6.1 to -1.4 mV over the
+last 1 ns before the edge. At ss_cold the accumulation nodes end -2.88 mV
+from VCM, about -1.2 mV on the column line. Neither the source of the VCM
+jumps (the stacker's transfers were not isolated) nor the half-LSB unit's
+bottom plate, whose VCM switch is an NMOS gated at 1.08 V and so sits in
+the dead zone at ss_cold, was changed here.
