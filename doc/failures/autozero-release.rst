@@ -162,8 +162,8 @@ ss_cold and ff_hot.
      - -0.24
      - +0.47
 
-What is left is the PMOS switch, which puts 2 to 4 % more than half of its
-charge on inp, more at the faster corners. A larger PMOS dummy would shift
+What is left is the PMOS switch, which leaves 0.16 to 0.66 fC more on inp
+than its dummy takes back, more at the faster corners. A larger PMOS dummy would shift
 every corner alike and leave that spread. The step also depends on what
 drives the column line at the edge: at ff_hot the same comparator gave
 +0.11 mV into a 560 fF MIM capacitor to ground and +1.66 mV into one
