@@ -196,8 +196,9 @@ build/work/settle_ss_new -j 1`` and the same at ff_hot on commit 167eb16
 with two lines added that also printed the old lsb, and the same deck on
 a copy of commit 96809e4 for the first layout. That deck took the dac3
 step with its sign, downward, so its lsb and the new-lsb figures came out
-negated; the table gives them with the sign of commit b623701, which takes
-the step's size. The row stays open.
+negated. Commit b623701 takes the step's size, and the deck of commit
+6404906 gave -0.739 and -0.382 LSB (``--out build/work/settle_ss_final``
+and ``settle_ff_final``). The row stays open.
 
 What is left is not the comparator. The numerator is still the column line
 against VCM at one instant, 0.05 ns before the dummy's edge: -3.27 mV
