@@ -7,7 +7,7 @@ def um(v):
     return float(v.rstrip('u'))
 def mos(kind, name, x, y, w, l, note=None, ng=1):
     lines.append(f'C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X '
-                 f'{junction(um(w))} {MOS_FORMAT}}}')
+                 f'{junction(um(w), ng)} {MOS_FORMAT}}}')
     if note:
         text(note, x + 40, y + (10 if kind == 'nmos' else -30))
 def cap(name, x, y, w, l, note=None):

@@ -11,11 +11,8 @@ def text(s, x, y, size=0.2):
     lines.append(f'T {{{s}}} {x} {y} 0 0 {size} {size} {{}}')
 
 def mos(kind, name, x, y, w, l, note=None, ng=1):
-    W = um(w)
-    wf = W / ng
-    strips = ng // 2 + 1 if ng > 1 else 1
     lines.append(f'C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X '
-                 f'{junction(wf, strips)} {MOS_FORMAT}}}')
+                 f'{junction(um(w), ng)} {MOS_FORMAT}}}')
     pinpos[name] = {'g': (x - 20, y), 'top': (x + 20, y - 30), 'bot': (x + 20, y + 30), 'b': (x + 20, y)}
     if note:
         text(note, x + 40, y - 25)
