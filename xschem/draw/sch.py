@@ -14,8 +14,8 @@ def cap(name, x, y, w, l, note=None):
     lines.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}')
     if note:
         text(note, x + 20, y - 10)
-def res(name, x, y, w, l, note=None):
-    lines.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={w} l={l} model=rppd body=sub! spiceprefix=X b=0 m=1}}')
+def res(name, x, y, w, l, note=None, model='rppd'):
+    lines.append(f'C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} w={w} l={l} model={model} body=vss spiceprefix=X b=0 m=1}}')
     if note:
         text(note, x + 20, y - 10)
 def cpara(name, x, y, c, note=None):
