@@ -20,7 +20,7 @@ N -1500 -1080 -1440 -1080 {lab=}
 C {lab_pin.sym} -1440 -1080 0 1 {name=l3 sig_type=std_logic lab=vddd}
 N -1500 1000 -1440 1000 {lab=}
 C {lab_pin.sym} -1440 1000 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {vrefn and vdda are ports for the column; no device of the stacker uses them} -1500 -1140 0 0 0.2 0.2 {}
+T {vdda is a port for the column; no device of the stacker uses it, and vrefn only biases two start cascodes} -1500 -1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1300 -770 0 0 {name=RP w=40u l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {10 ohm: with the 2.4 pF it takes the refill pulses, and its drop costs vbst 2 mV} -1275 -780 0 0 0.2 0.2 {}
 N -1500 -800 -1300 -800 {lab=}
@@ -226,16 +226,27 @@ N 460 -650 460 -620 {lab=}
 N 460 -620 560 -620 {lab=}
 N 560 -620 640 -620 {lab=}
 N 640 -620 760 -620 {lab=}
-N 760 -620 760 -650 {lab=}
-C {lab_pin.sym} 640 -620 0 1 {name=l54 sig_type=std_logic lab=gout_a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -620 0 0 {name=G4A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {cascode at vrefn: the start switch keeps its drain above 0.6 V while the kick takes gout below ground at start-up} 920 -645 0 0 0.2 0.2 {}
+N 760 -650 900 -650 {lab=start_a}
+C {lab_pin.sym} 830 -650 0 1 {name=l54 sig_type=std_logic lab=start_a}
+N 900 -590 900 -570 {lab=}
+N 900 -570 800 -570 {lab=}
+N 800 -570 800 -620 {lab=}
+N 800 -620 760 -620 {lab=}
+N 860 -620 840 -620 {lab=}
+C {lab_pin.sym} 840 -620 0 0 {name=l55 sig_type=std_logic lab=vrefn}
+N 900 -620 930 -620 {lab=}
+C {lab_pin.sym} 930 -620 0 1 {name=l56 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 640 -620 0 1 {name=l57 sig_type=std_logic lab=gout_a}
 N 420 -680 380 -680 {lab=}
-C {lab_pin.sym} 380 -680 0 0 {name=l55 sig_type=std_logic lab=gout_b}
+C {lab_pin.sym} 380 -680 0 0 {name=l58 sig_type=std_logic lab=gout_b}
 N 720 -680 680 -680 {lab=}
-C {lab_pin.sym} 680 -680 0 0 {name=l56 sig_type=std_logic lab=en}
+C {lab_pin.sym} 680 -680 0 0 {name=l59 sig_type=std_logic lab=en}
 N 460 -680 490 -680 {lab=}
-C {lab_pin.sym} 490 -680 0 1 {name=l57 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 490 -680 0 1 {name=l60 sig_type=std_logic lab=vbst}
 N 760 -680 790 -680 {lab=}
-C {lab_pin.sym} 790 -680 0 1 {name=l58 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 790 -680 0 1 {name=l61 sig_type=std_logic lab=vbst}
 N 460 -710 460 -740 {lab=}
 N 760 -710 760 -740 {lab=}
 N 460 -740 760 -740 {lab=}
@@ -251,29 +262,29 @@ N 320 -350 480 -350 {lab=}
 N 480 -350 480 -330 {lab=}
 N 480 -350 640 -350 {lab=}
 N 640 -350 640 -330 {lab=}
-C {lab_pin.sym} 320 -350 0 0 {name=l59 sig_type=std_logic lab=bottom_a}
+C {lab_pin.sym} 320 -350 0 0 {name=l62 sig_type=std_logic lab=bottom_a}
 N 320 -270 320 -250 {lab=}
 N 320 -250 480 -250 {lab=}
 N 480 -250 480 -270 {lab=}
 N 320 -250 320 -230 {lab=}
-C {lab_pin.sym} 320 -230 0 0 {name=l60 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 320 -230 0 0 {name=l63 sig_type=std_logic lab=cm}
 N 640 -270 640 -250 {lab=}
-C {lab_pin.sym} 640 -250 0 0 {name=l61 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 640 -250 0 0 {name=l64 sig_type=std_logic lab=refp}
 N 320 -300 350 -300 {lab=}
-C {lab_pin.sym} 350 -300 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 350 -300 0 1 {name=l65 sig_type=std_logic lab=vss}
 N 480 -300 510 -300 {lab=}
-C {lab_pin.sym} 510 -300 0 1 {name=l63 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 510 -300 0 1 {name=l66 sig_type=std_logic lab=vddd}
 N 640 -300 670 -300 {lab=}
-C {lab_pin.sym} 670 -300 0 1 {name=l64 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 670 -300 0 1 {name=l67 sig_type=std_logic lab=vddd}
 N 440 -300 420 -300 {lab=}
-C {lab_pin.sym} 420 -300 0 0 {name=l65 sig_type=std_logic lab=charge_n_a}
+C {lab_pin.sym} 420 -300 0 0 {name=l68 sig_type=std_logic lab=charge_n_a}
 N 600 -300 580 -300 {lab=}
-C {lab_pin.sym} 580 -300 0 0 {name=l66 sig_type=std_logic lab=lift_n_a}
+C {lab_pin.sym} 580 -300 0 0 {name=l69 sig_type=std_logic lab=lift_n_a}
 C {sg13g2_pr/cap_cmim.sym} 200 -270 0 0 {name=K2A model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 T {kick of about 0.6 V: enough to open the switch, and little charge into cm} 225 -280 0 0 0.2 0.2 {}
 N 200 -300 280 -300 {lab=}
 N 200 -240 200 -220 {lab=}
-C {lab_pin.sym} 200 -220 0 0 {name=l67 sig_type=std_logic lab=charge_a}
+C {lab_pin.sym} 200 -220 0 0 {name=l70 sig_type=std_logic lab=charge_a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -380 0 0 {name=R2A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {restore} 160 -405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -380 0 0 {name=I2A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -282,89 +293,89 @@ N 140 -350 140 -300 {lab=}
 N 140 -300 200 -300 {lab=}
 N 40 -350 40 -300 {lab=}
 N 40 -300 140 -300 {lab=}
-C {lab_pin.sym} 140 -300 0 1 {name=l68 sig_type=std_logic lab=gcm_a}
+C {lab_pin.sym} 140 -300 0 1 {name=l71 sig_type=std_logic lab=gcm_a}
 N 100 -380 80 -380 {lab=}
-C {lab_pin.sym} 80 -380 0 0 {name=l69 sig_type=std_logic lab=gout_b}
+C {lab_pin.sym} 80 -380 0 0 {name=l72 sig_type=std_logic lab=gout_b}
 N 0 -380 -20 -380 {lab=}
-C {lab_pin.sym} -20 -380 0 0 {name=l70 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 -380 0 0 {name=l73 sig_type=std_logic lab=en}
 N 140 -410 140 -430 {lab=}
-C {lab_pin.sym} 140 -430 0 0 {name=l71 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 140 -430 0 0 {name=l74 sig_type=std_logic lab=vbst}
 N 140 -380 170 -380 {lab=}
-C {lab_pin.sym} 170 -380 0 1 {name=l72 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 170 -380 0 1 {name=l75 sig_type=std_logic lab=vbst}
 N 40 -410 40 -430 {lab=}
-C {lab_pin.sym} 40 -430 0 0 {name=l73 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 40 -430 0 0 {name=l76 sig_type=std_logic lab=vbst}
 N 40 -380 70 -380 {lab=}
-C {lab_pin.sym} 70 -380 0 1 {name=l74 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 70 -380 0 1 {name=l77 sig_type=std_logic lab=vbst}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} -400 380 0 0 {name=XCNB VDD=vddd VSS=vss prefix=sg13g2_ }
 T {drives the 20 um start p} -440 425 0 0 0.2 0.2 {}
 N -460 360 -480 360 {lab=}
-C {lab_pin.sym} -480 360 0 0 {name=l75 sig_type=std_logic lab=q}
+C {lab_pin.sym} -480 360 0 0 {name=l78 sig_type=std_logic lab=q}
 N -460 400 -480 400 {lab=}
-C {lab_pin.sym} -480 400 0 0 {name=l76 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} -480 400 0 0 {name=l79 sig_type=std_logic lab=en_n}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -240 420 0 0 {name=XCB VDD=vddd VSS=vss prefix=sg13g2_ }
 T {drives the 9 um kick} -280 465 0 0 0.2 0.2 {}
 N -340 380 -300 380 {lab=}
 N -300 380 -300 420 {lab=}
 N -300 420 -280 420 {lab=}
 N -300 380 -300 340 {lab=}
-C {lab_pin.sym} -300 340 0 1 {name=l77 sig_type=std_logic lab=charge_n_b}
+C {lab_pin.sym} -300 340 0 1 {name=l80 sig_type=std_logic lab=charge_n_b}
 N -200 420 -160 420 {lab=}
-C {lab_pin.sym} -160 420 0 1 {name=l78 sig_type=std_logic lab=charge_b}
+C {lab_pin.sym} -160 420 0 1 {name=l81 sig_type=std_logic lab=charge_b}
 C {sg13g2_stdcells/sg13g2_and3_1.sym} -400 520 0 0 {name=XAB VDD=vddd VSS=vss prefix=sg13g2_ }
 T {switch to refp closes last} -440 565 0 0 0.2 0.2 {}
 N -460 480 -480 480 {lab=}
-C {lab_pin.sym} -480 480 0 0 {name=l79 sig_type=std_logic lab=q}
+C {lab_pin.sym} -480 480 0 0 {name=l82 sig_type=std_logic lab=q}
 N -460 520 -480 520 {lab=}
-C {lab_pin.sym} -480 520 0 0 {name=l80 sig_type=std_logic lab=qd}
+C {lab_pin.sym} -480 520 0 0 {name=l83 sig_type=std_logic lab=qd}
 N -460 560 -480 560 {lab=}
-C {lab_pin.sym} -480 560 0 0 {name=l81 sig_type=std_logic lab=en}
+C {lab_pin.sym} -480 560 0 0 {name=l84 sig_type=std_logic lab=en}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} -240 520 0 0 {name=XS1GB VDD=vddd VSS=vss prefix=sg13g2_ }
 T {drives the 80 um switch} -280 565 0 0 0.2 0.2 {}
 N -340 520 -310 520 {lab=}
 N -310 520 -280 520 {lab=}
-C {lab_pin.sym} -310 520 0 1 {name=l82 sig_type=std_logic lab=s1on_b}
+C {lab_pin.sym} -310 520 0 1 {name=l85 sig_type=std_logic lab=s1on_b}
 N -200 520 -160 520 {lab=}
-C {lab_pin.sym} -160 520 0 1 {name=l83 sig_type=std_logic lab=s1g_b}
+C {lab_pin.sym} -160 520 0 1 {name=l86 sig_type=std_logic lab=s1g_b}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} -400 640 0 0 {name=XLNB VDD=vddd VSS=vss prefix=sg13g2_ }
 T {drives the 30 um lift switch} -440 685 0 0 0.2 0.2 {}
 N -460 620 -480 620 {lab=}
-C {lab_pin.sym} -480 620 0 0 {name=l84 sig_type=std_logic lab=p}
+C {lab_pin.sym} -480 620 0 0 {name=l87 sig_type=std_logic lab=p}
 N -460 660 -480 660 {lab=}
-C {lab_pin.sym} -480 660 0 0 {name=l85 sig_type=std_logic lab=en}
+C {lab_pin.sym} -480 660 0 0 {name=l88 sig_type=std_logic lab=en}
 C {sg13g2_stdcells/sg13g2_buf_4.sym} -240 640 0 0 {name=XKB VDD=vddd VSS=vss prefix=sg13g2_ }
 T {drives the 12.5 um kick} -280 685 0 0 0.2 0.2 {}
 N -340 640 -300 640 {lab=}
 N -300 640 -280 640 {lab=}
 N -300 640 -300 680 {lab=}
-C {lab_pin.sym} -300 680 0 1 {name=l86 sig_type=std_logic lab=lift_n_b}
+C {lab_pin.sym} -300 680 0 1 {name=l89 sig_type=std_logic lab=lift_n_b}
 N -200 640 -160 640 {lab=}
-C {lab_pin.sym} -160 640 0 1 {name=l87 sig_type=std_logic lab=kick_b}
+C {lab_pin.sym} -160 640 0 1 {name=l90 sig_type=std_logic lab=kick_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=S1B l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=15.3p ad=15.3p ps=96.12u pd=96.12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {refill within the charge phase at ss_cold, 5 um fingers} 340 215 0 0 0.2 0.2 {}
 N 320 210 320 190 {lab=}
-C {lab_pin.sym} 320 190 0 0 {name=l88 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 320 190 0 0 {name=l91 sig_type=std_logic lab=refp}
 N 280 240 240 240 {lab=}
-C {lab_pin.sym} 240 240 0 0 {name=l89 sig_type=std_logic lab=s1g_b}
+C {lab_pin.sym} 240 240 0 0 {name=l92 sig_type=std_logic lab=s1g_b}
 N 320 240 350 240 {lab=}
-C {lab_pin.sym} 350 240 0 1 {name=l90 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 350 240 0 1 {name=l93 sig_type=std_logic lab=vbst}
 C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=CFB model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 T {flying, 4 pF: 75 fC a transfer for 19 mV} 345 390 0 0 0.2 0.2 {}
 N 320 270 320 320 {lab=}
 N 320 320 320 370 {lab=}
 N 320 320 720 320 {lab=top_b}
-C {lab_pin.sym} 320 320 0 0 {name=l91 sig_type=std_logic lab=top_b}
+C {lab_pin.sym} 320 320 0 0 {name=l94 sig_type=std_logic lab=top_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 290 0 0 {name=S4B l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=11.9p ad=11.9p ps=74.76u pd=74.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {output, 0.7 V of drive at ss_cold, 60 um for the transfer in 1 ns} 740 265 0 0 0.2 0.2 {}
 N 720 260 780 260 {lab=}
-C {lab_pin.sym} 780 260 0 1 {name=l92 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 780 260 0 1 {name=l95 sig_type=std_logic lab=vbst}
 N 720 290 750 290 {lab=}
-C {lab_pin.sym} 750 290 0 1 {name=l93 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 750 290 0 1 {name=l96 sig_type=std_logic lab=vbst}
 N 680 290 640 290 {lab=}
 N 640 290 640 180 {lab=}
 C {sg13g2_pr/cap_cmim.sym} 560 210 0 0 {name=K4B model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
 T {kick 0.65 vddd, so 1.25 V across the output switch at start-up, ff_hot} 585 200 0 0 0.2 0.2 {}
 N 560 240 520 240 {lab=}
-C {lab_pin.sym} 520 240 0 0 {name=l94 sig_type=std_logic lab=kick_b}
+C {lab_pin.sym} 520 240 0 0 {name=l97 sig_type=std_logic lab=kick_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 120 0 0 {name=R4B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {restore to vbst while the other side lifts} 480 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 120 0 0 {name=I4B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -373,16 +384,27 @@ N 460 150 460 180 {lab=}
 N 460 180 560 180 {lab=}
 N 560 180 640 180 {lab=}
 N 640 180 760 180 {lab=}
-N 760 180 760 150 {lab=}
-C {lab_pin.sym} 640 180 0 1 {name=l95 sig_type=std_logic lab=gout_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 180 0 0 {name=G4B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {cascode at vrefn: the start switch keeps its drain above 0.6 V while the kick takes gout below ground at start-up} 920 155 0 0 0.2 0.2 {}
+N 760 150 900 150 {lab=start_b}
+C {lab_pin.sym} 830 150 0 1 {name=l98 sig_type=std_logic lab=start_b}
+N 900 210 900 230 {lab=}
+N 900 230 800 230 {lab=}
+N 800 230 800 180 {lab=}
+N 800 180 760 180 {lab=}
+N 860 180 840 180 {lab=}
+C {lab_pin.sym} 840 180 0 0 {name=l99 sig_type=std_logic lab=vrefn}
+N 900 180 930 180 {lab=}
+C {lab_pin.sym} 930 180 0 1 {name=l100 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 640 180 0 1 {name=l101 sig_type=std_logic lab=gout_b}
 N 420 120 380 120 {lab=}
-C {lab_pin.sym} 380 120 0 0 {name=l96 sig_type=std_logic lab=gout_a}
+C {lab_pin.sym} 380 120 0 0 {name=l102 sig_type=std_logic lab=gout_a}
 N 720 120 680 120 {lab=}
-C {lab_pin.sym} 680 120 0 0 {name=l97 sig_type=std_logic lab=en}
+C {lab_pin.sym} 680 120 0 0 {name=l103 sig_type=std_logic lab=en}
 N 460 120 490 120 {lab=}
-C {lab_pin.sym} 490 120 0 1 {name=l98 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 490 120 0 1 {name=l104 sig_type=std_logic lab=vbst}
 N 760 120 790 120 {lab=}
-C {lab_pin.sym} 790 120 0 1 {name=l99 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 790 120 0 1 {name=l105 sig_type=std_logic lab=vbst}
 N 460 90 460 60 {lab=}
 N 760 90 760 60 {lab=}
 N 460 60 760 60 {lab=}
@@ -398,29 +420,29 @@ N 320 450 480 450 {lab=}
 N 480 450 480 470 {lab=}
 N 480 450 640 450 {lab=}
 N 640 450 640 470 {lab=}
-C {lab_pin.sym} 320 450 0 0 {name=l100 sig_type=std_logic lab=bottom_b}
+C {lab_pin.sym} 320 450 0 0 {name=l106 sig_type=std_logic lab=bottom_b}
 N 320 530 320 550 {lab=}
 N 320 550 480 550 {lab=}
 N 480 550 480 530 {lab=}
 N 320 550 320 570 {lab=}
-C {lab_pin.sym} 320 570 0 0 {name=l101 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 320 570 0 0 {name=l107 sig_type=std_logic lab=cm}
 N 640 530 640 550 {lab=}
-C {lab_pin.sym} 640 550 0 0 {name=l102 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 640 550 0 0 {name=l108 sig_type=std_logic lab=refp}
 N 320 500 350 500 {lab=}
-C {lab_pin.sym} 350 500 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 350 500 0 1 {name=l109 sig_type=std_logic lab=vss}
 N 480 500 510 500 {lab=}
-C {lab_pin.sym} 510 500 0 1 {name=l104 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 510 500 0 1 {name=l110 sig_type=std_logic lab=vddd}
 N 640 500 670 500 {lab=}
-C {lab_pin.sym} 670 500 0 1 {name=l105 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 670 500 0 1 {name=l111 sig_type=std_logic lab=vddd}
 N 440 500 420 500 {lab=}
-C {lab_pin.sym} 420 500 0 0 {name=l106 sig_type=std_logic lab=charge_n_b}
+C {lab_pin.sym} 420 500 0 0 {name=l112 sig_type=std_logic lab=charge_n_b}
 N 600 500 580 500 {lab=}
-C {lab_pin.sym} 580 500 0 0 {name=l107 sig_type=std_logic lab=lift_n_b}
+C {lab_pin.sym} 580 500 0 0 {name=l113 sig_type=std_logic lab=lift_n_b}
 C {sg13g2_pr/cap_cmim.sym} 200 530 0 0 {name=K2B model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 T {kick of about 0.6 V: enough to open the switch, and little charge into cm} 225 520 0 0 0.2 0.2 {}
 N 200 500 280 500 {lab=}
 N 200 560 200 580 {lab=}
-C {lab_pin.sym} 200 580 0 0 {name=l108 sig_type=std_logic lab=charge_b}
+C {lab_pin.sym} 200 580 0 0 {name=l114 sig_type=std_logic lab=charge_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 420 0 0 {name=R2B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {restore} 160 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 420 0 0 {name=I2B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -429,24 +451,24 @@ N 140 450 140 500 {lab=}
 N 140 500 200 500 {lab=}
 N 40 450 40 500 {lab=}
 N 40 500 140 500 {lab=}
-C {lab_pin.sym} 140 500 0 1 {name=l109 sig_type=std_logic lab=gcm_b}
+C {lab_pin.sym} 140 500 0 1 {name=l115 sig_type=std_logic lab=gcm_b}
 N 100 420 80 420 {lab=}
-C {lab_pin.sym} 80 420 0 0 {name=l110 sig_type=std_logic lab=gout_a}
+C {lab_pin.sym} 80 420 0 0 {name=l116 sig_type=std_logic lab=gout_a}
 N 0 420 -20 420 {lab=}
-C {lab_pin.sym} -20 420 0 0 {name=l111 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 420 0 0 {name=l117 sig_type=std_logic lab=en}
 N 140 390 140 370 {lab=}
-C {lab_pin.sym} 140 370 0 0 {name=l112 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 140 370 0 0 {name=l118 sig_type=std_logic lab=vbst}
 N 140 420 170 420 {lab=}
-C {lab_pin.sym} 170 420 0 1 {name=l113 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 170 420 0 1 {name=l119 sig_type=std_logic lab=vbst}
 N 40 390 40 370 {lab=}
-C {lab_pin.sym} 40 370 0 0 {name=l114 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 40 370 0 0 {name=l120 sig_type=std_logic lab=vbst}
 N 40 420 70 420 {lab=}
-C {lab_pin.sym} 70 420 0 1 {name=l115 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 70 420 0 1 {name=l121 sig_type=std_logic lab=vbst}
 N 460 60 420 60 {lab=}
-C {lab_pin.sym} 420 60 0 0 {name=l116 sig_type=std_logic lab=vbst}
+C {lab_pin.sym} 420 60 0 0 {name=l122 sig_type=std_logic lab=vbst}
 N 760 -740 1300 -740 {lab=}
 N 1300 -740 1500 -740 {lab=}
 C {sg13g2_pr/cap_cmim.sym} 1300 -710 0 0 {name=CR model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 T {reservoir, 9.6 pF: four line edges at once take up to 450 fC at ff_hot} 1325 -720 0 0 0.2 0.2 {}
 N 1300 -680 1300 -660 {lab=}
-C {lab_pin.sym} 1300 -660 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 -660 0 0 {name=l123 sig_type=std_logic lab=vss}
