@@ -119,7 +119,7 @@ lab(540, -150, 'in'); lab(580, -180, 'vddd', False); lab(580, -150, 'vss', False
 wire((580, -120), (500, -120), (420, -120))
 text('lifts low early', 600, -100)
 text('MN10 lifts low as in rises, before MN8 lets go, so the gate charge of MN8 cannot pull the line', -260, -600)
-text('below ground through the cascode while the sense clamp holds vddd on its gate; 1 um holds it at 0 V', -260, -580)
+text('below ground through the cascode while the sense clamp holds vddd on its gate; 0.8 um leaves 0.1 mV at ff_hot', -260, -580)
 
 # sense: out clamped to vddd levels, then restored
 mos('nmos', 'MN9', 700, -120, '1u', '0.13u', 'clamp at vddd')
@@ -138,7 +138,7 @@ wire((880, 30), (880, 60), (880, 90))
 wire((880, 60), (940, 60), (1000, 60), net='clamped_n')
 wire((940, 60), (940, 260), (500, 260), (500, 150), (540, 150))
 mos('pmos', 'MP12', 1020, 0, '0.6u', '0.13u')
-mos('nmos', 'MN12', 1020, 120, '0.3u', '0.13u')
+mos('nmos', 'MN12', 1020, 120, '0.4u', '0.13u', 'faster sense fall, making up for the load of MN10 on in')
 lab(1040, -30, 'vddd', False); lab(1040, 0, 'vddd', False)
 lab(1040, 150, 'vss', False); lab(1040, 120, 'vss', False)
 wire((1000, 0), (1000, 60)); wire((1000, 60), (1000, 120))
