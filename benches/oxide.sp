@@ -79,7 +79,8 @@ cshare share_line 0 8f
 ccolumn column_line 0 8f
 ccolumnn columnn_line 0 8f
 
-.tran 20p 170n
+* the rule is decided on the fourth decimal, which steps of 20 ps on 50 ps edges do not resolve
+.tran 20p 170n 0 10p
 
 .control
 run
