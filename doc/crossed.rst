@@ -65,10 +65,17 @@ The offset after auto-zero still meets its limit there, but it centres at
 about -4 mV at ff_hot_low, close to one LSB on the column line. The decision
 delay stays within its budget.
 
-The oxide rule is missed at ss_cold_high by the stacker's output PMOS
-(xi4b, gate-drain 1.363 V) and by the sense clamps of the share and hold
-drivers (1.356 V), and at ff_hot_wcs by the sense clamps (1.335 V), as at
-ff_hot. The row is already open at ff_hot.
+The oxide rule was missed at ss_cold_high by the stacker's 0.3 um start
+switch I4B (gate-drain 1.363 V), whose kicked gate went below ground in the
+first pump cycles, and by the sense clamps of the share and hold drivers
+(1.356 V), and at ff_hot_wcs by the sense clamps (1.335 V), as at ff_hot.
+The start switches now reach the kicked gates through a PMOS cascode at
+VREFN, and no line dips below ground (doc/failures/driver-oxide.rst). The
+oxide testbench then gave 1.3200 V at ss_cold_high and ff_hot_wcs (the
+column driver's sense clamp, with VDDD on its gate and its line at 0 V),
+1.2003 V at ff_hot_low and 1.2533 V at ss_cold_bcs, run on the driver
+branch before the simulator options of signoff/column.toml changed. At
+ss_cold_high the stacker's other start switch I2B reaches 1.3116 V.
 
 The hold pulse is four delay cells of VDDD logic, while the hold switch's
 conductance follows the slow devices and VBST. At ss_cold_high the delay
