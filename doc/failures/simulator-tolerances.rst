@@ -1,0 +1,39 @@
+Power-up stops with looser simulator tolerances
+===============================================
+
+The mac testbench took 40 to 45 CPU minutes a corner in the clean-clone CI
+run of commit 3d9b49d, which kept CI at 61 minutes. Profile runs of the
+first two operations at tt (reset, write and two operations, 283 ns of the
+667 ns deck) gave these CPU times on one thread, with other runs beside them:
+
+============================================  ========  ===========  ========
+Options                                       CPU       Time points  Rejected
+============================================  ========  ===========  ========
+gear, default solver (as in CI)               825 s     9,245        2,131
+gear, KLU                                     758 s     9,245        2,131
+gear, KLU, reltol 2e-3                        578 s     6,543        1,355
+gear, KLU, trtol 14 (xtrtol in the deck)      569 s     6,544        1,355
+trap, KLU                                     560 s     6,196        1,240
+trap, KLU, reltol 2e-3                        443 s     4,409          707
+gear, KLU, reltol 3e-3 or chgtol 1e-13        time step too small at power-up
+============================================  ========  ===========  ========
+
+KLU gave the same waveforms. Against the first row, the column line at the
+settled instants of the two operations moved by at most 0.42 mV (0.07 LSB)
+with reltol 2e-3 or trtol 14, by 0.75 mV with trap, and by 1.9 mV with trap
+and reltol 2e-3. The matrix load, the evaluation of the PSP transistors, took
+88 % of the time, about 16 us a transistor and iteration.
+
+With reltol 2e-3 for every column testbench, the settle testbench stopped at
+ff_hot in its power-up ramp (time step too small at 1.16 ns, node charge).
+With trtol 14 for every column testbench, it stopped at ss_cold (2.01 ns,
+node vcm). The mac testbench with reltol 2e-3 ran through at ss_cold and
+ff_hot with the codes of the CI run.
+
+Cause: the supplies and references ramp from zero in 2 ns, and with a looser
+truncation test the first steps of the ramp grow until Newton iteration no
+longer converges on the kit's transistors.
+
+Fix: the column testbenches keep the default tolerances and use KLU. Only
+the two cosimulation decks (mac and weights) set xtrtol to 14, the tolerance
+that ngspice applies in place of trtol once XSPICE devices are present.
