@@ -22,10 +22,8 @@ weights: six operations with weights +1, +3, -2 and 0, the first right after res
 + i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
 
 .control
-* ngspice otherwise drops trtol to 1 for the cosimulation devices. 14, twice the default, cuts the
-* time points by 30 %; against 7 the column line at every settled instant of two operations at tt
-* moved by at most 0.42 mV (0.07 LSB).
-set xtrtol=14
+* ngspice otherwise drops trtol to 1 for the cosimulation devices, which costs twice the time steps
+set xtrtol=7
 run
 
 * power from the first read to the end of the sixth result

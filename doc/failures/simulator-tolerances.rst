@@ -24,16 +24,24 @@ with reltol 2e-3 or trtol 14, by 0.75 mV with trap, and by 1.9 mV with trap
 and reltol 2e-3. The matrix load, the evaluation of the PSP transistors, took
 88 % of the time, about 16 us a transistor and iteration.
 
-With reltol 2e-3 for every column testbench, the settle testbench stopped at
-ff_hot in its power-up ramp (time step too small at 1.16 ns, node charge).
-With trtol 14 for every column testbench, it stopped at ss_cold (2.01 ns,
-node vcm). The mac testbench with reltol 2e-3 ran through at ss_cold and
-ff_hot with the codes of the CI run.
+The three looser settings were then tried on the merged column, each run
+once with ``signoff sim`` at one corner:
+
+- reltol 2e-3 for every column testbench: the settle testbench stopped at
+  ff_hot in its power-up ramp (time step too small at 1.16 ns, node charge);
+  the mac testbench ran through at ss_cold and ff_hot with the codes of the
+  CI run (before the line driver's pull-up and VREFN filter were merged);
+- trtol 14 for every column testbench: the settle testbench stopped at
+  ss_cold (2.01 ns, node vcm);
+- xtrtol 14 in the two cosimulation decks alone: the mac testbench ran
+  through at ss_cold with the codes of the CI run and stopped at ff_hot
+  (1.32 ns, node vrefp).
 
 Cause: the supplies and references ramp from zero in 2 ns, and with a looser
 truncation test the first steps of the ramp grow until Newton iteration no
 longer converges on the kit's transistors.
 
-Fix: the column testbenches keep the default tolerances and use KLU. Only
-the two cosimulation decks (mac and weights) set xtrtol to 14, the tolerance
-that ngspice applies in place of trtol once XSPICE devices are present.
+Fix: none kept. The column testbenches use KLU and the default tolerances,
+and the mac run's CPU time stays about as it was. A ramp that the looser
+tolerances pass through, or a shorter reset, are the remaining ways to cut
+it.
