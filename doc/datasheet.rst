@@ -103,7 +103,7 @@ IEEE Transactions on VLSI Systems, 2021). The changes are:
 Results
 -------
 
-Figures from the clean-clone CI run of commit 3d9b49d that the README names.
+Figures from the clean-clone CI run of commit d547768 that the README names.
 The comparator and the readout DAC are simulated from their extracted
 layouts; the units, the boosted rail and the kit cells are schematics with
 estimated wire loads.
@@ -117,19 +117,21 @@ worst code error, 400 MHz (stretch)            1 LSB      1 LSB               tt
 power in continuous operation                  1 mW       0.676 mW            tt
 stored bits flipped                            0          0                   all five
 read errors of a written pattern               0          0                   ss_cold, sf_cold
-comparator offset after auto-zero, sigma       2 mV       0.905 mV            ff_hot, 30 samples
-comparator offset after auto-zero, sigma       2 mV       0.482 mV            ss_cold, 30 samples
-comparator offset before auto-zero, sigma      none       2.82 mV             ss_cold, 30 samples
+comparator offset after auto-zero, sigma       2 mV       0.726 mV            ff_hot, 30 samples
+comparator offset after auto-zero, sigma       2 mV       0.420 mV            ss_cold, 30 samples
+comparator offset before auto-zero, sigma      none       3.18 mV             ss_cold, 30 samples
 comparator decision delay, extracted           1.25 ns    0.96 ns             ss_cold
 readout DAC worst step error, extracted        0.05 LSB   0.046 LSB           ss_cold
-boosted rail start-up error after 28 cycles    20 mV      13.5 mV             ss_cold
-largest device voltage on the boosted rail     1.32 V     1.335 V, open       ff_hot
-phase residual                                 0.05 LSB   0.10 LSB, open      ss_cold
-zero-weight offset                             0.25 LSB   -0.96 LSB, open     ff_hot
-column line leakage over the search            0.1 LSB    0.79 LSB, open      ff_hot
-transistors in the column                                 1,431
+boosted rail start-up error after 28 cycles    20 mV      12.4 mV             ss_cold
+largest device voltage on the boosted rail     1.32 V     1.320 V             ff_hot
+phase residual                                 0.05 LSB   0.073 LSB, open     ss_cold
+zero-weight offset                             0.25 LSB   -0.67 LSB, open     ss_cold
+column line drift over the search              0.1 LSB    0.39 LSB, open      ff_hot
+transistors in the column                                 1,450
 =============================================  =========  ==================  ==================
 
 The open rows are described in the failure notes on slow cold settling, on
-the driver's oxide voltage and on leakage over the search. The Python model
-and the controller's flow are not built yet.
+the auto-zero release and on the search drift, which comes from the boosted
+rail's recovery and not from leakage. The oxide row is met with no margin:
+the worst device is a driver's sense clamp with VDDD on its gate and its line
+at 0 V. The Python model and the controller's flow are not built yet.

@@ -16,7 +16,7 @@ A charge-domain compute-in-memory column on IHP SG13G2 (sg13_lv devices and cap_
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 3d9b49d, with an empty HOME, one thread an ngspice run and the machine's 8 cores. It took 3,654 s, over the 30 minutes aimed at, because one mac run now takes 40 to 45 minutes of CPU time. It ended in SIGNOFF FAIL for column.toml, because hold_leakage missed and was not yet on the pending list (it is now), and in SIGNOFF PASS for comparator.toml and readout_dac.toml. The planted faults offset_az (auto-zero short switch on the wrong phase), logic_bench (SAR register keeping the trial bit) and lvs (a readout DAC unit on the wrong bit) were each caught.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit d547768, with an empty HOME, one thread an ngspice run and the machine's 8 cores. It took 2,562 s, over the 30 minutes aimed at: the spec check took 2,305 s, of which each of the six mac runs took 1,486 to 1,639 s. It ended in SIGNOFF OPEN for column.toml, every failure being on the pending list, and in SIGNOFF PASS for comparator.toml and readout_dac.toml. The planted faults offset_az (auto-zero short switch on the wrong phase), logic_bench (SAR register keeping the trial bit) and lvs (a readout DAC unit on the wrong bit) were each caught.
 
 The comparator and the readout DAC are simulated from their extracted layouts (capacitance only) in every mac, weights, settle and hold run and in the offset runs. Signoff labels those rows "on the schematic" because the units, the rail and the kit cells in the same benches are schematics; the offset bench also holds a schematic copy of the latch for the raw offset's latch term. The last seven rows are the project's own.
 
@@ -24,11 +24,11 @@ The comparator and the readout DAC are simulated from their extracted layouts (c
 |---|---|---|---|---|---|---|---|
 | Eight signed vectors back to back at 250 MHz, worst code error at typical | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | Eight signed vectors back to back at 250 MHz, worst code error at every corner | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Power in continuous operation, supplies and references | at most 1 | 0.6763 | mW | tt | 0.6763 | 0.6763 | met on the schematic |
+| Power in continuous operation, supplies and references | at most 1 | 0.67645 | mW | tt | 0.67645 | 0.67645 | met on the schematic |
 | Stored bits flipped over eight back-to-back operations (all-ones, then checkerboard) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Bits of a written pattern read back wrong | at most 0 | 0 | bits | ss_cold | 0 | 0 | met on the schematic |
-| Comparator input-referred offset after auto-zero, sigma | at most 2 | 0.90456 | mV | ff_hot, sigma of 30 samples | 0.48206 | 0.90456 | met on the schematic |
-| Comparator input-referred offset before auto-zero, sigma | no limit | 2.8205 | mV | ss_cold, sigma of 30 samples | 2.5841 | 2.8205 | measured on the schematic (stretch) |
+| Comparator input-referred offset after auto-zero, sigma | at most 2 | 0.72584 | mV | ff_hot, sigma of 30 samples | 0.41956 | 0.72584 | met on the schematic |
+| Comparator input-referred offset before auto-zero, sigma | no limit | 3.1775 | mV | ss_cold, sigma of 30 samples | 2.7772 | 3.1775 | measured on the schematic (stretch) |
 | Column gain of the model against transistors | at most 3 |  | % |  |  |  | not measured |
 | Controller self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -39,35 +39,35 @@ The comparator and the readout DAC are simulated from their extracted layouts (c
 | Eight signed vectors in 16 cycles at 400 MHz, worst code error at typical | at most 1 | 1 | LSB | tt fclk_mhz=400 | 1 | 1 | met on the schematic (stretch) |
 | Model full-range INL over 64 signed vectors | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
 | Six operations with weights +1, +3, -2 and 0, the first right after reset with no bit 0, and D = +147, worst code error at typical | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Column line droop over the search from leakage, in LSB | at least -0.1, at most 0.1 | 0.78568 | LSB | ff_hot | 0.78568 | 0.78568 | missed on the schematic |
-| Charge still to move at the end of each charge, hold, share and column phase, worst, in LSB of charge on the column line | at most 0.05 | 0.10199 | LSB | ss_cold | 0.10199 | 0.10199 | missed on the schematic |
-| Column line against VCM with every weight zero, after three shares and the column share, in LSB | at least -0.25, at most 0.25 | -0.95538 | LSB | ff_hot | -0.95538 | -0.40977 | missed on the schematic |
-| Boosted rail after power-up from VBST = VREFP, distance from its final value | at most 20 | 13.5 | mV | ss_cold | 13.5 | 13.5 | met on the schematic |
-| Largest gate-source, gate-drain or drain-source voltage of a device on or driving a boosted node, power-up and one operation | at most 1.32 | 1.3354 | V | ff_hot | 1.3354 | 1.3354 | missed on the schematic |
+| Column line droop over the search from leakage, in LSB | at least -0.1, at most 0.1 | 0.38656 | LSB | ff_hot | 0.38656 | 0.38656 | missed on the schematic |
+| Charge still to move at the end of each charge, hold, share and column phase, worst, in LSB of charge on the column line | at most 0.05 | 0.072519 | LSB | ss_cold | 0.072519 | 0.072519 | missed on the schematic |
+| Column line against VCM with every weight zero, after three shares and the column share, in LSB | at least -0.25, at most 0.25 | -0.66992 | LSB | ss_cold | -0.66992 | -0.34665 | missed on the schematic |
+| Boosted rail after power-up from VBST = VREFP, distance from its final value | at most 20 | 12.368 | mV | ss_cold | 12.368 | 12.368 | met on the schematic |
+| Largest gate-source, gate-drain or drain-source voltage of a device on or driving a boosted node, power-up and one operation | at most 1.32 | 1.32 | V | ff_hot | 1.32 | 1.32 | met on the schematic |
 
 The two drawn blocks, each in its own configuration of kind analog (DRC with the kit's KLayout deck, LVS with Magic and netgen, capacitance-only extraction):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Readout DAC worst step error over the 64 codes, extracted | at most 0.05 | 0.046018 | LSB | ss_cold | 0.016181 | 0.046018 | met |
-| Comparator decision delay from the latch clock, half an LSB either way, extracted | at most 1.25 | 0.95976 | ns | ss_cold | 0.50362 | 0.95976 | met |
+| Comparator decision delay from the latch clock, half an LSB either way, extracted | at most 1.25 | 0.96076 | ns | ss_cold | 0.52298 | 0.96076 | met |
 
 Further figures from the same run:
 
 | Bench | Corners | Figures |
 |---|---|---|
 | mac | tt, ss_cold, sf_cold, ff_hot, fs_hot, and tt at 400 MHz | codes 63, 0, 31, 3, 39, 24, 39, 28 at every corner and at 400 MHz, against 63, 0, 32, 4, 40, 24, 39, 27; no bit flipped; no undecided comparison |
-| mac | the same | power 0.676 mW at tt, 0.553 to 0.836 mW at the other corners, 0.977 mW at 400 MHz |
+| mac | the same | power 0.676 mW at tt, 0.552 to 0.838 mW at the other corners, 0.977 mW at 400 MHz |
 | weights | tt | codes 39, 39, 44, 25, 14, 60 against 39, 38, 43, 26, 14, 60 |
-| offset | ss_cold, ff_hot, 30 samples each | sigma after auto-zero 0.482 and 0.905 mV |
-| settle | ss_cold, ff_hot | worst residual 0.10 and 0.018 LSB; zero-weight offset -0.41 and -0.96 LSB; gaps 0.74 to 0.98 ns and 0.31 to 0.41 ns |
-| startup | ss_cold | VBST 13.5 mV from its final 1.335 V after the stated 28 cycles; within 20 mV from cycle 26 on |
-| oxide | ff_hot | 1.335 V, the sense clamp of the hold driver |
+| offset | ss_cold, ff_hot, 30 samples each | sigma after auto-zero 0.420 and 0.726 mV |
+| settle | ss_cold, ff_hot | worst residual 0.073 (select phase) and 0.017 LSB; zero-weight offset -0.67 and -0.35 LSB in an LSB of 4.44 and 4.25 mV; gaps 0.72 to 0.95 ns and 0.31 to 0.40 ns |
+| hold | ff_hot | column line +2.20 mV over the search (0.39 LSB); DAC node 7.0 mV over a 0.24 ns gap |
+| startup | ss_cold | VBST 12.4 mV from its final 1.341 V after the stated 28 cycles; within 20 mV from cycle 26 on |
+| oxide | ff_hot | 1.3200 V, the sense clamp of the hold driver (gate-source, its gate at VDDD and its line at 0 V) |
 | readout_dac | tt, ss_cold, ff_hot | DRC clean, LVS match, 455.6 fF of wiring, 4,247 um2 |
-| comparator | tt, ss_cold, ff_hot | DRC clean, LVS match, 382.2 fF of wiring, 5,316 um2 |
+| comparator | tt, ss_cold, ff_hot | DRC clean, LVS match, 402.0 fF of wiring, 5,422 um2 |
 
-The column holds 1,431 transistors and the mac testbench's transient 1,473 (the rail 101, the six line drivers 25 each), counted in the flattened deck of that run.
-
+The column holds 1,450 transistors and the mac testbench's transient 1,486 (the rail 103, the seven line drivers 26 each), counted in the flattened deck of that run.
 
 Open items are listed in signoff/pending.
 
