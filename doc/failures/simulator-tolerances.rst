@@ -41,7 +41,10 @@ Cause: the supplies and references ramp from zero in 2 ns, and with a looser
 truncation test the first steps of the ramp grow until Newton iteration no
 longer converges on the kit's transistors.
 
-Fix: none kept. The column testbenches use KLU and the default tolerances,
-and the mac run's CPU time stays about as it was. A ramp that the looser
-tolerances pass through, or a shorter reset, are the remaining ways to cut
-it.
+Fix: none kept. The column testbenches use KLU and the default tolerances.
+In the clean-clone CI run of commit d547768 each mac run took 1,486 to
+1,639 s, against 2,144 to 2,636 s in that of commit 3d9b49d, and the spec
+check 2,305 s against 3,222 s. KLU accounts for about 8 % of that; the rest
+was not isolated, and the two runs had other work beside them. A ramp that
+the looser tolerances pass through, or a shorter reset, are the remaining
+ways to cut it.
