@@ -210,9 +210,10 @@ print dac_gap_droop_mv dac_gap_ns
 
 * Each end of the search window is a mean over half a cycle, one period of the ripple that the
 * rail's transfers, one after each clock edge, put on the references and the column line, so that
-* the figure does not depend on where in that ripple a sample falls. The first mean starts at the first latch edge, because the
-* column line is still settling from the dummy step for about 2 ns before it, and the last starts
-* 5.5 cycles later, so the window spans the 22 ns from the first latch edge to the end of cycle 14.
+* the figure does not depend on where in that ripple a sample falls. The first mean starts at the
+* first latch edge, because the column line is still settling from the dummy step for about 2 ns
+* before it, and the last starts 5.5 cycles later, so the window spans the 22 ns from the first
+* latch edge to the end of cycle 14.
 let search_start = t0 + 9.5*period
 let search_start_end = search_start + period/2
 let search_end = t0 + 15*period
