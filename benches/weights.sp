@@ -24,7 +24,13 @@ weights: six operations with weights +1, +3, -2 and 0, the first right after res
 .control
 * ngspice otherwise drops trtol to 1 for the cosimulation devices, which costs twice the time steps
 set xtrtol=7
+* The supply ramp needs the default tolerances; after it, reltol 2e-3 takes 30 % fewer time points
+* and moved the column line by at most 0.42 mV (doc/failures/simulator-tolerances.rst).
+stop when time > 4n
 run
+delete all
+option reltol=2e-3
+resume
 
 * power from the first read to the end of the sixth result
 * reset is held from power-up, so the window opens one cycle before the first read

@@ -41,10 +41,24 @@ Cause: the supplies and references ramp from zero in 2 ns, and with a looser
 truncation test the first steps of the ramp grow until Newton iteration no
 longer converges on the kit's transistors.
 
-Fix: none kept. The column testbenches use KLU and the default tolerances.
-In the clean-clone CI run of commit d547768 each mac run took 1,486 to
-1,639 s, against 2,144 to 2,636 s in that of commit 3d9b49d, and the spec
-check 2,305 s against 3,222 s. KLU accounts for about 8 % of that; the rest
-was not isolated, and the two runs had other work beside them. A ramp that
-the looser tolerances pass through, or a shorter reset, are the remaining
-ways to cut it.
+Fix: the column testbenches keep KLU and the default tolerances, and the
+two cosimulation decks (mac and weights) loosen reltol to 2e-3 only once
+the supply ramp is over: they stop at 4 ns, before the first clock edge,
+and resume with the looser option. Each was run once with ``signoff sim``
+beside three other runs:
+
+=====================  ===========  =====================  ==================
+Run                    Time points  In the CI run of       Codes
+                                    commit d547768
+=====================  ===========  =====================  ==================
+mac, tt                13,171       17,888                 unchanged
+mac, ss_cold           12,513       16,870                 unchanged
+mac, ff_hot            13,254       17,587                 unchanged
+weights, tt            10,449       14,234                 unchanged
+=====================  ===========  =====================  ==================
+
+The power figures moved by at most 0.3 %. The runs' wall times could not
+be compared with that CI run, because the machine ran the start-up
+testbench 1.6 times slower on the same day (115 s against 71 s). A trtol
+of 14 set at the same stop changed nothing: the ff_hot mac run gave the
+same time points and figures, so the cosimulation keeps its own trtol.
