@@ -103,7 +103,7 @@ IEEE Transactions on VLSI Systems, 2021). The changes are:
 Results
 -------
 
-Figures from the clean-clone CI run of commit d547768 that the README names.
+Figures from the clean-clone CI run of commit 635148d that the README names.
 The comparator and the readout DAC are simulated from their extracted
 layouts; the units, the boosted rail and the kit cells are schematics with
 estimated wire loads.
@@ -114,7 +114,7 @@ Figure                                         Limit      Result              Co
 worst code error, eight operations             1 LSB      1 LSB               tt
 worst code error, eight operations             2 LSB      1 LSB               every corner
 worst code error, 400 MHz (stretch)            1 LSB      1 LSB               tt
-power in continuous operation                  1 mW       0.676 mW            tt
+power in continuous operation                  1 mW       0.678 mW            tt
 stored bits flipped                            0          0                   all five
 read errors of a written pattern               0          0                   ss_cold, sf_cold
 comparator offset after auto-zero, sigma       2 mV       0.726 mV            ff_hot, 30 samples

@@ -16,7 +16,7 @@ A charge-domain compute-in-memory column on IHP SG13G2 (sg13_lv devices and cap_
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit d547768, with an empty HOME, one thread an ngspice run and the machine's 8 cores. It took 2,562 s, over the 30 minutes aimed at: the spec check took 2,305 s, of which each of the six mac runs took 1,486 to 1,639 s. It ended in SIGNOFF OPEN for column.toml, every failure being on the pending list, and in SIGNOFF PASS for comparator.toml and readout_dac.toml. The planted faults offset_az (auto-zero short switch on the wrong phase), logic_bench (SAR register keeping the trial bit) and lvs (a readout DAC unit on the wrong bit) were each caught.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 635148d, with an empty HOME, one thread an ngspice run and the machine's 8 cores. It took 2,747 s, over the 30 minutes aimed at: the spec check took 2,415 s, of which each of the six mac runs took 1,357 to 1,559 s, and the two settle runs, which started only after the mac runs, ended it. The mac runs took 26 % fewer time points than in the run of commit d547768 (2,562 s), but the machine was slower that day: it ran the start-up testbench in 83 s against 71 s and the hold testbench in 865 s against 720 s. It ended in SIGNOFF OPEN for column.toml, every failure being on the pending list, and in SIGNOFF PASS for comparator.toml and readout_dac.toml. The planted faults offset_az (auto-zero short switch on the wrong phase), logic_bench (SAR register keeping the trial bit) and lvs (a readout DAC unit on the wrong bit) were each caught.
 
 The comparator and the readout DAC are simulated from their extracted layouts (capacitance only) in every mac, weights, settle and hold run and in the offset runs. Signoff labels those rows "on the schematic" because the units, the rail and the kit cells in the same benches are schematics; the offset bench also holds a schematic copy of the latch for the raw offset's latch term. The last seven rows are the project's own.
 
@@ -24,7 +24,7 @@ The comparator and the readout DAC are simulated from their extracted layouts (c
 |---|---|---|---|---|---|---|---|
 | Eight signed vectors back to back at 250 MHz, worst code error at typical | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | Eight signed vectors back to back at 250 MHz, worst code error at every corner | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Power in continuous operation, supplies and references | at most 1 | 0.67645 | mW | tt | 0.67645 | 0.67645 | met on the schematic |
+| Power in continuous operation, supplies and references | at most 1 | 0.67834 | mW | tt | 0.67834 | 0.67834 | met on the schematic |
 | Stored bits flipped over eight back-to-back operations (all-ones, then checkerboard) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Bits of a written pattern read back wrong | at most 0 | 0 | bits | ss_cold | 0 | 0 | met on the schematic |
 | Comparator input-referred offset after auto-zero, sigma | at most 2 | 0.72584 | mV | ff_hot, sigma of 30 samples | 0.41956 | 0.72584 | met on the schematic |
@@ -57,7 +57,7 @@ Further figures from the same run:
 | Bench | Corners | Figures |
 |---|---|---|
 | mac | tt, ss_cold, sf_cold, ff_hot, fs_hot, and tt at 400 MHz | codes 63, 0, 31, 3, 39, 24, 39, 28 at every corner and at 400 MHz, against 63, 0, 32, 4, 40, 24, 39, 27; no bit flipped; no undecided comparison |
-| mac | the same | power 0.676 mW at tt, 0.552 to 0.838 mW at the other corners, 0.977 mW at 400 MHz |
+| mac | the same | power 0.678 mW at tt, 0.552 to 0.848 mW at the other corners, 0.981 mW at 400 MHz |
 | weights | tt | codes 39, 39, 44, 25, 14, 60 against 39, 38, 43, 26, 14, 60 |
 | offset | ss_cold, ff_hot, 30 samples each | sigma after auto-zero 0.420 and 0.726 mV |
 | settle | ss_cold, ff_hot | worst residual 0.073 (select phase) and 0.017 LSB; zero-weight offset -0.67 and -0.35 LSB in an LSB of 4.44 and 4.25 mV; gaps 0.72 to 0.95 ns and 0.31 to 0.40 ns |
