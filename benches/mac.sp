@@ -42,6 +42,10 @@ let p_refp = -v(vrefp_source)*i(vvrefp)
 let p_refn = -v(vrefn_source)*i(vvrefn)
 let p_cm = -v(vcm_source)*i(vvcm)
 meas tran supply_w avg p_supply from=$&t_first to=$&t_last
+let p_vdda = -v(vdda)*i(vvdda)
+let p_vddd = -v(vddd)*i(vvddd)
+meas tran vdda_w avg p_vdda from=$&t_first to=$&t_last
+meas tran vddd_w avg p_vddd from=$&t_first to=$&t_last
 meas tran refp_w avg p_refp from=$&t_first to=$&t_last
 meas tran refn_w avg p_refn from=$&t_first to=$&t_last
 meas tran cm_w avg p_cm from=$&t_first to=$&t_last
