@@ -19,10 +19,11 @@ build/netlist/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
-# the unit and boosted rail schematics are written by their placement scripts
+# the unit, memory, readout dac and boosted rail schematics are written by their placement scripts
 .PHONY: draw
 draw:
-	cd xschem/draw && $(PYTHON) boost_rail.py ../boost_rail.sch && $(PYTHON) boost_driver.py ../boost_driver.sch && $(PYTHON) leaves.py
+	cd xschem/draw && $(PYTHON) boost_rail.py ../boost_rail.sch && $(PYTHON) boost_driver.py ../boost_driver.sch && $(PYTHON) leaves.py \
+	  && $(PYTHON) bitcell.py ../bitcell.sch && $(PYTHON) read_sense.py ../read_sense.sch && $(PYTHON) readout_dac.py ../readout_dac.sch
 
 # controller
 IVERILOG ?= iverilog -g2012

@@ -5,11 +5,16 @@ lines = list(HEADER)
 n = {'l': 0, 'p': 0}
 def um(v):
     return float(v.rstrip('u'))
-def mos(kind, name, x, y, w, l, note=None, ng=1):
-    lines.append(f'C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X '
+def mos(kind, name, x, y, w, l, note=None, ng=1, flip=0):
+    lines.append(f'C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 {flip} {{name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X '
                  f'{junction(um(w), ng)} {MOS_FORMAT}}}')
     if note:
         text(note, x + 40, y + (10 if kind == 'nmos' else -30))
+def terminals(kind, x, y, flip=0):
+    # pin points of a mos placed at x y; a flipped symbol has its gate on the right
+    side = -1 if flip else 1
+    top, bottom = ('d', 's') if kind == 'nmos' else ('s', 'd')
+    return {'g': (x - 20 * side, y), top: (x + 20 * side, y - 30), bottom: (x + 20 * side, y + 30), 'b': (x + 20 * side, y)}
 def cap(name, x, y, w, l, note=None):
     lines.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}')
     if note:
