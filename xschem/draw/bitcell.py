@@ -50,8 +50,8 @@ mos('nmos', 'M7', 1240, -60, '0.4u', '0.13u')
 mos('nmos', 'M8', 1240, 80, '0.4u', '0.13u')
 read = terminals('nmos', 1240, -60)
 stack = terminals('nmos', 1240, 80)
-text('read stack, beats the', 1310, 0)
-text('keeper at ss_cold', 1310, 20)
+text('read stack, beats the', 1300, 150)
+text('keeper at ss_cold', 1300, 170)
 
 # rails and wells
 wire((left, vdd), (340, vdd), (380, vdd), (780, vdd), (800, vdd), net='vdd')

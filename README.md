@@ -82,7 +82,7 @@ The project needs the sign-off command `signoff`, which is installed on the deve
 | `make ctrl-bench` | the controller's self-checking Icarus testbench and reset test |
 | `make layout` | draws the readout DAC and the comparator with Magic into build/layout/ (part of `make all`) |
 | `make layout-png` | redraws doc/readout_dac_layout.png and doc/comparator_layout.png from those layouts |
-| `make draw` | rewrites the generated unit and boosted-rail schematics from xschem/draw/ |
+| `make draw` | rewrites the generated schematics (units, memory, readout DAC, boosted rail) from xschem/draw/ |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI (doc/crossed.rst) |
 | `signoff run signoff/column.toml` | every row at every corner, as CI runs it |
 
