@@ -30,7 +30,7 @@ for k in range(3):
     text('precharge, beats', x - 20, -190)
     text('the keeper nmos', x - 20, -170)
 
-    # keeper, mirrored so that its output faces the precharge
+    # keeper, mirrored
     mos('pmos', f'M{first + 1}', x + 300, -100, '0.15u', '1u', flip=1)
     mos('nmos', f'M{first + 2}', x + 300, 100, '0.15u', '1u', flip=1)
     keep_p = terminals('pmos', x + 300, -100, 1)
