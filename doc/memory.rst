@@ -105,16 +105,19 @@ supply. The hold levels are the lowest weight bit that reads 1 (16 to
 Results
 -------
 
-Figures from signoff sim of the memory testbench, one run per corner,
-schematic netlists, nominal devices without mismatch. The specification
-holds read_errors to 0 at ss_cold and sf_cold.
+Figures of the memory testbench on schematic netlists, nominal devices
+without mismatch. The ss_cold and sf_cold rows come from the clean-clone CI
+run of commit 635148d. The tt and ff_hot rows come from an earlier signoff
+sim run and were not repeated; since that run the write and read times at
+ss_cold and sf_cold have grown by 5 to 10 ps, for a cause not looked into.
+The specification holds read_errors to 0 at ss_cold and sf_cold.
 
 =======  ===========  ===========  ==========  =========  ============  ===========
 Corner   read_errors  hold_errors  write (ns)  read (ns)  hold 1 (V)    hold 0 (mV)
 =======  ===========  ===========  ==========  =========  ============  ===========
 tt       0            0            0.095       0.150      1.196         2.6
-ss_cold  0            0            0.160       0.250      1.077         2.2
-sf_cold  0            0            0.125       0.190      1.077         2.6
+ss_cold  0            0            0.170       0.255      1.077         2.2
+sf_cold  0            0            0.135       0.195      1.077         2.6
 ff_hot   0            0            0.065       0.105      1.315         3.5
 =======  ===========  ===========  ==========  =========  ============  ===========
 
