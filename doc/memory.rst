@@ -117,7 +117,7 @@ Corner   read_errors  hold_errors  write (ns)  read (ns)  hold 1 (V)    hold 0 (
 =======  ===========  ===========  ==========  =========  ============  ===========
 tt       0            0            0.095       0.150      1.196         2.6
 ss_cold  0            0            0.170       0.255      1.077         2.2
-sf_cold  0            0            0.135       0.195      1.077         2.6
+sf_cold  0            0            0.135       0.195      1.077         2.5
 ff_hot   0            0            0.065       0.105      1.315         3.5
 =======  ===========  ===========  ==========  =========  ============  ===========
 
