@@ -87,6 +87,12 @@ layout-png: $(drawn:%=doc/%_layout.png)
 doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< $@ 700
 
+# datasheet tables and plots, from the outputs of the last signoff run of each configuration
+.PHONY: datasheet
+datasheet: layout-png
+	$(PYTHON) doc/results.py build doc/results.rst
+	$(PYTHON) doc/plots.py build doc
+
 # crossed corners, outside CI: each block's shortest bench once at every crossing
 crossings := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 CROSSED_JOBS ?= 4
