@@ -7,6 +7,21 @@ the 6-bit code 32 + round(32 D / 168), clamped to 0 to 63, in 16 cycles of a
 250 MHz clock. It is built on IHP SG13G2 with sg13_lv devices and cap_cmim and
 works from 1.08 to 1.32 V and -20 to 100 C.
 
+Block diagram
+-------------
+
+::
+
+     act[31:0] --> controller (SystemVerilog) --> phases, xbit[7:0], xsign[7:0], dac[5:0], latch
+                        ^ decision                       | kit buffers, non-overlap generator
+                        |                                v
+     WWL, WBL[23:0] --> unit 0..7: 3 x bitcell -> read sense -> weight DAC (C1, C2) -> accumulator (Cacc)
+                        |      boosted rail and line drivers --> hold, share, reset, column NMOS gates
+                        |                                                                 | column switch
+                        |                       column line CL <--------------------------+
+                        |                         | top plate of the readout DAC (64 Cu)
+                        +-- StrongARM latch <-- preamp with output offset storage <-- CL, VCM
+
 Operation
 ---------
 
@@ -31,6 +46,29 @@ the 64-unit readout DAC, whose bottom plates start at mid code. The 6-bit
 search runs in cycles 9 to 14. A half-LSB unit moves from VCM to VREFP when
 the search starts, so the search rounds instead of truncating. The code is
 registered at the start of cycle 15.
+
+Timing
+------
+
+One operation takes 16 cycles of clk. START is taken when the column is idle
+or in cycle 15, so operations can run back to back. Phases are registered on
+the rising edge; the activation bits and the column switch move on the
+falling edge, so that they never change while a charge phase or auto-zero is
+open.
+
+=======  ==================================================================
+Cycle    Action
+=======  ==================================================================
+0        accumulators reset to VCM, read bitlines precharged
+1        read word line high, read sense takes the weight
+2, 4, 6  charge: hold pulse returns every DAC node to VCM, then the enabled
+         capacitors go to their reference (activation bit 0, 1, 2)
+3, 5, 7  share: C1, C2 and Cacc joined
+0 to 7   comparator auto-zero
+8        column switch closes on the falling edge, auto-zero released
+9 to 14  SAR search, one bit a cycle, latch clock in the low half
+15       code registered and valid for one cycle
+=======  ==================================================================
 
 Ports
 -----
@@ -63,6 +101,20 @@ those lines. VBST is made from the references by a switched-capacitor stacker
 clocked by clk. RST_N must be held low for 32 cycles after power-up, so that
 VBST reaches its level before the first operation; the accumulators are held
 in reset while RST_N is low or the column is idle.
+
+Operating conditions
+--------------------
+
+=============================  ==============  ================================
+Quantity                       Value           Note
+=============================  ==============  ================================
+vdda, vddd                     1.08 to 1.32 V  equal at every corner in CI
+temperature                    -20 to 100 C
+vrefp, vrefn, vcm              1.0, 0.2, 0.6 V through 100 ohm in the testbenches
+ibias                          20 uA           into the comparator's bias diode
+clk                            250 MHz         400 MHz at typical as a stretch
+RST_N low after power-up       32 cycles       for the boosted rail at ss_cold
+=============================  ==============  ================================
 
 Changes from the published circuit
 ----------------------------------
