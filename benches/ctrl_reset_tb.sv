@@ -9,25 +9,32 @@ module ctrl_reset_tb;
     logic        start = 1'b0;
     logic [31:0] act = 32'h5A5A_C3C3;
     logic        decision = 1'b0;
+    logic        write = 1'b0;
+    logic [23:0] write_data = 24'h5A_C3_96;
 
     logic        reset, read, charge, share, autozero, column, latch, dummy, valid, undecided;
+    logic        write_ready, wwl;
     logic [5:0]  dac, code;
     logic [7:0]  xbit, xsign;
+    logic [23:0] wbl, wblb;
 
     controller dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
     // one flag an output bit, set when that bit is ever seen as x or z
-    logic [37:0] seen_unknown = '0;
+    localparam int OUTPUT_BITS = 88;
+
+    logic [OUTPUT_BITS-1:0] seen_unknown = '0;
     int          samples = 0;
 
-    function automatic logic [37:0] unknown_bits();
-        logic [37:0] outputs;
-        logic [37:0] flags;
-        outputs = {reset, read, charge, share, autozero, column, latch, dummy, valid, undecided,
+    function automatic logic [OUTPUT_BITS-1:0] unknown_bits();
+        logic [OUTPUT_BITS-1:0] outputs;
+        logic [OUTPUT_BITS-1:0] flags;
+        outputs = {write_ready, wwl, wbl, wblb,
+                   reset, read, charge, share, autozero, column, latch, dummy, valid, undecided,
                    dac, code, xbit, xsign};
-        for (int i = 0; i < 38; i++)
+        for (int i = 0; i < OUTPUT_BITS; i++)
             flags[i] = outputs[i] === 1'bx || outputs[i] === 1'bz;
         return flags;
     endfunction
@@ -43,7 +50,13 @@ module ctrl_reset_tb;
             return $sformatf("code[%0d]", i - 16);
         if (i < 28)
             return $sformatf("dac[%0d]", i - 22);
-        return singles[i - 28];
+        if (i < 38)
+            return singles[i - 28];
+        if (i < 62)
+            return $sformatf("wblb[%0d]", i - 38);
+        if (i < 86)
+            return $sformatf("wbl[%0d]", i - 62);
+        return i == 86 ? "wwl" : "write_ready";
     endfunction
 
     task automatic sample();
@@ -67,17 +80,20 @@ module ctrl_reset_tb;
             @(negedge clk) #0.1 sample();
         end
 
-        // one operation with known inputs
+        // one operation with known inputs, and a write in it
         #0.5 start = 1'b1;
         @(posedge clk) #0.1 sample();
         start = 1'b0;
+        write = 1'b1;
+        @(posedge clk) #0.1 sample();
+        write = 1'b0;
         repeat (20) begin
             @(negedge clk) #0.1 sample();
             decision = ~decision;
             @(posedge clk) #0.1 sample();
         end
 
-        for (int i = 0; i < 38; i++)
+        for (int i = 0; i < OUTPUT_BITS; i++)
             if (seen_unknown[i])
                 $display("unknown after reset: %s", bit_name(i));
         $display("samples = %0d", samples);

@@ -18,10 +18,14 @@ module ctrl_tb;
     logic        start = 1'b0;
     logic [31:0] act = '0;
     logic        decision = 1'bx;
+    logic        write = 1'b0;
+    logic [23:0] write_data = '0;
 
     logic        reset, read, charge, share, autozero, column, latch, dummy, valid, undecided;
+    logic        write_ready, wwl;
     logic [5:0]  dac, code;
     logic [7:0]  xbit, xsign;
+    logic [23:0] wbl, wblb;
 
     controller dut (.*);
 
@@ -97,11 +101,14 @@ module ctrl_tb;
     // operation list
 
     logic [23:0] weight_list [MAX_OPERATIONS];
+    logic [23:0] effective_weights [MAX_OPERATIONS];
     logic [31:0] act_list [MAX_OPERATIONS];
     int          undecided_list [MAX_OPERATIONS];
     bit          unknown_is_z [MAX_OPERATIONS];
     bit          idle_after [MAX_OPERATIONS];
     bit          start_held [MAX_OPERATIONS];
+    int          write_cycle [MAX_OPERATIONS];
+    bit          write_spoiled [MAX_OPERATIONS];
     int          operations = 0;
     integer      seed = SEED;
 
@@ -112,6 +119,8 @@ module ctrl_tb;
         unknown_is_z[operations]   = 1'b0;
         idle_after[operations]     = 1'b0;
         start_held[operations]     = 1'b0;
+        write_cycle[operations]    = 4;
+        write_spoiled[operations]  = 1'b0;
         operations++;
     endtask
 
@@ -185,6 +194,22 @@ module ctrl_tb;
         add_aligned(1'b0);
         undecided_list[operations-1] = 2;
         unknown_is_z[operations-1] = 1'b1;
+
+        // Each operation requests the next weights in its write cycle. A
+        // request in cycle 14 or 15 finds the next read started, so it lands
+        // one operation late, and the operation after it requests in cycle 4
+        // or later, when the port is free again.
+        for (int i = 21; i < operations - 1; i++) begin
+            write_cycle[i] = 1 + $urandom(seed) % 13;
+            write_spoiled[i] = $urandom(seed) % 4 == 0;
+        end
+        for (int i = 30; i < operations - 2; i += 23) begin
+            write_cycle[i] = 14 + i % 2;
+            write_spoiled[i] = 1'b0;
+            write_cycle[i + 1] = 4 + $urandom(seed) % 10;
+        end
+        for (int i = 0; i < operations; i++)
+            effective_weights[i] = i > 0 && write_cycle[i - 1] >= 14 ? effective_weights[i - 1] : weight_list[i];
     end
 
     // expected cycle, kept apart from the controller
@@ -233,6 +258,9 @@ module ctrl_tb;
 
     always @(negedge read)
         sensed_weights = array_weights;
+
+    always @(negedge wwl)
+        array_weights = wbl;
 
     always @(posedge clk)
         if (reset)
@@ -349,6 +377,14 @@ module ctrl_tb;
             check(!$isunknown(dac), {where, ": dac unknown"});
         end
         check(undecided !== 1'bx && undecided !== 1'bz, {where, ": undecided unknown"});
+
+        check(!(wwl === 1'b1 && in_cycles(0, 1)), {where, ": word line high in cycle 0 or 1"});
+        check(wwl === 1'b0 || wwl === 1'b1, {where, ": word line unknown"});
+        check(write_ready === 1'b0 || write_ready === 1'b1, {where, ": write_ready unknown"});
+        if (write_ready === 1'b1)
+            check(wwl === 1'b0 && wbl === '1 && wblb === '1, {where, ": write port not idle while ready"});
+        else
+            check(wblb === ~wbl, {where, $sformatf(": bitlines %h and %h not complementary in a write", wbl, wblb)});
     endtask
 
     always @(posedge clk) begin
@@ -356,7 +392,7 @@ module ctrl_tb;
         if (started)
             check_table(1'b0);
         if (expected_busy && expected_cycle == 15) begin
-            product = dot(weight_list[current], act_list[current]);
+            product = dot(effective_weights[current], act_list[current]);
             expected = undecided_list[current] < 0 ? ideal_code(product) : search_code(product, undecided_list[current]);
             check(code === expected,
                   $sformatf("operation %0d: D %0d gave code %0d, expected %0d", current, product, code, expected));
@@ -389,15 +425,87 @@ module ctrl_tb;
                   $sformatf("xbit changed outside the falling edge of cycles 1, 3, 5, 7 (cycle %0d)", expected_cycle));
         end
 
+    // write requests: one taken an operation, and while it is in progress a
+    // spoiling request with the complement, which must be dropped
+
+    logic [23:0] taken_words [$];
+    int          taken_edges [$];
+    int          rising_edges = 0;
+    int          requests = 0;
+    int          pulses = 0;
+    realtime     word_line_fall = -100.0;
+    realtime     bitline_change = -100.0;
+
+    always @(posedge clk) begin
+        rising_edges++;
+        if (write === 1'b1 && write_ready === 1'b1) begin
+            taken_words.push_back(write_data);
+            taken_edges.push_back(rising_edges);
+        end
+    end
+
+    task automatic request(input logic [23:0] word, input bit expect_taken);
+        check(write_ready === expect_taken,
+              $sformatf("operation %0d cycle %0d: write_ready %b when a request %s taken", current, expected_cycle,
+                        write_ready, expect_taken ? "must be" : "can't be"));
+        write = 1'b1;
+        write_data = word;
+        if (expect_taken)
+            requests++;
+    endtask
+
+    always @(posedge clk) begin
+        #0.5;
+        if (started) begin
+            write = 1'b0;
+            write_data = $urandom(seed);
+        end
+        if (started && expected_busy && current + 1 < operations) begin
+            if (expected_cycle == write_cycle[current])
+                request(weight_list[current + 1], 1'b1);
+            else if (write_spoiled[current] && expected_cycle > write_cycle[current] && expected_cycle <= write_cycle[current] + 2)
+                request(~weight_list[current + 1], 1'b0);
+        end
+    end
+
+    always @(posedge wwl) begin
+        pulses++;
+        if (taken_words.size() == 0) begin
+            check(1'b0, "word line pulse with no request taken");
+        end else begin
+            check(wbl === taken_words[0],
+                  $sformatf("operation %0d: wrote %h, requested %h", current, wbl, taken_words[0]));
+            check(rising_edges - taken_edges[0] <= 3,
+                  $sformatf("operation %0d: word line %0d edges after the request", current, rising_edges - taken_edges[0]));
+            void'(taken_words.pop_front());
+            void'(taken_edges.pop_front());
+        end
+        check($realtime - bitline_change >= PERIOD - 0.01, "bitlines changed less than a cycle before the word line");
+    end
+
+    always @(negedge wwl)
+        word_line_fall = $realtime;
+
+    always @(wbl or wblb) begin
+        bitline_change = $realtime;
+        if (started) begin
+            check(wwl === 1'b0, "bitlines changed while the word line is high");
+            check($realtime - word_line_fall >= PERIOD - 0.01, "bitlines changed less than a cycle after the word line");
+        end
+    end
+
     // stimulus
 
     initial begin
         #0.5 rst_n = 1'b0;
         repeat (3) @(posedge clk);
         #1 rst_n = 1'b1;
-        array_weights = weight_list[0];
 
         @(posedge clk);
+        #0.5 request(weight_list[0], 1'b1);
+        @(posedge clk);
+        #0.1 write = 1'b0;
+        repeat (2) @(posedge clk);
         #0.5 start = 1'b1;
         act = act_list[0];
 
@@ -412,8 +520,6 @@ module ctrl_tb;
             // START held through cycle 3 must not restart the operation
             repeat (3) @(posedge clk);
             #0.5 start = 1'b0;
-            if (i + 1 < operations)
-                array_weights = weight_list[i + 1];
 
             repeat (11) @(posedge clk);
             if (idle_after[i])
@@ -426,6 +532,8 @@ module ctrl_tb;
 
         repeat (4) @(posedge clk);
         check(results == operations, $sformatf("%0d results for %0d operations", results, operations));
+        check(pulses == requests, $sformatf("%0d word line pulses for %0d requests", pulses, requests));
+        $display("writes = %0d", pulses);
         $display("operations = %0d", operations);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

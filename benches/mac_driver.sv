@@ -59,6 +59,9 @@ module mac_driver (
     logic [2:0]  operation;
     logic [3:0]  cycle;
     logic        more;
+    logic        write;
+    logic [23:0] write_data;
+    logic        write_ready;
 
     // An adc_bridge reads x between its thresholds, and 0 to x to 1 would be
     // two rising edges. Clock and reset therefore keep their last known level.
@@ -74,8 +77,10 @@ module mac_driver (
 
     controller column_controller (
         .clk(clock), .rst_n(clear_n), .start, .act, .decision,
+        .write, .write_data,
         .reset, .read, .charge, .share, .autozero, .column, .latch,
-        .dac, .dummy, .xbit, .xsign, .code, .valid, .undecided
+        .dac, .dummy, .xbit, .xsign, .code, .valid, .undecided,
+        .write_ready, .wwl, .wbl, .wblb
     );
 
     // operation and cycle that the next rising edge starts
@@ -84,17 +89,17 @@ module mac_driver (
     assign cycle     = offset[3:0];
     assign more      = operation != OPERATIONS - 1;
 
-    // Row 0 is written before the first START. Each later row is written in
-    // cycle 4 of the operation before, while the read sense holds its copy.
-    // Bitlines idle high.
+    // Row 0 is requested before the first START. Each later row is requested
+    // in cycle 2 of the operation before, so the controller drives the
+    // bitlines in cycle 3 and the word line in cycle 4, while the read sense
+    // holds its copy.
     always_ff @(posedge clock or negedge clear_n) begin
         if (!clear_n) begin
-            elapsed <= '0;
-            start   <= 1'b0;
-            act     <= '0;
-            wwl     <= 1'b0;
-            wbl     <= '1;
-            wblb    <= '1;
+            elapsed    <= '0;
+            start      <= 1'b0;
+            act        <= '0;
+            write      <= 1'b0;
+            write_data <= '0;
         end else begin
             if (elapsed != 8'hff)
                 elapsed <= elapsed + 8'd1;
@@ -102,14 +107,12 @@ module mac_driver (
             if (elapsed < FIRST_OPERATION) begin
                 case (elapsed)
                     8'd0: begin
-                        wbl  <= vectors[0][55:32];
-                        wblb <= ~vectors[0][55:32];
+                        write      <= 1'b1;
+                        write_data <= vectors[0][55:32];
                     end
-                    8'd1: wwl <= 1'b1;
-                    8'd2: wwl <= 1'b0;
+                    8'd1: write <= 1'b0;
+                    8'd2: ;
                     default: begin
-                        wbl   <= '1;
-                        wblb  <= '1;
                         start <= 1'b1;
                         act   <= vectors[0][31:0];
                     end
@@ -117,16 +120,11 @@ module mac_driver (
             end else if (elapsed < LAST_EDGE) begin
                 case (cycle)
                     4'd0: start <= 1'b0;
-                    4'd3: if (more) begin
-                        wbl  <= vectors[operation + 1][55:32];
-                        wblb <= ~vectors[operation + 1][55:32];
+                    4'd2: if (more) begin
+                        write      <= 1'b1;
+                        write_data <= vectors[operation + 1][55:32];
                     end
-                    4'd4: if (more) wwl <= 1'b1;
-                    4'd5: wwl <= 1'b0;
-                    4'd6: begin
-                        wbl  <= '1;
-                        wblb <= '1;
-                    end
+                    4'd3: write <= 1'b0;
                     4'd15: if (more) begin
                         start <= 1'b1;
                         act   <= vectors[operation + 1][31:0];

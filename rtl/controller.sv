@@ -4,6 +4,8 @@ module controller (
     input  logic        start,
     input  logic [31:0] act,
     input  logic        decision,
+    input  logic        write,
+    input  logic [23:0] write_data,
     output logic        reset,
     output logic        read,
     output logic        charge,
@@ -17,7 +19,11 @@ module controller (
     output logic [7:0]  xsign,
     output logic [5:0]  code,
     output logic        valid,
-    output logic        undecided
+    output logic        undecided,
+    output logic        write_ready,
+    output logic        wwl,
+    output logic [23:0] wbl,
+    output logic [23:0] wblb
 );
 
     localparam logic [5:0] MID_CODE = 6'b100000;
@@ -36,6 +42,10 @@ module controller (
     logic [5:0] trial;
     logic [5:0] decided;
     logic       unknown_decision;
+
+    typedef enum logic [1:0] {WRITE_IDLE, WRITE_SETUP, WRITE_PULSE, WRITE_RECOVER} write_state_t;
+    write_state_t write_state;
+    logic         pulse_allowed;
 
     // START is taken when idle or in cycle 15 only
     assign launch = start && (!busy || cycle == 4'd15);
@@ -187,7 +197,56 @@ module controller (
 
     assign dac = sar;
 
-    // comparator clock, high in the low half of cycles 9 to 14
+    // Write port. The word line is high for one whole cycle, never in cycle 0
+    // or 1 of an operation, because the read sense takes its copy in cycle 1.
+    // The bitlines carry the word from the cycle before the pulse to the cycle
+    // after it, and idle high. A request is taken only while write_ready is
+    // high.
+    assign write_ready   = write_state == WRITE_IDLE;
+    assign pulse_allowed = !(busy_next && cycle_next <= 4'd1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            write_state <= WRITE_IDLE;
+            wwl         <= 1'b0;
+            wbl         <= '1;
+            wblb        <= '1;
+        end else begin
+            case (write_state)
+                WRITE_IDLE:
+                    if (write) begin
+                        write_state <= WRITE_SETUP;
+                        wbl         <= write_data;
+                        wblb        <= ~write_data;
+                    end
+                WRITE_SETUP:
+                    if (pulse_allowed) begin
+                        write_state <= WRITE_PULSE;
+                        wwl         <= 1'b1;
+                    end
+                WRITE_PULSE: begin
+                    write_state <= WRITE_RECOVER;
+                    wwl         <= 1'b0;
+                end
+                default: begin
+                    write_state <= WRITE_IDLE;
+                    wbl         <= '1;
+                    wblb        <= '1;
+                end
+            endcase
+        end
+    end
+
+    // Comparator clock, high in the low half of cycles 9 to 14. Synthesis
+    // builds it from the kit's clock gate on the inverted clock, so that the
+    // flow times the window against the clock edge that opens the gate.
+`ifdef SYNTHESIS
+    logic clock_inverted;
+
+    sg13g2_inv_1 latch_clock_inverter (.A(clk), .Y(clock_inverted));
+    sg13g2_lgcp_1 latch_gate (.CLK(clock_inverted), .GATE(window), .GCLK(latch));
+`else
     assign latch = window && !clk;
+`endif
 
 endmodule
