@@ -96,3 +96,30 @@ crossed: all
 	signoff sim crossed/column.toml offset --samples 5 --corner $(crossings) --out build/crossed/offset -j $(CROSSED_JOBS)
 	signoff sim crossed/readout_dac.toml steps --corner $(crossings) --out build/crossed/readout_dac -j $(CROSSED_JOBS)
 	signoff sim crossed/comparator.toml decision --corner $(crossings) --out build/crossed/comparator -j $(CROSSED_JOBS)
+
+# controller through the kit's OpenROAD flow, worked in build/flow; the
+# flow's own output goes to build/flow/flow.log
+FLOW_CORES ?= 2
+flow_work := $(CURDIR)/build/flow
+flow_results := $(flow_work)/results/ihp-sg13g2/controller/base
+flow_make = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	WORK_HOME=$(flow_work) NUM_CORES=$(FLOW_CORES)
+flow_sources := rtl/controller.sv flow/config.mk flow/controller.sdc flow/post_cts.tcl flow/tracks.tcl flow/fastroute.tcl
+
+.PHONY: flow flow-bench
+flow: $(flow_work)/report/slow.rpt $(flow_work)/report/fast.rpt
+
+$(flow_results)/6_final.odb: $(flow_sources)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(flow_work)
+	mkdir -p $(flow_work)
+	$(flow_make) finish > $(flow_work)/flow.log 2>&1 || { tail -30 $(flow_work)/flow.log; exit 1; }
+
+$(flow_work)/report/%.rpt: $(flow_results)/6_final.odb flow/report.tcl
+	@mkdir -p $(@D)
+	FLOW_CORNER=$* FLOW_REPORT=$@ $(flow_make) run RUN_SCRIPT=$(CURDIR)/flow/report.tcl RUN_LOG_NAME_STEM=report_$* \
+	  > $(flow_work)/report/$*.log 2>&1 || { tail -30 $(flow_work)/report/$*.log; exit 1; }
+	@test -s $@
+
+flow-bench: flow
+	$(PYTHON) measure/flow.py $(flow_work)

@@ -5,35 +5,43 @@ The controller sequences one operation of the column in 16 cycles of the
 250 MHz clock and runs the 6-bit successive approximation of the readout. It
 is synthesisable SystemVerilog (``rtl/controller.sv``) with an asynchronous
 active-low reset. Every output is a register, except ``latch`` (the window
-gated with the low clock phase) and ``column``, which is the AND of a
-rising-edge and a falling-edge register and changes on one edge at a time.
+gated with the low clock phase), ``write_ready`` (decoded from the write
+state register) and ``column``, which is the AND of a rising-edge and a
+falling-edge register and changes on one edge at a time. The controller also
+writes the weights into the bitcells, through its write port.
 
 Ports
 -----
 
-========== ========= =====================================================
-Port       Direction Function
-========== ========= =====================================================
-clk        in        250 MHz clock
-rst_n      in        asynchronous reset, active low
-start      in        starts an operation when idle or in cycle 15
-act[31:0]  in        activation n is {sign, m2, m1, m0} at act[4n+3:4n]
-decision   in        1 when the column line is above VCM
-reset      out       unit and read bitline reset
-read       out       read word line request
-charge     out       weight DAC capacitors charge
-share      out       DAC capacitors share with the accumulation capacitor
-autozero   out       column line at VCM, preamp offset stored
-column     out       units joined to the column line
-latch      out       comparator clock
-dac[5:0]   out       readout DAC bits, 1 pulls the column line down
-dummy      out       half-LSB unit of the readout DAC
-xbit[7:0]  out       magnitude bit of activation n for the bit applied
-xsign[7:0] out       sign of activation n
-code[5:0]  out       result
-valid      out       high in cycle 15
-undecided  out       high for one cycle after a decision that was not 0 or 1
-========== ========= =====================================================
+================ ========= =====================================================
+Port             Direction Function
+================ ========= =====================================================
+clk              in        250 MHz clock
+rst_n            in        asynchronous reset, active low
+start            in        starts an operation when idle or in cycle 15
+act[31:0]        in        activation n is {sign, m2, m1, m0} at act[4n+3:4n]
+decision         in        1 when the column line is above VCM
+write            in        request to write ``write_data`` into the bitcells
+write_data[23:0] in        word to write, bit 3n+k is bit k of unit n
+reset            out       unit and read bitline reset
+read             out       read word line request
+charge           out       weight DAC capacitors charge
+share            out       DAC capacitors share with the accumulation capacitor
+autozero         out       column line at VCM, preamp offset stored
+column           out       units joined to the column line
+latch            out       comparator clock
+dac[5:0]         out       readout DAC bits, 1 pulls the column line down
+dummy            out       half-LSB unit of the readout DAC
+xbit[7:0]        out       magnitude bit of activation n for the bit applied
+xsign[7:0]       out       sign of activation n
+code[5:0]        out       result
+valid            out       high in cycle 15
+undecided        out       high for one cycle after a decision that was not 0 or 1
+write_ready      out       high while a write request will be taken
+wwl              out       write word line
+wbl[23:0]        out       write bitlines, high when no write is in progress
+wblb[23:0]       out       complement write bitlines, high when no write is in progress
+================ ========= =====================================================
 
 Operation
 ---------
@@ -87,6 +95,32 @@ simulation, a comparator that has not resolved in time) keeps the trial bit
 and raises ``undecided`` for the following cycle. The search then goes on
 with the next bit. Synthesis removes this branch, because a gate-level input
 is always 0 or 1, so the flag is a simulation count only.
+
+Write port
+----------
+
+A request is taken at a rising edge where ``write`` and ``write_ready`` are
+both high, together with ``write_data``. A request while ``write_ready`` is
+low is dropped. The write then takes three cycles after that edge:
+
+======= =========== ===================================== =====
+Cycle   write_ready wbl, wblb                              wwl
+======= =========== ===================================== =====
+setup   0           word and its complement                0
+pulse   0           word and its complement                1
+recover 0           word and its complement                0
+after   1           high                                   0
+======= =========== ===================================== =====
+
+The word line is never high in cycle 0 or 1 of an operation, because the
+read sense takes its copy of the weights in cycle 1. A pulse that would fall
+there is held back to cycle 2 with the bitlines kept, so the setup cycle then
+lasts up to three cycles. A word taken at any edge up to the one that starts
+cycle 14 is therefore read by the next operation, and one taken at the edge
+that starts cycle 15 or cycle 0 by the operation after it. While the column
+is idle a write goes through without a wait. In the column testbenches
+``benches/mac_driver.sv`` requests each row in cycle 2, so the bitlines
+change in cycle 3 and the word line is high in cycle 4.
 
 Verification
 ------------

@@ -1,0 +1,35 @@
+flow_folder := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+project_root := $(abspath $(flow_folder)/..)
+
+export DESIGN_NAME = controller
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(project_root)/rtl/controller.sv
+export SDC_FILE = $(flow_folder)/controller.sdc
+export SYNTH_HDL_FRONTEND = slang
+# the latch clock gate is a kit cell, which slang takes from the Liberty read before it
+export SYNTH_SLANG_ARGS = --extern-modules
+
+# SDC_FILE is unset after clock tree synthesis, so the repair step reads it under its own name
+export CONTROLLER_SDC = $(flow_folder)/controller.sdc
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+
+# slow and fast corners repaired together
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+
+# timing repair after the tree, with the constraints read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(flow_folder)/post_cts.tcl
+
+# the Liberty fanout limit of 8 holds on the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+export MAKE_TRACKS = $(flow_folder)/tracks.tcl
+export FASTROUTE_TCL = $(flow_folder)/fastroute.tcl
+
+# filler only: decaps placed before detailed routing are not clean
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -80,6 +80,7 @@ The project needs the sign-off command `signoff`, which is installed on the deve
 | `make mac` | builds the netlists and the controller image, runs the eight operations at typical and prints each code against its ideal |
 | `make test` | the tests of the measurement scripts and the vector generator |
 | `make ctrl-bench` | the controller's self-checking Icarus testbench and reset test |
+| `make flow` | the controller through the kit's OpenROAD flow on 2 cores, and its timing at the slow and fast corners, in build/flow/ |
 | `make layout` | draws the readout DAC and the comparator with Magic into build/layout/ (part of `make all`) |
 | `make layout-png` | redraws doc/readout_dac_layout.png and doc/comparator_layout.png from those layouts |
 | `make draw` | rewrites the generated unit and boosted-rail schematics from xschem/draw/ |
@@ -98,6 +99,7 @@ RST_N must be held low for at least 32 clock cycles after the supplies and refer
 | spice/ | hand-written levels above the leaves: mac_unit, comparator, column |
 | layout/ | Magic Tcl scripts of the readout DAC and the comparator, and their picture script |
 | rtl/ | the controller |
+| flow/ | the controller's flow configuration, constraints and timing report script |
 | benches/ | ngspice testbenches, the controller testbenches and the cosimulation driver |
 | measure/ | measurement scripts and the vector generator, with tests in tests/ |
 | tests/cases/ | the operations that the testbenches run |
