@@ -134,24 +134,107 @@ otherwise, so a decision taken at the wrong edge is seen. It checks the code
 against 32 + round(32 D / 168), every output against the cycle table in
 both halves of each cycle, the phase overlaps, the ``xbit`` edges, a change
 of ``act`` in cycle 1, a ``start`` held through cycle 3, an idle gap, and
-seven operations with an unknown decision. ``benches/ctrl_reset_tb.sv``
+seven operations with an unknown decision. Every weight reaches the model's
+bitcells only through the write port. The first 21 operations request the
+next weights in cycle 4, and each later one in a random cycle from 1 to 13,
+or in cycle 14 or 15 for every 23rd operation from the 30th, whose weights
+must then land one operation late. About one later operation in four also
+sends a request with the complement while the port is busy, which must be
+dropped. The testbench checks that the word line is never high in cycle 0
+or 1, that each pulse writes the word taken and comes at most three edges
+after it, that the bitlines hold for a cycle on either side of the pulse,
+carry complements during a write and idle high, and that the number of
+pulses equals the number of requests taken. ``benches/ctrl_reset_tb.sv``
 asserts the reset with known inputs and looks for x or z on every output
-bit, during the reset and through one operation.
+bit, during the reset and through one operation with a write.
 
 =================================================== ==========
 Result of ``make ctrl-bench``                        Value
 =================================================== ==========
 operations, 21 corners and 467 fixed-seed random     488
-checks                                               252,365
+writes                                               488
+checks                                               319,012
 failures                                             0
 unknown_outputs                                      0
 =================================================== ==========
 
 In the column benches the controller runs under ngspice's d_cosim from
 ``build/controller/mac_driver.vvp``, made by ``make controller``.
-``benches/mac_driver.sv`` writes each row of ``tests/cases/mac_vectors.csv``
-and starts the eight operations back to back. Its port comment gives the
+``benches/mac_driver.sv`` requests a write of each row of
+``tests/cases/mac_vectors.csv`` and starts the eight operations back to
+back; the controller drives the word line and the bitlines. Its port comment gives the
 order of the output vector. The driver holds ``clk`` and ``rst_n`` at their
 last known level, because an ``adc_bridge`` reads x between its 0.4 and 0.6
 of vddd thresholds and a 0 to x to 1 transition would clock a Verilog
 register twice.
+
+Timing constraints
+------------------
+
+``flow/controller.sdc`` times the controller at 250 MHz with a derate of
+5 %, early and late, on every cell and net. The latch clock is the kit's
+clock gate (``sg13g2_lgcp_1``) on the inverted clock, instantiated when
+``SYNTHESIS`` is defined, so that the flow propagates the clock through it,
+checks the window against it and measures the latch clock's own delay to
+its port. The column's boundary paths count from that port:
+
+============================ ======================================== ===========
+Ports                        Constraint                               ns
+============================ ======================================== ===========
+column outputs, rising edge  at the port before the latch clock       1.0 max
+column outputs, rising edge  held after the latch clock               0.961 min
+decision                     after the latch clock at its port        1.291 max
+xbit, column                 before the next rising edge              1.0 max
+host inputs                  after the rising edge                    1.0 max,
+                                                                      0.1 min
+host outputs                 before the next rising edge, held after  1.0 max,
+                                                                      0.1 min
+============================ ======================================== ===========
+
+The column outputs launched on the rising edge are reset, read, charge,
+share, autozero, dummy, dac, xsign, wwl, wbl and wblb. The host inputs are
+rst_n, start, act, write and write_data, and the host outputs code, valid,
+undecided and write_ready.
+
+The decision's 1.291 ns is the comparator's slowest extracted decision
+(0.961 ns at ss_cold) with the column's latch buffer (sg13g2_buf_4, 0.18 ns)
+and decision buffer (sg13g2_buf_1, 0.15 ns) from the slow Liberty. The
+1.0 ns before the latch clock is the budget left to the column's kit buffer
+and the readout DAC. Inputs are driven by sg13g2_buf_4 and every output is
+loaded with 15 fF. ``check_setup`` lists only the ``latch`` port, which is
+a clock and has no output delay.
+
+Flow
+----
+
+``make flow`` runs the kit's stock OpenROAD flow from ``$FLOW_HOME`` on the
+configuration in ``flow/config.mk``, in ``build/flow``, on two cores. It
+synthesises with the slang frontend, repairs at the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners together, repairs timing after the
+clock tree with the constraints read again (``flow/post_cts.tcl``), and
+routes on tracks of the cells' grid. ``flow/report.tcl`` then loads one
+corner at a time with the extracted parasitics and writes the worst slacks
+and the worst register-to-register paths with and without the derate to
+``build/flow/report/CORNER.rpt``. ``measure/flow.py`` reads those reports and
+the router's log, and fails on a missing report, section or figure.
+``make flow-bench`` prints its figures, which is the flow testbench of
+``signoff/column.toml``; it runs the flow unless ``build/flow`` holds a run
+of the same sources.
+
+The results below are from ``make flow-bench`` on a clean ``build/flow`` at
+commit 71263ba, which took 4 min 55 s and 374 s of CPU time on two cores.
+
+=========================================== ========= ==========
+Figure                                      Limit     Result
+=========================================== ========= ==========
+route violations (router and antenna)       0         0
+worst setup slack, slow                     0 ns      -0.502 ns
+worst setup slack, fast                     0 ns      0.208 ns
+worst hold slack, slow                      0 ns      0.316 ns
+worst hold slack, fast                      0 ns      0.134 ns
+derate held and seen in the paths           5 %       5.0 %
+=========================================== ========= ==========
+
+Setup at the slow corner is missed on the decision paths and stays open;
+the cause and the attempts are in the note "Decision path misses setup at
+the slow corner". Every other path meets at both corners.

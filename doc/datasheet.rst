@@ -134,4 +134,7 @@ The open rows are described in the failure notes on slow cold settling, on
 the auto-zero release and on the search drift, which comes from the boosted
 rail's recovery and not from leakage. The oxide row is met with no margin:
 the worst device is a driver's sense clamp with VDDD on its gate and its line
-at 0 V. The Python model and the controller's flow are not built yet.
+at 0 V. The Python model is not built yet. The controller's flow routes
+clean and meets hold at both corners, but misses setup at the slow corner
+by 0.50 ns on the comparator decision's half-cycle path (note "Decision
+path misses setup at the slow corner").
