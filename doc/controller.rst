@@ -162,7 +162,13 @@ In the column benches the controller runs under ngspice's d_cosim from
 ``build/controller/mac_driver.vvp``, made by ``make controller``.
 ``benches/mac_driver.sv`` requests a write of each row of
 ``tests/cases/mac_vectors.csv`` and starts the eight operations back to
-back; the controller drives the word line and the bitlines. Its port comment gives the
+back; the controller drives the word line and the bitlines. With the write
+port at commit 51a96da, ``signoff sim signoff/column.toml weights --corner
+tt`` returned the codes 39, 39, 44, 25, 14 and 60 and the mac testbench at
+tt 63, 0, 31, 3, 39, 24, 39 and 28, the same codes as the clean-clone CI run
+that the README names, with no bit flipped and no undecided comparison. The
+mac figures were read with ``measure/mac.py`` from the tt run folder; its
+400 MHz run was stopped unfinished. Its port comment gives the
 order of the output vector. The driver holds ``clk`` and ``rst_n`` at their
 last known level, because an ``adc_bridge`` reads x between its 0.4 and 0.6
 of vddd thresholds and a 0 to x to 1 transition would clock a Verilog
