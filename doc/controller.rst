@@ -163,7 +163,7 @@ In the column benches the controller runs under ngspice's d_cosim from
 ``benches/mac_driver.sv`` requests a write of each row of
 ``tests/cases/mac_vectors.csv`` and starts the eight operations back to
 back; the controller drives the word line and the bitlines. With the write
-port at commit 51a96da, ``signoff sim signoff/column.toml weights --corner
+port of commit 5f4fb0b (unchanged since), ``signoff sim signoff/column.toml weights --corner
 tt`` returned the codes 39, 39, 44, 25, 14 and 60 and the mac testbench at
 tt 63, 0, 31, 3, 39, 24, 39 and 28, the same codes as the clean-clone CI run
 that the README names, with no bit flipped and no undecided comparison. The
