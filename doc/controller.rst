@@ -5,35 +5,43 @@ The controller sequences one operation of the column in 16 cycles of the
 250 MHz clock and runs the 6-bit successive approximation of the readout. It
 is synthesisable SystemVerilog (``rtl/controller.sv``) with an asynchronous
 active-low reset. Every output is a register, except ``latch`` (the window
-gated with the low clock phase) and ``column``, which is the AND of a
-rising-edge and a falling-edge register and changes on one edge at a time.
+gated with the low clock phase), ``write_ready`` (decoded from the write
+state register) and ``column``, which is the AND of a rising-edge and a
+falling-edge register and changes on one edge at a time. The controller also
+writes the weights into the bitcells, through its write port.
 
 Ports
 -----
 
-========== ========= =====================================================
-Port       Direction Function
-========== ========= =====================================================
-clk        in        250 MHz clock
-rst_n      in        asynchronous reset, active low
-start      in        starts an operation when idle or in cycle 15
-act[31:0]  in        activation n is {sign, m2, m1, m0} at act[4n+3:4n]
-decision   in        1 when the column line is above VCM
-reset      out       unit and read bitline reset
-read       out       read word line request
-charge     out       weight DAC capacitors charge
-share      out       DAC capacitors share with the accumulation capacitor
-autozero   out       column line at VCM, preamp offset stored
-column     out       units joined to the column line
-latch      out       comparator clock
-dac[5:0]   out       readout DAC bits, 1 pulls the column line down
-dummy      out       half-LSB unit of the readout DAC
-xbit[7:0]  out       magnitude bit of activation n for the bit applied
-xsign[7:0] out       sign of activation n
-code[5:0]  out       result
-valid      out       high in cycle 15
-undecided  out       high for one cycle after a decision that was not 0 or 1
-========== ========= =====================================================
+================ ========= =====================================================
+Port             Direction Function
+================ ========= =====================================================
+clk              in        250 MHz clock
+rst_n            in        asynchronous reset, active low
+start            in        starts an operation when idle or in cycle 15
+act[31:0]        in        activation n is {sign, m2, m1, m0} at act[4n+3:4n]
+decision         in        1 when the column line is above VCM
+write            in        request to write ``write_data`` into the bitcells
+write_data[23:0] in        word to write, bit 3n+k is bit k of unit n
+reset            out       unit and read bitline reset
+read             out       read word line request
+charge           out       weight DAC capacitors charge
+share            out       DAC capacitors share with the accumulation capacitor
+autozero         out       column line at VCM, preamp offset stored
+column           out       units joined to the column line
+latch            out       comparator clock
+dac[5:0]         out       readout DAC bits, 1 pulls the column line down
+dummy            out       half-LSB unit of the readout DAC
+xbit[7:0]        out       magnitude bit of activation n for the bit applied
+xsign[7:0]       out       sign of activation n
+code[5:0]        out       result
+valid            out       high in cycle 15
+undecided        out       high for one cycle after a decision that was not 0 or 1
+write_ready      out       high while a write request will be taken
+wwl              out       write word line
+wbl[23:0]        out       write bitlines, high when no write is in progress
+wblb[23:0]       out       complement write bitlines, high when no write is in progress
+================ ========= =====================================================
 
 Operation
 ---------
@@ -88,6 +96,32 @@ and raises ``undecided`` for the following cycle. The search then goes on
 with the next bit. Synthesis removes this branch, because a gate-level input
 is always 0 or 1, so the flag is a simulation count only.
 
+Write port
+----------
+
+A request is taken at a rising edge where ``write`` and ``write_ready`` are
+both high, together with ``write_data``. A request while ``write_ready`` is
+low is dropped. The write then takes three cycles after that edge:
+
+======= =========== ===================================== =====
+Cycle   write_ready wbl, wblb                              wwl
+======= =========== ===================================== =====
+setup   0           word and its complement                0
+pulse   0           word and its complement                1
+recover 0           word and its complement                0
+after   1           high                                   0
+======= =========== ===================================== =====
+
+The word line is never high in cycle 0 or 1 of an operation, because the
+read sense takes its copy of the weights in cycle 1. A pulse that would fall
+there is held back to cycle 2 with the bitlines kept, so the setup cycle then
+lasts up to three cycles. A word taken at any edge up to the one that starts
+cycle 14 is therefore read by the next operation, and one taken at the edge
+that starts cycle 15 or cycle 0 by the operation after it. While the column
+is idle a write goes through without a wait. In the column testbenches
+``benches/mac_driver.sv`` requests each row in cycle 2, so the bitlines
+change in cycle 3 and the word line is high in cycle 4.
+
 Verification
 ------------
 
@@ -100,24 +134,113 @@ otherwise, so a decision taken at the wrong edge is seen. It checks the code
 against 32 + round(32 D / 168), every output against the cycle table in
 both halves of each cycle, the phase overlaps, the ``xbit`` edges, a change
 of ``act`` in cycle 1, a ``start`` held through cycle 3, an idle gap, and
-seven operations with an unknown decision. ``benches/ctrl_reset_tb.sv``
+seven operations with an unknown decision. Every weight reaches the model's
+bitcells only through the write port. The first 21 operations request the
+next weights in cycle 4, and each later one in a random cycle from 1 to 13,
+or in cycle 14 or 15 for every 23rd operation from the 30th, whose weights
+must then land one operation late. About one later operation in four also
+sends a request with the complement while the port is busy, which must be
+dropped. The testbench checks that the word line is never high in cycle 0
+or 1, that each pulse writes the word taken and comes at most three edges
+after it, that the bitlines hold for a cycle on either side of the pulse,
+carry complements during a write and idle high, and that the number of
+pulses equals the number of requests taken. ``benches/ctrl_reset_tb.sv``
 asserts the reset with known inputs and looks for x or z on every output
-bit, during the reset and through one operation.
+bit, during the reset and through one operation with a write.
 
 =================================================== ==========
 Result of ``make ctrl-bench``                        Value
 =================================================== ==========
 operations, 21 corners and 467 fixed-seed random     488
-checks                                               252,365
+writes                                               488
+checks                                               319,012
 failures                                             0
 unknown_outputs                                      0
 =================================================== ==========
 
 In the column benches the controller runs under ngspice's d_cosim from
 ``build/controller/mac_driver.vvp``, made by ``make controller``.
-``benches/mac_driver.sv`` writes each row of ``tests/cases/mac_vectors.csv``
-and starts the eight operations back to back. Its port comment gives the
+``benches/mac_driver.sv`` requests a write of each row of
+``tests/cases/mac_vectors.csv`` and starts the eight operations back to
+back; the controller drives the word line and the bitlines. With the write
+port of commit 5f4fb0b (unchanged since), ``signoff sim signoff/column.toml weights --corner
+tt`` returned the codes 39, 39, 44, 25, 14 and 60 and the mac testbench at
+tt 63, 0, 31, 3, 39, 24, 39 and 28, the same codes as the clean-clone CI run
+that the README names, with no bit flipped and no undecided comparison. The
+mac figures were read with ``measure/mac.py`` from the tt run folder; its
+400 MHz run was stopped unfinished. Its port comment gives the
 order of the output vector. The driver holds ``clk`` and ``rst_n`` at their
 last known level, because an ``adc_bridge`` reads x between its 0.4 and 0.6
 of vddd thresholds and a 0 to x to 1 transition would clock a Verilog
 register twice.
+
+Timing constraints
+------------------
+
+``flow/controller.sdc`` times the controller at 250 MHz with a derate of
+5 %, early and late, on every cell and net. The latch clock is the kit's
+clock gate (``sg13g2_lgcp_1``) on the inverted clock, instantiated when
+``SYNTHESIS`` is defined, so that the flow propagates the clock through it,
+checks the window against it and measures the latch clock's own delay to
+its port. The column's boundary paths count from that port:
+
+============================ ======================================== ===========
+Ports                        Constraint                               ns
+============================ ======================================== ===========
+column outputs, rising edge  at the port before the latch clock       1.0 max
+column outputs, rising edge  held after the latch clock               0.961 min
+decision                     after the latch clock at its port        1.291 max
+xbit, column                 before the next rising edge              1.0 max
+host inputs                  after the rising edge                    1.0 max,
+                                                                      0.1 min
+host outputs                 before the next rising edge, held after  1.0 max,
+                                                                      0.1 min
+============================ ======================================== ===========
+
+The column outputs launched on the rising edge are reset, read, charge,
+share, autozero, dummy, dac, xsign, wwl, wbl and wblb. The host inputs are
+rst_n, start, act, write and write_data, and the host outputs code, valid,
+undecided and write_ready.
+
+The decision's 1.291 ns is the comparator's slowest extracted decision
+(0.961 ns at ss_cold) with the column's latch buffer (sg13g2_buf_4, 0.18 ns)
+and decision buffer (sg13g2_buf_1, 0.15 ns) from the slow Liberty. The
+1.0 ns before the latch clock is the budget left to the column's kit buffer
+and the readout DAC. Inputs are driven by sg13g2_buf_4 and every output is
+loaded with 15 fF. ``check_setup`` lists only the ``latch`` port, which is
+a clock and has no output delay.
+
+Flow
+----
+
+``make flow`` runs the kit's stock OpenROAD flow from ``$FLOW_HOME`` on the
+configuration in ``flow/config.mk``, in ``build/flow``, on two cores. It
+synthesises with the slang frontend, repairs at the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners together, repairs timing after the
+clock tree with the constraints read again (``flow/post_cts.tcl``), and
+routes on tracks of the cells' grid. ``flow/report.tcl`` then loads one
+corner at a time with the extracted parasitics and writes the worst slacks
+and the worst register-to-register paths with and without the derate to
+``build/flow/report/CORNER.rpt``. ``measure/flow.py`` reads those reports and
+the router's log, and fails on a missing report, section or figure.
+``make flow-bench`` prints its figures, which is the flow testbench of
+``signoff/column.toml``; it runs the flow unless ``build/flow`` holds a run
+of the same sources.
+
+The results below are from ``make flow-bench`` on a clean ``build/flow`` at
+commit 71263ba, which took 4 min 55 s and 374 s of CPU time on two cores.
+
+=========================================== ========= ==========
+Figure                                      Limit     Result
+=========================================== ========= ==========
+route violations (router and antenna)       0         0
+worst setup slack, slow                     0 ns      -0.502 ns
+worst setup slack, fast                     0 ns      0.208 ns
+worst hold slack, slow                      0 ns      0.316 ns
+worst hold slack, fast                      0 ns      0.134 ns
+derate held and seen in the paths           5 %       5.0 %
+=========================================== ========= ==========
+
+Setup at the slow corner is missed on the decision paths and stays open;
+the cause and the attempts are in the note "Decision path misses setup at
+the slow corner". Every other path meets at both corners.
