@@ -41,7 +41,12 @@ build/controller/weights_driver.vvp: benches/mac_driver.sv rtl/controller.sv bui
 	@mkdir -p $(@D)
 	$(IVERILOG) -DOPERATIONS=6 -DVECTORS='"$(abspath build/cases/weight_vectors.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
 
-controller: build/controller/mac_driver.vvp build/controller/weights_driver.vvp
+# two operations for the model testbench's column run
+build/controller/model_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/cases/model_column.hex
+	@mkdir -p $(@D)
+	$(IVERILOG) -DOPERATIONS=2 -DVECTORS='"$(abspath build/cases/model_column.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
+
+controller: build/controller/mac_driver.vvp build/controller/weights_driver.vvp build/controller/model_driver.vvp
 
 build/controller/%.vvp: benches/%.sv rtl/controller.sv
 	@mkdir -p $(@D)
@@ -59,6 +64,11 @@ ctrl-bench: build/controller/ctrl_tb.vvp build/controller/ctrl_reset_tb.vvp
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the 64 signed vectors of the model's INL, written by their generator
+.PHONY: model-vectors
+model-vectors:
+	$(PYTHON) model/make_vectors.py tests/cases/model_vectors.csv
 
 # eight operations at typical, each code against its ideal
 mac: all

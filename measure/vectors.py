@@ -72,9 +72,12 @@ def _integer(text, row_number, column):
 
 
 def read_cases(path):
-    """Rows of (op, weights, activations), ordered by op, which must run 0..N-1."""
+    """Rows of (op, weights, activations), ordered by op, which must run 0..N-1.
+
+    Lines that start with # are comments.
+    """
     with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
+        rows = list(csv.reader(line for line in handle if not line.startswith("#")))
     if not rows:
         raise CaseError(f"{path} is empty")
     if [name.strip() for name in rows[0]] != HEADER:

@@ -1,0 +1,178 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
+import blocks  # noqa: E402
+
+NS = 1e-9
+TIME = np.arange(0, 50 * NS, 0.01 * NS)
+
+
+def pulses(spans, high=1.2, low=0.0):
+    signal = np.full_like(TIME, low)
+    for start, end in spans:
+        signal[(TIME >= start * NS) & (TIME < end * NS)] = high
+    return signal
+
+
+def steps(start, changes):
+    """A level that starts at start and takes each (time in ns, level) in turn."""
+    signal = np.full_like(TIME, start)
+    for moment, level in changes:
+        signal[TIME >= moment * NS] = level
+    return signal
+
+
+def bump(moment, charge, width=0.1):
+    """A current pulse of the given charge centred at moment ns."""
+    shape = np.exp(-0.5 * ((TIME - moment * NS) / (width * NS)) ** 2)
+    return charge * shape / np.trapezoid(shape, TIME)
+
+
+def unit_table(a1=0.17, a2=0.33, offset=-0.4e-3, cacc=60e-15, pushed=-2e-15, load=65e-15):
+    select = [(10, 14), (18, 22), (26, 30)]
+    share = [(14.4, 18.1), (22.4, 26.1), (30.4, 34.1)]
+    table = {"time": TIME, "charge_p": pulses(select), "share_b": pulses(share, 1.4),
+             "share_n": 1.2 - pulses([(s - 0.05, e + 0.15) for s, e in share]), "column_b": pulses([(36, 50)], 1.4),
+             "line": steps(0.6, [(40, 0.61)]), "vcm": np.full_like(TIME, 0.6)}
+    levels = [(0.98, 0.97), (0.98, 0.6), (0.6, 0.97), (0.6, 0.6), (0.21, 0.22)]
+    for u, (v1, v2) in enumerate(levels):
+        acc, accs = 0.601, []
+        for _ in range(3):
+            acc = acc + a1 * (v1 - acc) + a2 * (v2 - acc) + offset
+            accs.append(acc)
+        table[f"d1_{u}"] = steps(0.6, [(10.5, v1), (14.5, accs[0]), (18.5, v1), (22.5, accs[1]), (26.5, v1), (30.5, accs[2])])
+        table[f"d2_{u}"] = steps(0.6, [(10.5, v2), (14.5, accs[0]), (18.5, v2), (22.5, accs[1]), (26.5, v2), (30.5, accs[2])])
+        table[f"xacc{u}.acc"] = steps(0.601, [(14.5, accs[0]), (22.5, accs[1]), (30.5, accs[2]), (37, 0.6)])
+        table[f"i(vprobe{u})"] = bump(36.5, cacc * (accs[2] - 0.6) + pushed) - bump(40.5, load * 0.01)
+    return table
+
+
+def test_unit_bench_recovers_shares_and_column():
+    found = blocks.unit_bench(unit_table())
+    a1, a2, offset, residual = blocks.fit_shares(found["units"])
+    assert (a1, a2, offset) == pytest.approx((0.17, 0.33, -0.4e-3), abs=1e-6)
+    assert residual < 1e-6
+    cacc, pushed = blocks.fit_column(found["units"], found["line"])
+    assert cacc == pytest.approx(60e-15, rel=1e-3)
+    assert pushed == pytest.approx(-2e-15, rel=1e-3)
+    assert found["units"][2]["load"] == pytest.approx(65e-15, rel=1e-3)
+    assert found["units"][0]["reset"] == pytest.approx(0.601)
+
+
+def test_unit_bench_shares_not_swapped():
+    a1, a2, _, _ = blocks.fit_shares(blocks.unit_bench(unit_table(a1=0.3, a2=0.1))["units"])
+    assert (a1, a2) == pytest.approx((0.3, 0.1), abs=1e-6)
+
+
+def test_unit_bench_missing_share():
+    table = unit_table()
+    table["share_b"] = pulses([(14.4, 18.1), (22.4, 26.1)], 1.4)
+    with pytest.raises(blocks.TraceError):
+        blocks.unit_bench(table)
+
+
+def readout_table(groups, half=2.4e-15, top=0.5e-12):
+    table = {"time": TIME, "dummy": steps(0, [(6, 1.2)]), "line": steps(0.6, [(20, 0.61)]),
+             "vrefp": np.full_like(TIME, 0.999), "vcm": np.full_like(TIME, 0.6)}
+    current = bump(6.3, half) - bump(20.3, top * 0.01)
+    for k in range(5):
+        table[f"dac{k}"] = steps(0, [(8 + 2 * k, 1.2)])
+        current -= bump(8.3 + 2 * k, groups[k])
+    table["dac5"] = steps(1.2, [(18, 0)])
+    current += bump(18.3, groups[5])
+    table["i(vprobe)"] = current
+    return table
+
+
+def test_readout_bench():
+    groups = np.array([4.8e-15 * 2 ** k for k in range(6)]) * np.array([1.01, 0.99, 1.0, 1.02, 1.0, 0.98])
+    found = blocks.readout_bench(readout_table(groups))
+    assert found["groups"] == pytest.approx(groups, rel=1e-3)
+    assert found["half"] == pytest.approx(2.4e-15, rel=1e-3)
+    assert found["top"] == pytest.approx(0.5e-12, rel=1e-3)
+    assert found["reference"] == pytest.approx(0.399)
+
+
+def comparator_tables(gain=9.0, capacitance=30e-15, step=4e-3):
+    flat = {"time": TIME, "autozero": steps(1.2, [(6, 0)]), "inp": np.full_like(TIME, 0.6),
+            "xcomparator.amp_p": steps(0.8, [(6, 0.801)]), "xcomparator.amp_n": np.full_like(TIME, 0.8),
+            "i(vprobe)": np.zeros_like(TIME)}
+    ramp = np.clip((TIME - 7 * NS) / (0.05 * NS), 0, 1) * step
+    stepped = dict(flat, inp=0.6 + ramp, **{"xcomparator.amp_p": flat["xcomparator.amp_p"] + gain * ramp / 2,
+                                            "xcomparator.amp_n": flat["xcomparator.amp_n"] - gain * ramp / 2,
+                                            "i(vprobe)": bump(7.1, capacitance * step)})
+    return flat, stepped
+
+
+def test_comparator_bench():
+    found = blocks.comparator_bench(*comparator_tables())
+    assert found["gain"] == pytest.approx(9.0, rel=1e-6)
+    assert found["input"] == pytest.approx(30e-15, rel=1e-3)
+
+
+def test_comparator_bench_negative_step_same_gain():
+    found = blocks.comparator_bench(*comparator_tables(step=-4e-3))
+    assert found["gain"] == pytest.approx(9.0, rel=1e-6)
+
+
+def test_comparator_bench_no_step():
+    flat, _ = comparator_tables()
+    with pytest.raises(blocks.TraceError):
+        blocks.comparator_bench(flat, flat)
+
+
+def column_table(plus=0.15, minus=-0.15, lsb=4.5e-3, drift=0.1e-3):
+    # searches start at 10 and 30 ns, latch edges at 12, 14 and 32, 34 ns
+    latch = pulses([(12 + 2 * k, 12.5 + 2 * k) for k in range(6)] + [(32, 32.5), (34, 34.5)])
+    line = steps(0.0, [(5, plus), (13, plus - 16 * lsb + drift), (25, minus), (33, minus + 16 * lsb + drift)])
+    return {"time": TIME, "line": line, "dummy": pulses([(10, 25), (30, 50)]), "latch": latch}
+
+
+def test_column_bench_gain():
+    found = blocks.column_bench(column_table(), 294)
+    assert found["lsb"] == pytest.approx(4.5e-3)
+    assert found["gain"] == pytest.approx(0.3 / 294 / 4.5e-3)
+
+
+def test_column_bench_wrong_decisions():
+    with pytest.raises(blocks.TraceError):
+        blocks.column_bench(column_table(lsb=-4.5e-3), 294)
+
+
+def test_column_bench_too_few_latch_edges():
+    table = column_table()
+    table["latch"] = pulses([(12, 12.5)])
+    with pytest.raises(blocks.TraceError):
+        blocks.column_bench(table, 294)
+
+
+def test_noise_log():
+    text = "junk\nline_noise_v = 1.1e-04\nunit_noise_v = 2.6e-04\n"
+    assert blocks.noise_log(text) == {"line": 1.1e-4, "unit": 2.6e-4}
+    with pytest.raises(blocks.TraceError):
+        blocks.noise_log("line_noise_v = 1.1e-04\n")
+    with pytest.raises(blocks.TraceError):
+        blocks.noise_log("line_noise_v = nan\nunit_noise_v = 2e-4\n")
+
+
+def test_integral_known():
+    table = {"time": TIME, "x": np.full_like(TIME, 2.0)}
+    assert blocks.integral(table, "x", 1 * NS, 3 * NS) == pytest.approx(4 * NS)
+    with pytest.raises(blocks.TraceError):
+        blocks.integral(table, "x", 1 * NS, 80 * NS)
+
+
+def test_missing_trace_file(tmp_path):
+    with pytest.raises(blocks.TraceError):
+        blocks.read_table(tmp_path / "model_unit.txt")
+
+
+def test_garbled_trace_file(tmp_path):
+    path = tmp_path / "model_unit.txt"
+    path.write_text("time line\n0 0.6\n1e-9 nan?\n")
+    with pytest.raises(blocks.TraceError):
+        blocks.read_table(path)
