@@ -1,21 +1,22 @@
 model_comparator: preamp gain at the latch edge and input capacitance after the auto-zero release
 
 .param edge=50p
-.param trelease=6n
+.param trelease=4n
 .param tstep={trelease+1n}
 .param vstep=0
 
-* supplies ramp up from zero; ibias and vcm as the column rig gives them
-vvdda vdda 0 pwl(0 0 0.5n 0 2.5n {vdd})
-vvddd vddd 0 pwl(0 0 0.5n 0 2.5n {vddd})
-iibias vdda ibias pwl(0 0 0.5n 0 2.5n 20u)
+* DC supplies and an operating point, as in the offset testbench, because the preamp's cascode bias
+* takes tens of nanoseconds to settle from a supply ramp
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+iibias vdda ibias 20u
 ribias vdda ibias 1meg
-vvcm vcm_source 0 pwl(0 0 0.5n 0 2.5n 0.6)
+vvcm vcm_source 0 0.6
 rvcm vcm_source vcm 100
 xdecouplecm vcm 0 cap_cmim w=36u l=36u
 
-* auto-zero from power-up to trelease, latch clock held low, both through kit buffers
-vautozero autozero_source 0 pwl(0 0 0.5n 0 2.5n {vddd} {trelease} {vddd} {trelease+edge} 0)
+* auto-zero from the start to trelease, latch clock held low, both through kit buffers
+vautozero autozero_source 0 pwl(0 {vddd} {trelease} {vddd} {trelease+edge} 0)
 rautozero autozero_source autozero_pad 50
 xautozerobuf autozero autozero_pad vddd 0 sg13g2_buf_2
 vlow low_source 0 0
@@ -24,11 +25,19 @@ xdecisionload decision_load decision vddd 0 sg13g2_buf_1
 
 * The input is driven from VCM's own source through 100 ohm and a current probe, and steps by
 * vstep a cycle's half before the latch would fire; the gain is the step run less the flat run.
-vinput input_source 0 pwl(0 0 0.5n 0 2.5n 0.6 {tstep} 0.6 {tstep+edge} {0.6+vstep})
+vinput input_source 0 pwl(0 0.6 {tstep} 0.6 {tstep+edge} {0.6+vstep})
 rinput input_source input 100
 vprobe input inp 0
+* charge meter: the probe's current on 1 pF, so that a volt is a picocoulomb, integrated by the
+* simulator itself; a bench instrument outside the circuit
+bmeter 0 meter i=i(vprobe)
+cmeter meter 0 1p
+.ic v(meter)=0
 
 xcomparator inp vcm autozero latch ibias decision vdda 0 comparator
+
+* the SR latch starts at 0
+.ic v(decision)=0 v(xcomparator.decision_n)={vdd}
 
 .tran 20p {tstep+2.5n}
 
@@ -36,10 +45,10 @@ xcomparator inp vcm autozero latch ibias decision vdda 0 comparator
 set wr_singlescale
 set wr_vecnames
 run
-wrdata model_comparator_flat.txt v(autozero) v(inp) v(vcm) v(xcomparator.amp_p) v(xcomparator.amp_n) i(vprobe)
+wrdata model_comparator_flat.txt v(autozero) v(inp) v(vcm) v(xcomparator.amp_p) v(xcomparator.amp_n) v(meter)
 alterparam vstep=4m
 reset
 run
-wrdata model_comparator_step.txt v(autozero) v(inp) v(vcm) v(xcomparator.amp_p) v(xcomparator.amp_n) i(vprobe)
+wrdata model_comparator_step.txt v(autozero) v(inp) v(vcm) v(xcomparator.amp_p) v(xcomparator.amp_n) v(meter)
 .endc
 .end

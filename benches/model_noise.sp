@@ -7,7 +7,7 @@ vvrefp vrefp_source 0 1.0
 rvrefp vrefp_source vrefp 100
 vvrefn vrefn_source 0 0.2
 rvrefn vrefn_source vrefn 100
-vvcm vcm_source 0 0.6
+vvcm vcm_source 0 0.6 ac 1
 rvcm vcm_source vcm 100
 xdecouplep vrefp 0 cap_cmim w=36u l=36u
 xdecouplen vrefn 0 cap_cmim w=36u l=36u

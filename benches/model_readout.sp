@@ -47,6 +47,11 @@ xdacbuf0 dac0 dac0_pad vddd 0 sg13g2_buf_1
 
 xreadout top dac5 dac4 dac3 dac2 dac1 dac0 dummy vrefp vrefn vcm vdda 0 readout_dac
 vprobe top line 0
+* charge meter: the probe's current on 1 pF, so that a volt is a picocoulomb, integrated by the
+* simulator itself; a bench instrument outside the circuit
+bmeter 0 meter i=i(vprobe)
+cmeter meter 0 1p
+.ic v(meter)=0
 vline line 0 pwl(0 0 0.5n 0 2.5n {vline} {t0+7*step} {vline} {t0+7*step+edge} {vline+dline})
 
 .tran 0.1n {t0+8*step}
@@ -55,6 +60,6 @@ vline line 0 pwl(0 0 0.5n 0 2.5n {vline} {t0+7*step} {vline} {t0+7*step+edge} {v
 set wr_singlescale
 set wr_vecnames
 run
-wrdata model_readout.txt v(dummy) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(line) v(vrefp) v(vrefn) v(vcm) i(vprobe)
+wrdata model_readout.txt v(dummy) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(line) v(vrefp) v(vrefn) v(vcm) v(meter)
 .endc
 .end

@@ -31,17 +31,17 @@ xdecouplebst vbst 0 cap_cmim w=36u l=36u
 vreset reset_source 0 pwl(0 0 0.5n 0 2.5n {vddd} {t0+period} {vddd} {t0+period+edge} 0)
 vresetdummy resetdummy_source 0 pwl(0 0 {t0+period+0.15n} 0 {t0+period+0.15n+edge} {vddd})
 vhold hold_source 0 pwl(0 0 0.5n 0 2.5n {vddd}
-+ {t0+1*period+0.6n} {vddd} {t0+1*period+0.6n+edge} 0 {t0+3*period+0.3n} 0 {t0+3*period+0.3n+edge} {vddd}
-+ {t0+3*period+0.6n} {vddd} {t0+3*period+0.6n+edge} 0 {t0+5*period+0.3n} 0 {t0+5*period+0.3n+edge} {vddd}
-+ {t0+5*period+0.6n} {vddd} {t0+5*period+0.6n+edge} 0 {t0+7*period+0.3n} 0 {t0+7*period+0.3n+edge} {vddd})
++ {t0+1*period+0.8n} {vddd} {t0+1*period+0.8n+edge} 0 {t0+3*period+0.3n} 0 {t0+3*period+0.3n+edge} {vddd}
++ {t0+3*period+0.8n} {vddd} {t0+3*period+0.8n+edge} 0 {t0+5*period+0.3n} 0 {t0+5*period+0.3n+edge} {vddd}
++ {t0+5*period+0.8n} {vddd} {t0+5*period+0.8n+edge} 0 {t0+7*period+0.3n} 0 {t0+7*period+0.3n+edge} {vddd})
 vholddummy holddummy_source 0 pwl(0 0
-+ {t0+1*period+0.75n} 0 {t0+1*period+0.75n+edge} {vddd} {t0+3*period+0.3n} {vddd} {t0+3*period+0.3n+edge} 0
-+ {t0+3*period+0.75n} 0 {t0+3*period+0.75n+edge} {vddd} {t0+5*period+0.3n} {vddd} {t0+5*period+0.3n+edge} 0
-+ {t0+5*period+0.75n} 0 {t0+5*period+0.75n+edge} {vddd} {t0+7*period+0.3n} {vddd} {t0+7*period+0.3n+edge} 0)
++ {t0+1*period+0.95n} 0 {t0+1*period+0.95n+edge} {vddd} {t0+3*period+0.3n} {vddd} {t0+3*period+0.3n+edge} 0
++ {t0+3*period+0.95n} 0 {t0+3*period+0.95n+edge} {vddd} {t0+5*period+0.3n} {vddd} {t0+5*period+0.3n+edge} 0
++ {t0+5*period+0.95n} 0 {t0+5*period+0.95n+edge} {vddd} {t0+7*period+0.3n} {vddd} {t0+7*period+0.3n+edge} 0)
 vselect select_source 0 pwl(0 0
-+ {t0+1*period+0.9n} 0 {t0+1*period+0.9n+edge} {vddd} {t0+2*period+0.05n} {vddd} {t0+2*period+0.05n+edge} 0
-+ {t0+3*period+0.9n} 0 {t0+3*period+0.9n+edge} {vddd} {t0+4*period+0.05n} {vddd} {t0+4*period+0.05n+edge} 0
-+ {t0+5*period+0.9n} 0 {t0+5*period+0.9n+edge} {vddd} {t0+6*period+0.05n} {vddd} {t0+6*period+0.05n+edge} 0)
++ {t0+1*period+1.05n} 0 {t0+1*period+1.05n+edge} {vddd} {t0+2*period+0.05n} {vddd} {t0+2*period+0.05n+edge} 0
++ {t0+3*period+1.05n} 0 {t0+3*period+1.05n+edge} {vddd} {t0+4*period+0.05n} {vddd} {t0+4*period+0.05n+edge} 0
++ {t0+5*period+1.05n} 0 {t0+5*period+1.05n+edge} {vddd} {t0+6*period+0.05n} {vddd} {t0+6*period+0.05n+edge} 0)
 vshare share_source 0 pwl(0 0
 + {t0+2*period+0.35n} 0 {t0+2*period+0.35n+edge} {vddd} {t0+3*period+0.05n} {vddd} {t0+3*period+0.05n+edge} 0
 + {t0+4*period+0.35n} 0 {t0+4*period+0.35n+edge} {vddd} {t0+5*period+0.05n} {vddd} {t0+5*period+0.05n+edge} 0
@@ -118,6 +118,19 @@ vprobe1 line1 line 0
 vprobe2 line2 line 0
 vprobe3 line3 line 0
 vprobe4 line4 line 0
+* charge meters: each probe's current on 1 pF, so that a volt is a picocoulomb, integrated by the
+* simulator itself; bench instruments outside the circuit
+bmeter0 0 meter0 i=i(vprobe0)
+bmeter1 0 meter1 i=i(vprobe1)
+bmeter2 0 meter2 i=i(vprobe2)
+bmeter3 0 meter3 i=i(vprobe3)
+bmeter4 0 meter4 i=i(vprobe4)
+cmeter0 meter0 0 1p
+cmeter1 meter1 0 1p
+cmeter2 meter2 0 1p
+cmeter3 meter3 0 1p
+cmeter4 meter4 0 1p
+.ic v(meter0)=0 v(meter1)=0 v(meter2)=0 v(meter3)=0 v(meter4)=0
 vline line 0 pwl(0 0 0.5n 0 2.5n {vline} {t0+8.5*period} {vline} {t0+8.5*period+edge} {vline+dline})
 
 .tran 0.5n {t0+9.25*period}
@@ -126,6 +139,6 @@ vline line 0 pwl(0 0 0.5n 0 2.5n {vline} {t0+8.5*period} {vline} {t0+8.5*period+
 set wr_singlescale
 set wr_vecnames
 run
-wrdata model_unit.txt v(charge_p) v(share_b) v(share_n) v(column_b) v(line) v(vcm) v(d1_0) v(d2_0) v(xacc0.acc) v(d1_1) v(d2_1) v(xacc1.acc) v(d1_2) v(d2_2) v(xacc2.acc) v(d1_3) v(d2_3) v(xacc3.acc) v(d1_4) v(d2_4) v(xacc4.acc) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4)
+wrdata model_unit.txt v(charge_p) v(share_b) v(share_n) v(column_b) v(line) v(vcm) v(d1_0) v(d2_0) v(xacc0.acc) v(d1_1) v(d2_1) v(xacc1.acc) v(d1_2) v(d2_2) v(xacc2.acc) v(d1_3) v(d2_3) v(xacc3.acc) v(d1_4) v(d2_4) v(xacc4.acc) v(column_n) v(meter0) v(meter1) v(meter2) v(meter3) v(meter4)
 .endc
 .end

@@ -22,8 +22,9 @@ def crossings(table, name, level, rising):
     return found
 
 
-def edges(table, name, level, rising, count):
-    found = crossings(table, name, level, rising)
+def edges(table, name, level, rising, count, after=-np.inf):
+    """The first count crossings after a given time."""
+    found = [t for t in crossings(table, name, level, rising) if t > after]
     if len(found) < count:
         raise TraceError(f"{name} passes {level:.3g} V {'up' if rising else 'down'} {len(found)} times, not {count}")
     return found
@@ -36,15 +37,13 @@ def at(table, name, moment):
     return float(np.interp(moment, time, column(table, name)))
 
 
-def integral(table, name, start, end):
-    """Trapezoidal integral of a trace from start to end, both interpolated."""
-    time, signal = table["time"], column(table, name)
-    if not time[0] <= start < end <= time[-1]:
-        raise TraceError(f"window {start:.4g} to {end:.4g} s lies outside the trace")
-    inside = (time > start) & (time < end)
-    points = np.concatenate([[start], time[inside], [end]])
-    values = np.interp(points, time, signal)
-    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+# the testbenches' charge meters integrate a probe's current on 1 pF
+METER = 1e-12
+
+
+def moved(table, name, start, end):
+    """Charge through a probe between two times, from its charge meter's trace."""
+    return (at(table, name, end) - at(table, name, start)) * METER
 
 
 def high(table, name):
@@ -59,16 +58,16 @@ def unit_bench(table, units=5, shares=3):
     """
     logic = high(table, "charge_p")
     boost = high(table, "share_b")
+    # the boosted lines and share_n also move as the supplies come up, before the first select
     select_start = edges(table, "charge_p", 0.5 * logic, True, shares)
-    select_end = edges(table, "charge_p", 0.5 * logic, False, shares)
-    share_on_n = edges(table, "share_b", 0.1 * boost, True, shares)
-    share_on_p = edges(table, "share_n", 0.9 * logic, False, shares)
-    share_off_n = edges(table, "share_b", 0.1 * boost, False, shares)
-    # share_n also rises once as the supply comes up
-    share_off_p = [t for t in crossings(table, "share_n", 0.9 * logic, True) if t > share_on_p[0]]
-    if len(share_off_p) < shares:
-        raise TraceError(f"share_n rises {len(share_off_p)} times after the first share, not {shares}")
-    column_on = edges(table, "column_b", 0.1 * boost, True, 1)[0]
+    first = select_start[0]
+    select_end = edges(table, "charge_p", 0.5 * logic, False, shares, first)
+    share_on_n = edges(table, "share_b", 0.1 * boost, True, shares, first)
+    share_on_p = edges(table, "share_n", 0.9 * logic, False, shares, first)
+    share_off_n = edges(table, "share_b", 0.1 * boost, False, shares, first)
+    share_off_p = edges(table, "share_n", 0.9 * logic, True, shares, first)
+    column_on = min(edges(table, "column_b", 0.1 * boost, True, 1, first)[0],
+                    edges(table, "column_n", 0.9 * logic, False, 1, first)[0])
     line = column(table, "line")
     line_low, line_high = float(line[np.searchsorted(table["time"], column_on)]), float(line[-1])
     if not line_high > line_low:
@@ -86,8 +85,8 @@ def unit_bench(table, units=5, shares=3):
             "dac2": [at(table, f"d2_{u}", t) for t in before],
             "acc": [at(table, f"xacc{u}.acc", t) for t in after],
             "column": at(table, f"xacc{u}.acc", column_on - 0.1 * NANO),
-            "pushed": integral(table, f"i(vprobe{u})", column_on - 0.2 * NANO, step - 0.1 * NANO),
-            "load": -integral(table, f"i(vprobe{u})", step - 0.1 * NANO, float(table["time"][-1])) / (line_high - line_low),
+            "pushed": moved(table, f"meter{u}", column_on - 0.2 * NANO, step - 0.1 * NANO),
+            "load": -moved(table, f"meter{u}", step - 0.1 * NANO, float(table["time"][-1])) / (line_high - line_low),
         }
         found["units"].append(unit)
     return found
@@ -136,13 +135,13 @@ def readout_bench(table, groups=6):
     if np.any(np.diff(moves) <= 0):
         raise TraceError("the readout steps are out of order")
     windows = [(start - 0.1 * NANO, end - 0.1 * NANO) for start, end in zip(moves, moves[1:])]
-    pushed = [integral(table, "i(vprobe)", *window) for window in windows]
+    pushed = [moved(table, "meter", *window) for window in windows]
     groups_taken = np.array([-q for q in pushed[1:groups]] + [pushed[groups]])
     end = float(table["time"][-1])
     return {
         "half": pushed[0],
         "groups": groups_taken,
-        "top": -integral(table, "i(vprobe)", moves[-1] - 0.1 * NANO, end) / (line_high - line_low),
+        "top": -moved(table, "meter", moves[-1] - 0.1 * NANO, end) / (line_high - line_low),
         "reference": at(table, "vrefp", moves[0]) - at(table, "vcm", moves[0]),
     }
 
@@ -151,7 +150,7 @@ def comparator_bench(flat, stepped, read_after=1.8 * NANO):
     """Preamp gain at read_after past the input step, and the input's capacitance, step run less flat run."""
     start = edges(stepped, "autozero", 0.5 * high(stepped, "autozero"), False, 1)[0]
     difference = {name: column(stepped, name) - np.interp(stepped["time"], flat["time"], column(flat, name))
-                  for name in ("inp", "xcomparator.amp_p", "xcomparator.amp_n", "i(vprobe)")}
+                  for name in ("inp", "xcomparator.amp_p", "xcomparator.amp_n", "meter")}
     table = {"time": stepped["time"], **difference}
     final = float(difference["inp"][-1])
     if abs(final) <= 0:
@@ -161,10 +160,10 @@ def comparator_bench(flat, stepped, read_after=1.8 * NANO):
         raise TraceError("the input steps before the auto-zero opens")
     moment = step + read_after
     table["output"] = difference["xcomparator.amp_p"] - difference["xcomparator.amp_n"]
-    moved = at(table, "inp", moment)
+    swing = at(table, "inp", moment)
     return {
-        "gain": at(table, "output", moment) / moved,
-        "input": integral(table, "i(vprobe)", step - 0.2 * NANO, moment) / moved,
+        "gain": at(table, "output", moment) / swing,
+        "input": moved(table, "meter", step - 0.2 * NANO, moment) / swing,
     }
 
 
@@ -179,23 +178,34 @@ def noise_log(text):
     return found
 
 
-def column_bench(table, span):
-    """Column gain of the transistors in codes per product unit, from the line before each search.
+def mean(table, name, start, end):
+    """Time average of a trace from start to end."""
+    time, signal = table["time"], column(table, name)
+    if not time[0] <= start < end <= time[-1]:
+        raise TraceError(f"window {start:.4g} to {end:.4g} s lies outside the trace")
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    values = np.interp(points, time, signal)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (end - start))
 
-    The first operation's search takes bit 5 and sets bit 4, which moves the line down by group 4;
-    the second's clears bit 5 and sets bit 4, up by group 5 less group 4. Their difference is group 5,
-    32 LSB, and cancels any drift of the line over the cycle.
+
+def column_bench(table, span, ripple=2 * NANO):
+    """Column gain of the transistors in codes per product unit, from the line in the first search cycle.
+
+    The line is read as its mean over one period of the references' ripple (half a clock cycle) from
+    each search's start, with the half-LSB unit moved and the mid code set, and again a cycle later in
+    the first operation, whose search keeps bit 5 and sets bit 4: that moves the line down by group 4,
+    16 LSB.
     """
-    logic = high(table, "dummy")
-    search = edges(table, "dummy", 0.5 * logic, True, 2)
-    latch = edges(table, "latch", 0.5 * high(table, "latch"), True, 8)
-    before = 0.15 * NANO
-    line_plus = at(table, "line", search[0] - before)
-    line_minus = at(table, "line", search[1] - before)
-    step_first = at(table, "line", latch[1] - before) - at(table, "line", latch[0] - before)
-    step_second = at(table, "line", latch[7] - before) - at(table, "line", latch[6] - before)
-    if not step_first < 0 < step_second:
-        raise TraceError(f"the searches stepped by {step_first:.4g} and {step_second:.4g} V, not down then up")
-    lsb = (step_second - step_first) / 32
+    search = edges(table, "dummy", 0.5 * high(table, "dummy"), True, 2)
+    cycle = float(np.median(np.diff(edges(table, "latch", 0.5 * high(table, "latch"), True, 2))))
+    settle = 0.05 * NANO
+    line_plus = mean(table, "line", search[0] + settle, search[0] + settle + ripple)
+    line_minus = mean(table, "line", search[1] + settle, search[1] + settle + ripple)
+    step = mean(table, "line", search[0] + cycle + settle, search[0] + cycle + settle + ripple) - line_plus
+    if not step < 0:
+        raise TraceError(f"the first search stepped the line by {step:.4g} V, not down by group 4")
+    lsb = -step / 16
     return {"line_plus": line_plus, "line_minus": line_minus, "lsb": lsb,
-            "gain": (line_plus - line_minus) / span / lsb}
+            "gain": (line_plus - line_minus) / span / lsb,
+            "rail": at(table, "xcolumn.xlines.vbst", search[0])}

@@ -205,6 +205,7 @@ def main():
         "lsb_charge_fc": model.lsb_charge * 1e15,
         "line_capacitance_ff": model.line_capacitance * 1e15,
         "line_lsb_transistors_mv": transistors["lsb"] * 1e3,
+        "rail_at_search_v": transistors["rail"],
         "line_lsb_model_mv": model.lsb_charge / model.line_capacitance * 1e3,
         "preamp_gain": comparator.gain,
         "offset_sigma_estimate_mv": offset * 1e3,

@@ -157,11 +157,11 @@ def code(column, weights, activations):
 
 
 def column_gain(column, plus, minus):
-    """Codes per product unit between two operations, in sixteenths of the bit-5 step of the readout DAC."""
+    """Codes per product unit between two operations, in sixteenths of the readout DAC's group 4."""
     (weights_plus, activations_plus), (weights_minus, activations_minus) = plus, minus
     span = vectors.product(weights_plus, activations_plus) - vectors.product(weights_minus, activations_minus)
     moved = signal_charge(column, weights_plus, activations_plus) - signal_charge(column, weights_minus, activations_minus)
-    return moved / span / (column.readout.group_charge[5] / 32)
+    return moved / span / (column.readout.group_charge[4] / 16)
 
 
 def inl(column, cases):

@@ -26,17 +26,20 @@ def steps(start, changes):
     return signal
 
 
-def bump(moment, charge, width=0.1):
-    """A current pulse of the given charge centred at moment ns."""
-    shape = np.exp(-0.5 * ((TIME - moment * NS) / (width * NS)) ** 2)
-    return charge * shape / np.trapezoid(shape, TIME)
+def meter(changes):
+    """A charge meter's trace (a volt a picocoulomb) that gains each (time in ns, charge) in turn."""
+    signal = np.zeros_like(TIME)
+    for moment, charge in changes:
+        signal[TIME >= moment * NS] += charge / 1e-12
+    return signal
 
 
 def unit_table(a1=0.17, a2=0.33, offset=-0.4e-3, cacc=60e-15, pushed=-2e-15, load=65e-15):
     select = [(10, 14), (18, 22), (26, 30)]
     share = [(14.4, 18.1), (22.4, 26.1), (30.4, 34.1)]
     table = {"time": TIME, "charge_p": pulses(select), "share_b": pulses(share, 1.4),
-             "share_n": 1.2 - pulses([(s - 0.05, e + 0.15) for s, e in share]), "column_b": pulses([(36, 50)], 1.4),
+             "share_n": 1.2 - pulses([(s - 0.05, e + 0.15) for s, e in share]), "column_b": pulses([(36.1, 50)], 1.4),
+             "column_n": 1.2 - pulses([(36, 50)]),
              "line": steps(0.6, [(40, 0.61)]), "vcm": np.full_like(TIME, 0.6)}
     levels = [(0.98, 0.97), (0.98, 0.6), (0.6, 0.97), (0.6, 0.6), (0.21, 0.22)]
     for u, (v1, v2) in enumerate(levels):
@@ -47,7 +50,7 @@ def unit_table(a1=0.17, a2=0.33, offset=-0.4e-3, cacc=60e-15, pushed=-2e-15, loa
         table[f"d1_{u}"] = steps(0.6, [(10.5, v1), (14.5, accs[0]), (18.5, v1), (22.5, accs[1]), (26.5, v1), (30.5, accs[2])])
         table[f"d2_{u}"] = steps(0.6, [(10.5, v2), (14.5, accs[0]), (18.5, v2), (22.5, accs[1]), (26.5, v2), (30.5, accs[2])])
         table[f"xacc{u}.acc"] = steps(0.601, [(14.5, accs[0]), (22.5, accs[1]), (30.5, accs[2]), (37, 0.6)])
-        table[f"i(vprobe{u})"] = bump(36.5, cacc * (accs[2] - 0.6) + pushed) - bump(40.5, load * 0.01)
+        table[f"meter{u}"] = meter([(36.5, cacc * (accs[2] - 0.6) + pushed), (40.5, -load * 0.01)])
     return table
 
 
@@ -78,13 +81,12 @@ def test_unit_bench_missing_share():
 def readout_table(groups, half=2.4e-15, top=0.5e-12):
     table = {"time": TIME, "dummy": steps(0, [(6, 1.2)]), "line": steps(0.6, [(20, 0.61)]),
              "vrefp": np.full_like(TIME, 0.999), "vcm": np.full_like(TIME, 0.6)}
-    current = bump(6.3, half) - bump(20.3, top * 0.01)
+    changes = [(6.3, half), (20.3, -top * 0.01), (18.3, groups[5])]
     for k in range(5):
         table[f"dac{k}"] = steps(0, [(8 + 2 * k, 1.2)])
-        current -= bump(8.3 + 2 * k, groups[k])
+        changes.append((8.3 + 2 * k, -groups[k]))
     table["dac5"] = steps(1.2, [(18, 0)])
-    current += bump(18.3, groups[5])
-    table["i(vprobe)"] = current
+    table["meter"] = meter(changes)
     return table
 
 
@@ -100,11 +102,11 @@ def test_readout_bench():
 def comparator_tables(gain=9.0, capacitance=30e-15, step=4e-3):
     flat = {"time": TIME, "autozero": steps(1.2, [(6, 0)]), "inp": np.full_like(TIME, 0.6),
             "xcomparator.amp_p": steps(0.8, [(6, 0.801)]), "xcomparator.amp_n": np.full_like(TIME, 0.8),
-            "i(vprobe)": np.zeros_like(TIME)}
+            "meter": np.zeros_like(TIME)}
     ramp = np.clip((TIME - 7 * NS) / (0.05 * NS), 0, 1) * step
     stepped = dict(flat, inp=0.6 + ramp, **{"xcomparator.amp_p": flat["xcomparator.amp_p"] + gain * ramp / 2,
                                             "xcomparator.amp_n": flat["xcomparator.amp_n"] - gain * ramp / 2,
-                                            "i(vprobe)": bump(7.1, capacitance * step)})
+                                            "meter": meter([(7.1, capacitance * step)])})
     return flat, stepped
 
 
@@ -125,27 +127,35 @@ def test_comparator_bench_no_step():
         blocks.comparator_bench(flat, flat)
 
 
-def column_table(plus=0.15, minus=-0.15, lsb=4.5e-3, drift=0.1e-3):
-    # searches start at 10 and 30 ns, latch edges at 12, 14 and 32, 34 ns
-    latch = pulses([(12 + 2 * k, 12.5 + 2 * k) for k in range(6)] + [(32, 32.5), (34, 34.5)])
-    line = steps(0.0, [(5, plus), (13, plus - 16 * lsb + drift), (25, minus), (33, minus + 16 * lsb + drift)])
-    return {"time": TIME, "line": line, "dummy": pulses([(10, 25), (30, 50)]), "latch": latch}
+def column_table(plus=0.15, minus=-0.15, lsb=4.5e-3, ripple=5e-3):
+    # searches start at 10 and 30 ns, latch edges every 4 ns from 12 ns in the first; the
+    # references' ripple, of a half cycle's period, moves the line by ripple
+    latch = pulses([(12 + 4 * k, 14 + 4 * k) for k in range(6)])
+    line = steps(0.0, [(5, plus), (13, plus - 16 * lsb), (25, minus)]) + ripple * np.sin(2 * np.pi * TIME / (2 * NS))
+    return {"time": TIME, "line": line, "dummy": pulses([(10, 25), (30, 50)]), "latch": latch,
+            "xcolumn.xlines.vbst": np.full_like(TIME, 1.36)}
 
 
 def test_column_bench_gain():
     found = blocks.column_bench(column_table(), 294)
-    assert found["lsb"] == pytest.approx(4.5e-3)
-    assert found["gain"] == pytest.approx(0.3 / 294 / 4.5e-3)
+    assert found["lsb"] == pytest.approx(4.5e-3, rel=1e-3)
+    assert found["gain"] == pytest.approx(0.3 / 294 / 4.5e-3, rel=1e-3)
+    assert found["rail"] == pytest.approx(1.36)
 
 
-def test_column_bench_wrong_decisions():
+def test_column_bench_sign():
+    found = blocks.column_bench(column_table(plus=-0.1, minus=0.2), 294)
+    assert found["gain"] == pytest.approx(-0.3 / 294 / 4.5e-3, rel=1e-3)
+
+
+def test_column_bench_wrong_decision():
     with pytest.raises(blocks.TraceError):
         blocks.column_bench(column_table(lsb=-4.5e-3), 294)
 
 
 def test_column_bench_too_few_latch_edges():
     table = column_table()
-    table["latch"] = pulses([(12, 12.5)])
+    table["latch"] = pulses([(12, 14)])
     with pytest.raises(blocks.TraceError):
         blocks.column_bench(table, 294)
 
@@ -159,11 +169,20 @@ def test_noise_log():
         blocks.noise_log("line_noise_v = nan\nunit_noise_v = 2e-4\n")
 
 
-def test_integral_known():
-    table = {"time": TIME, "x": np.full_like(TIME, 2.0)}
-    assert blocks.integral(table, "x", 1 * NS, 3 * NS) == pytest.approx(4 * NS)
+def test_mean_known():
+    table = {"time": TIME, "x": 2.0 + np.sin(2 * np.pi * TIME / (2 * NS))}
+    assert blocks.mean(table, "x", 1 * NS, 3 * NS) == pytest.approx(2.0, abs=1e-4)
+    assert blocks.mean(table, "x", 1 * NS, 2 * NS) == pytest.approx(2.0 - 2 / np.pi, abs=1e-3)
     with pytest.raises(blocks.TraceError):
-        blocks.integral(table, "x", 1 * NS, 80 * NS)
+        blocks.mean(table, "x", 3 * NS, 1 * NS)
+
+
+def test_moved_known():
+    table = {"time": TIME, "meter": meter([(2, 3e-15), (4, -1e-15)])}
+    assert blocks.moved(table, "meter", 1 * NS, 3 * NS) == pytest.approx(3e-15)
+    assert blocks.moved(table, "meter", 3 * NS, 5 * NS) == pytest.approx(-1e-15)
+    with pytest.raises(blocks.TraceError):
+        blocks.moved(table, "meter", 1 * NS, 80 * NS)
 
 
 def test_missing_trace_file(tmp_path):

@@ -1,0 +1,117 @@
+Model of the column
+===================
+
+The model in ``model/column.py`` follows the charge arithmetic of the
+column. Every parameter comes from a block simulation that the model
+testbench runs at the same corner just before, and none is typed in from an
+earlier run. The testbench then compares the model's column gain with that of
+the whole column on transistors, which is the ``model_gain`` row.
+
+Equations
+---------
+
+A unit holds three node capacitances, C1 and C2 on its DAC nodes and Cacc on
+its accumulation node, each with its switches and wiring. For each activation
+bit p, least significant first, a DAC node is charged to its reference level
+if its weight bit and the activation bit are both 1, and otherwise keeps its
+hold level. The share then gives
+
+    Vacc <- (C1 V1 + C2 V2 + Cacc Vacc) / (C1 + C2 + Cacc) + dshare
+
+where dshare is the channel charge of the share and hold switches, as a
+voltage on the joined nodes. Vacc starts from the level that the reset
+leaves, and drifts by the measured leakage before the column share.
+
+In the column share each unit pushes
+
+    Qunit = Cacc (Vacc - VCM) + Qcolumn
+
+onto the line, where Qcolumn is the channel charge of the column switch and
+its dummy. With the half-LSB unit's charge Qhalf, the SAR compares
+
+    Q = sum(Qunit) + Qhalf - Cline Voffset
+
+with the charge that the trial code takes from the line, the sum over the
+groups k of (bit k of the code less bit k of 32) times Qk, where Qk is the
+charge that group k takes as it moves from VREFP to VREFN. The comparator
+decides 1 while Q is larger. Cline is every capacitance on the line during
+the search: the readout DAC's top plate, the comparator input, each unit's
+load with its column switch on, and the wire. The line's own capacitance
+does not enter the code, only the offset's share of it. The code before
+rounding is
+
+    A = 32 + Q / Qlsb - 1/2,   Qlsb = sum(Qk) / 63
+
+and the column gain is the change of Q between two operations over the
+change of D, in units of Q5 / 32.
+
+Parameters
+----------
+
+==========================  ==================================================================
+Parameter                   Simulation
+==========================  ==================================================================
+C1, C2, dshare              unit testbench: five units with weights +3, +1, +2, 0 and -3 and
+                            activation +7 through three bits; a least-squares fit of every share
+                            to the DAC node voltages before it and the accumulation node after it
+Cacc, Qcolumn               unit testbench: charge that each unit pushes into the line, held at
+                            VCM through a current probe, against its accumulation node
+reset, hold and reference   unit testbench: node voltages after the reset, hold and select
+levels                      phases, so that their channel charge is included
+leakage                     unit testbench: drift of the accumulation node from the end of the
+                            third share to the column share
+unit load on the line       unit testbench: charge drawn as the held line steps by 10 mV
+Qk, Qhalf, top plate        readout testbench: the extracted readout DAC, its line held at VCM,
+                            moved one group at a time, then the line stepped by 10 mV
+preamp gain, input          comparator testbench: the extracted comparator after the auto-zero
+capacitance                 release, a 4 mV input step read 1.8 ns later, less a run without it
+kT/C noise                  noise testbench: .noise of the line in auto-zero and of an
+                            accumulation node in reset, integrated from 1 kHz to 1 THz
+==========================  ==================================================================
+
+The unit testbench drives the leaves through the project's boosted line
+drivers from a bench source at 2 VREFP - VCM, because the rail's level,
+droop and start-up have rows of their own. The line and phase timing follow
+the controller and the non-overlap generator, with fixed gaps.
+
+Mismatch and noise
+------------------
+
+Each drawn cap_cmim gets its own normal draw with a relative sigma of
+1 % over the square root of its area in square micrometres, the figure of
+the kit's ngspice mismatch model for cap_cmim (parameter cap_carea_mm),
+which the testbench reads from the kit at each run. The draw acts on the
+MIM part of each node, taken from the kit's typical MIM density and edge
+capacitance. The comparator offset after auto-zero is the latch pair's
+threshold mismatch over the simulated preamp gain, and the offset before
+auto-zero adds the preamp pair's own mismatch. Both pairs' sigmas come
+from the kit's sg13_lv threshold mismatch coefficient over the square root
+of the drawn W L.
+
+Noise is an estimate. ngspice has no periodic noise analysis and its devices
+are silent in a transient, so the sampled kT/C is taken from .noise with the
+switches closed, on the accumulation node at reset and on the line in
+auto-zero. In a mismatch draw the reset adds the first figure to each
+accumulation node, each share adds it scaled to the joined nodes, and the
+auto-zero adds the second figure's charge to the line. The comparator's own
+noise at the decision is not modelled.
+
+Figures
+-------
+
+The testbench prints, besides the row's figure:
+
+=============================  ================================================================
+Figure                         Meaning
+=============================  ================================================================
+gain_error_pct                 the model's column gain against the transistors', in percent
+gain_model, gain_transistors   codes per product unit, ideal 32/168
+inl_lsb                        largest distance of A from its least-squares line over the 64
+                               signed vectors of tests/cases/model_vectors.csv
+analog_error_lsb               largest distance of A from 32 + 32 D / 168 over those vectors and
+                               the eight mac vectors, before rounding and clamping
+mismatch_yield_pct             share of 1,000 fixed-seed draws of mismatch, offset and noise in
+                               which all eight mac codes lie within 1 LSB of their ideal codes
+*_estimate_*                   offsets and kT/C noise, estimates as above
+cpu_s                          CPU time of the five simulations
+=============================  ================================================================

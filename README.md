@@ -78,12 +78,14 @@ The project needs the sign-off command `signoff`, which is installed on the deve
 | Command | What it does |
 |---|---|
 | `make mac` | builds the netlists and the controller image, runs the eight operations at typical and prints each code against its ideal |
-| `make test` | the tests of the measurement scripts and the vector generator |
+| `make test` | the tests of the measurement scripts, the model and the vector generator |
 | `make ctrl-bench` | the controller's self-checking Icarus testbench and reset test |
 | `make layout` | draws the readout DAC and the comparator with Magic into build/layout/ (part of `make all`) |
 | `make layout-png` | redraws doc/readout_dac_layout.png and doc/comparator_layout.png from those layouts |
 | `make draw` | rewrites the generated unit and boosted-rail schematics from xschem/draw/ |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI (doc/crossed.rst) |
+| `make model-vectors` | rewrites tests/cases/model_vectors.csv, the model's 64 INL vectors, from its generator |
+| `signoff sim signoff/column.toml model --corner tt` | the model testbench at one corner: block simulations, the model built from them, and its column gain against a two-operation column run (doc/model.rst) |
 | `signoff run signoff/column.toml` | every row at every corner, as CI runs it |
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` on each configuration in signoff/: column.toml (kind models, every locked row), comparator.toml and readout_dac.toml (kind analog, DRC, LVS, extraction and one row each).
@@ -100,6 +102,7 @@ RST_N must be held low for at least 32 clock cycles after the supplies and refer
 | rtl/ | the controller |
 | benches/ | ngspice testbenches, the controller testbenches and the cosimulation driver |
 | measure/ | measurement scripts and the vector generator, with tests in tests/ |
+| model/ | the Python model of the column, the script of its testbench and the generator of its INL vectors |
 | tests/cases/ | the operations that the testbenches run |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossed/ | the crossed corners and the configurations that add them, for `make crossed` |
