@@ -1,4 +1,4 @@
-model_column: two operations, D = +147 and D = -147, into the second search
+model_column: two operations, D = +147 and D = -147, to the fourth cycle of the second search
 
 .param fclk_mhz=250
 .param period={1u/fclk_mhz}
@@ -38,8 +38,8 @@ model_column: two operations, D = +147 and D = -147, into the second search
 .csparam supply={vdd}
 .csparam logic_supply={vddd}
 
-* write, sixteen cycles of the first operation and nine and a half of the second
-.tran 0.5n {3n+period/2+(reset_cycles+1)*period+29*period+2.3n} uic
+* write, sixteen cycles of the first operation and twelve and three quarters of the second
+.tran 0.5n {3n+period/2+(reset_cycles+1)*period+32*period+3.3n} uic
 
 .control
 * ngspice otherwise drops trtol to 1 for the cosimulation devices, which costs twice the time steps
@@ -59,6 +59,6 @@ resume
 set wr_singlescale
 set wr_vecnames
 let line = v(xcolumn.cl) - v(vcm)
-wrdata model_column.txt line v(dummy) v(latch) v(xcolumn.xlines.vbst)
+wrdata model_column.txt line v(dummy) v(latch) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(xcolumn.xlines.vbst)
 .endc
 .end

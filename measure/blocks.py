@@ -189,23 +189,37 @@ def mean(table, name, start, end):
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (end - start))
 
 
-def column_bench(table, span, ripple=2 * NANO):
-    """Column gain of the transistors in codes per product unit, from the line in the first search cycle.
+def trial_code(table, moment, bits=6):
+    """The SAR's trial code on the controller's dac lines at a moment."""
+    level = 0.5 * high(table, "dac5")
+    return sum(int(at(table, f"dac{k}", moment) > level) << k for k in range(bits))
 
-    The line is read as its mean over one period of the references' ripple (half a clock cycle) from
-    each search's start, with the half-LSB unit moved and the mid code set, and again a cycle later in
-    the first operation, whose search keeps bit 5 and sets bit 4: that moves the line down by group 4,
-    16 LSB.
+
+def column_bench(table, span, ripple=2 * NANO, settle=1 * NANO, cycles=3):
+    """Analog codes of the two operations and the column gain of the transistors between them.
+
+    The line is read near the end of each search, a few cycles after its start, where it lies within
+    a few LSB of VCM and the comparator's input is still linear: as its mean over one period of the
+    references' ripple (half a clock cycle), from settle after the cycle's start, against the trial
+    code of that cycle. The LSB on the line is the change over the next cycle of the first search
+    divided by its change of code. The analog code is then the trial code plus the line in LSB,
+    less the half LSB of the rounding unit.
     """
     search = edges(table, "dummy", 0.5 * high(table, "dummy"), True, 2)
-    cycle = float(np.median(np.diff(edges(table, "latch", 0.5 * high(table, "latch"), True, 2))))
-    settle = 0.05 * NANO
-    line_plus = mean(table, "line", search[0] + settle, search[0] + settle + ripple)
-    line_minus = mean(table, "line", search[1] + settle, search[1] + settle + ripple)
-    step = mean(table, "line", search[0] + cycle + settle, search[0] + cycle + settle + ripple) - line_plus
-    if not step < 0:
-        raise TraceError(f"the first search stepped the line by {step:.4g} V, not down by group 4")
-    lsb = -step / 16
-    return {"line_plus": line_plus, "line_minus": line_minus, "lsb": lsb,
-            "gain": (line_plus - line_minus) / span / lsb,
+    latch = edges(table, "latch", 0.5 * high(table, "latch"), True, 2)
+    cycle = latch[1] - latch[0]
+
+    def reading(start):
+        return trial_code(table, start + settle), mean(table, "line", start + settle, start + settle + ripple)
+
+    codes, lines = zip(*(reading(t + cycles * cycle) for t in search))
+    next_code, next_line = reading(search[0] + (cycles + 1) * cycle)
+    if next_code == codes[0]:
+        raise TraceError("the first search kept its code over the cycle that gives the LSB")
+    lsb = (lines[0] - next_line) / (next_code - codes[0])
+    if not lsb > 0:
+        raise TraceError(f"the line moved by {next_line - lines[0]:.4g} V for a code step of {next_code - codes[0]}")
+    analog = [code + line / lsb - 0.5 for code, line in zip(codes, lines)]
+    return {"analog_plus": analog[0], "analog_minus": analog[1], "lsb": lsb,
+            "gain": (analog[0] - analog[1]) / span,
             "rail": at(table, "xcolumn.xlines.vbst", search[0])}

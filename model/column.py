@@ -157,11 +157,10 @@ def code(column, weights, activations):
 
 
 def column_gain(column, plus, minus):
-    """Codes per product unit between two operations, in sixteenths of the readout DAC's group 4."""
+    """Codes per product unit between two operations, from their codes before rounding."""
     (weights_plus, activations_plus), (weights_minus, activations_minus) = plus, minus
     span = vectors.product(weights_plus, activations_plus) - vectors.product(weights_minus, activations_minus)
-    moved = signal_charge(column, weights_plus, activations_plus) - signal_charge(column, weights_minus, activations_minus)
-    return moved / span / (column.readout.group_charge[4] / 16)
+    return (analog_code(column, weights_plus, activations_plus) - analog_code(column, weights_minus, activations_minus)) / span
 
 
 def inl(column, cases):

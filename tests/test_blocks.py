@@ -127,35 +127,65 @@ def test_comparator_bench_no_step():
         blocks.comparator_bench(flat, flat)
 
 
-def column_table(plus=0.15, minus=-0.15, lsb=4.5e-3, ripple=5e-3):
-    # searches start at 10 and 30 ns, latch edges every 4 ns from 12 ns in the first; the
-    # references' ripple, of a half cycle's period, moves the line by ripple
-    latch = pulses([(12 + 4 * k, 14 + 4 * k) for k in range(6)])
-    line = steps(0.0, [(5, plus), (13, plus - 16 * lsb), (25, minus)]) + ripple * np.sin(2 * np.pi * TIME / (2 * NS))
-    return {"time": TIME, "line": line, "dummy": pulses([(10, 25), (30, 50)]), "latch": latch,
-            "xcolumn.xlines.vbst": np.full_like(TIME, 1.36)}
+def sar_trials(analog):
+    """The trial code of each of the six search cycles for an analog code."""
+    trials, code = [], 0
+    for k in reversed(range(6)):
+        trial = code | 1 << k
+        trials.append(trial)
+        if analog + 0.5 - trial > 0:
+            code = trial
+    return trials
+
+
+def column_table(plus=59.8, minus=4.3, lsb=4.2e-3, ripple=5e-3, start=(6, 30)):
+    """Two searches of 4 ns cycles from the given starts, the line at (A + 1/2 - trial) LSB in each
+    cycle plus the references' ripple, of a half cycle's period."""
+    table = {"time": TIME, "line": np.zeros_like(TIME), "dummy": pulses([(start[0], start[1] - 5), (start[1], 50)]),
+             "latch": pulses([(s + 2 + 4 * k, s + 4 + 4 * k) for s in start for k in range(6)]),
+             "xcolumn.xlines.vbst": np.full_like(TIME, 1.36)}
+    for k in range(6):
+        table[f"dac{k}"] = np.zeros_like(TIME)
+    for analog, first in zip((plus, minus), start):
+        for j, trial in enumerate(sar_trials(analog)):
+            inside = (TIME >= (first + 4 * j + 0.1) * NS) & (TIME < (first + 4 * j + 4.1) * NS)
+            table["line"][inside] = (analog + 0.5 - trial) * lsb
+            for k in range(6):
+                table[f"dac{k}"][inside] = 1.2 * (trial >> k & 1)
+    table["line"] += ripple * np.sin(2 * np.pi * TIME / (2 * NS))
+    return table
 
 
 def test_column_bench_gain():
     found = blocks.column_bench(column_table(), 294)
-    assert found["lsb"] == pytest.approx(4.5e-3, rel=1e-3)
-    assert found["gain"] == pytest.approx(0.3 / 294 / 4.5e-3, rel=1e-3)
+    assert found["lsb"] == pytest.approx(4.2e-3, rel=1e-3)
+    assert found["analog_plus"] == pytest.approx(59.8, abs=1e-3)
+    assert found["analog_minus"] == pytest.approx(4.3, abs=1e-3)
+    assert found["gain"] == pytest.approx(55.5 / 294, rel=1e-4)
     assert found["rail"] == pytest.approx(1.36)
 
 
-def test_column_bench_sign():
-    found = blocks.column_bench(column_table(plus=-0.1, minus=0.2), 294)
-    assert found["gain"] == pytest.approx(-0.3 / 294 / 4.5e-3, rel=1e-3)
+def test_column_bench_order_and_sign():
+    found = blocks.column_bench(column_table(plus=4.3, minus=59.8), 294)
+    assert found["gain"] == pytest.approx(-55.5 / 294, rel=1e-4)
 
 
-def test_column_bench_wrong_decision():
-    with pytest.raises(blocks.TraceError):
-        blocks.column_bench(column_table(lsb=-4.5e-3), 294)
-
-
-def test_column_bench_too_few_latch_edges():
+def test_trial_code_bit_order():
     table = column_table()
-    table["latch"] = pulses([(12, 14)])
+    assert blocks.trial_code(table, 7 * NS) == 32
+    assert blocks.trial_code(table, 11 * NS) == 48
+
+
+def test_column_bench_line_of_wrong_sign():
+    table = column_table()
+    table["line"] = -table["line"]
+    with pytest.raises(blocks.TraceError):
+        blocks.column_bench(table, 294)
+
+
+def test_column_bench_too_few_searches():
+    table = column_table()
+    table["dummy"] = pulses([(6, 50)])
     with pytest.raises(blocks.TraceError):
         blocks.column_bench(table, 294)
 
