@@ -42,8 +42,8 @@ rounding is
 
     A = 32 + Q / Qlsb - 1/2,   Qlsb = sum(Qk) / 63
 
-and the column gain is the change of Q between two operations over the
-change of D, in units of Q5 / 32.
+and the column gain is the change of A between two operations over the
+change of D, ideally 32/168.
 
 Parameters
 ----------
@@ -73,6 +73,28 @@ The unit testbench drives the leaves through the project's boosted line
 drivers from a bench source at 2 VREFP - VCM, because the rail's level,
 droop and start-up have rows of their own. The line and phase timing follow
 the controller and the non-overlap generator, with fixed gaps.
+
+Comparison with the transistors
+-------------------------------
+
+The column run is the column rig with the controller image of
+tests/cases/model_column.csv: D = +147 and D = -147 with weights of +3 in
+seven units, back to back. It starts from the unpowered circuit with the
+supplies, references and bias current up and the boosted rail's nodes set to
+their levels (uic), so that the reset is that of the write alone, and stops
+in the fourth cycle of the second search. The rail's start-up is not part of
+this run, because it has its own row.
+
+The transistors' code before rounding is read near the end of each search,
+in its fourth cycle, as the trial code on the controller's DAC lines plus
+the line's voltage over the LSB, less half an LSB. The line is averaged over
+one period of the references' ripple (half a clock cycle) from 1 ns after
+the cycle starts, and the LSB is the line's change over the next cycle of
+the first search divided by its change of code. The line is then within a
+few LSB of VCM, where the comparator input is linear, as it is when the
+search decides (see the failure note on the line's voltage). The model's
+code before rounding, A above, is taken for the same two operations, and
+model_gain is the magnitude of the ratio of the two gains less one.
 
 Mismatch and noise
 ------------------
@@ -106,6 +128,7 @@ Figure                         Meaning
 =============================  ================================================================
 gain_error_pct                 the model's column gain against the transistors', in percent
 gain_model, gain_transistors   codes per product unit, ideal 32/168
+analog_*_model, *_transistors  codes before rounding of the two operations
 inl_lsb                        largest distance of A from its least-squares line over the 64
                                signed vectors of tests/cases/model_vectors.csv
 analog_error_lsb               largest distance of A from 32 + 32 D / 168 over those vectors and
