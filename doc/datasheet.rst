@@ -134,4 +134,5 @@ The open rows are described in the failure notes on slow cold settling, on
 the auto-zero release and on the search drift, which comes from the boosted
 rail's recovery and not from leakage. The oxide row is met with no margin:
 the worst device is a driver's sense clamp with VDDD on its gate and its line
-at 0 V. The Python model and the controller's flow are not built yet.
+at 0 V. The Python model is described in its own document, Model of the
+column, and the controller's flow is not built yet.

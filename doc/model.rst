@@ -138,3 +138,31 @@ mismatch_yield_pct             share of 1,000 fixed-seed draws of mismatch, offs
 *_estimate_*                   offsets and kT/C noise, estimates as above
 cpu_s                          CPU time of the five simulations
 =============================  ================================================================
+
+Results
+-------
+
+Runs of ``signoff sim signoff/column.toml model --corner CORNER -j 1`` at
+commit 32b1bff (tt, ss_cold and ff_hot) and a1fb8f1 (sf_cold and fs_hot,
+which changed no testbench, model or measurement file), each beside one
+other run on the machine:
+
+=========  ==========  ============  ===========  ============  ======  =======
+Corner     Gain error  Gain, model   Gain,        INL           Yield   CPU
+                                     transistors  (stretch)
+=========  ==========  ============  ===========  ============  ======  =======
+tt         0.36 %      0.1933        0.1926       0.22 LSB      100 %   378 s
+ss_cold    2.73 %      0.1930        0.1879       0.55 LSB      100 %   375 s
+ff_hot     0.21 %      0.1945        0.1949       0.12 LSB      100 %   365 s
+sf_cold    0.12 %      0.1939        0.1937       0.10 LSB      100 %   398 s
+fs_hot     0.04 %      0.1930        0.1930       0.17 LSB      100 %   394 s
+=========  ==========  ============  ===========  ============  ======  =======
+
+The limit on the gain error is 3 % and on the INL 0.5 LSB. The INL at
+ss_cold misses, and there the unit testbench's shares fit the linear share
+equation worst (3.5 mV rms against 0.1 to 0.9 mV at the other corners),
+because the fixed phase gaps of the unit testbench are shorter than those of
+the non-overlap generator at that corner. The worst analog error before
+rounding is 0.51 to 0.77 LSB, most of it the model's offset. The column run
+takes 333 to 365 s of the CPU time, which is over the 4 to 5 minutes that
+the plan gives the whole testbench (see the pending list).
