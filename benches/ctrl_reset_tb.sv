@@ -12,7 +12,7 @@ module ctrl_reset_tb;
     logic        write = 1'b0;
     logic [23:0] write_data = 24'h5A_C3_96;
 
-    logic        reset, read, charge, share, autozero, column, latch, dummy, valid, undecided;
+    logic        reset, read, charge, share, autozero, column, search, dummy, valid, undecided;
     logic        write_ready, wwl;
     logic [5:0]  dac, code;
     logic [7:0]  xbit, xsign;
@@ -32,7 +32,7 @@ module ctrl_reset_tb;
         logic [OUTPUT_BITS-1:0] outputs;
         logic [OUTPUT_BITS-1:0] flags;
         outputs = {write_ready, wwl, wbl, wblb,
-                   reset, read, charge, share, autozero, column, latch, dummy, valid, undecided,
+                   reset, read, charge, share, autozero, column, search, dummy, valid, undecided,
                    dac, code, xbit, xsign};
         for (int i = 0; i < OUTPUT_BITS; i++)
             flags[i] = outputs[i] === 1'bx || outputs[i] === 1'bz;
@@ -40,7 +40,7 @@ module ctrl_reset_tb;
     endfunction
 
     function automatic string bit_name(int i);
-        string singles [10] = '{"undecided", "valid", "dummy", "latch", "column",
+        string singles [10] = '{"undecided", "valid", "dummy", "search", "column",
                                 "autozero", "share", "charge", "read", "reset"};
         if (i < 8)
             return $sformatf("xsign[%0d]", i);

@@ -21,13 +21,16 @@ module ctrl_tb;
     logic        write = 1'b0;
     logic [23:0] write_data = '0;
 
-    logic        reset, read, charge, share, autozero, column, latch, dummy, valid, undecided;
+    logic        reset, read, charge, share, autozero, column, search, dummy, valid, undecided;
     logic        write_ready, wwl;
     logic [5:0]  dac, code;
     logic [7:0]  xbit, xsign;
     logic [23:0] wbl, wblb;
 
     controller dut (.*);
+
+    // latch clock as the column gates it
+    wire latch = search && !clk;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -362,6 +365,7 @@ module ctrl_tb;
         check(share === (in_cycles(3, 3) || in_cycles(5, 5) || in_cycles(7, 7)), {where, ": share"});
         check(autozero === in_cycles(0, 7), {where, ": autozero"});
         check(column === (low_half ? in_cycles(8, 15) : in_cycles(9, 15)), {where, ": column"});
+        check(search === in_cycles(9, 14), {where, ": search"});
         check(latch === (low_half && in_cycles(9, 14)), {where, ": latch"});
         check(dummy === in_cycles(9, 15), {where, ": dummy"});
         check(valid === in_cycles(15, 15), {where, ": valid"});

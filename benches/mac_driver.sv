@@ -8,7 +8,7 @@
 
 // Ports in the order that d_cosim maps them. Inputs are [clk rst_n decision].
 // A vector port is sent most significant bit first. Outputs by position:
-//   0 reset, 1 read, 2 charge, 3 share, 4 autozero, 5 column, 6 latch,
+//   0 reset, 1 read, 2 charge, 3 share, 4 autozero, 5 column, 6 search,
 //   7 dummy, 8 valid, 9 undecided, 10 start, 11 wwl,
 //   12-17 dac[5:0], 18-23 code[5:0], 24-31 xbit[7:0], 32-39 xsign[7:0],
 //   40-63 wbl[23:0], 64-87 wblb[23:0]
@@ -23,7 +23,7 @@ module mac_driver (
     output logic        share,
     output logic        autozero,
     output logic        column,
-    output logic        latch,
+    output logic        search,
     output logic        dummy,
     output logic        valid,
     output logic        undecided,
@@ -78,7 +78,7 @@ module mac_driver (
     controller column_controller (
         .clk(clock), .rst_n(clear_n), .start, .act, .decision,
         .write, .write_data,
-        .reset, .read, .charge, .share, .autozero, .column, .latch,
+        .reset, .read, .charge, .share, .autozero, .column, .search,
         .dac, .dummy, .xbit, .xsign, .code, .valid, .undecided,
         .write_ready, .wwl, .wbl, .wblb
     );

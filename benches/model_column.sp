@@ -59,6 +59,7 @@ resume
 set wr_singlescale
 set wr_vecnames
 let line = v(xcolumn.cl) - v(vcm)
-wrdata model_column.txt line v(dummy) v(latch) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(xcolumn.xlines.vbst)
+let latch = v(xcolumn.latch_p)
+wrdata model_column.txt line v(dummy) latch v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(xcolumn.xlines.vbst)
 .endc
 .end

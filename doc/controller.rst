@@ -4,9 +4,8 @@ Controller
 The controller sequences one operation of the column in 16 cycles of the
 250 MHz clock and runs the 6-bit successive approximation of the readout. It
 is synthesisable SystemVerilog (``rtl/controller.sv``) with an asynchronous
-active-low reset. Every output is a register, except ``latch`` (the window
-gated with the low clock phase), ``write_ready`` (decoded from the write
-state register) and ``column``, which is the AND of a rising-edge and a
+active-low reset. Every output is a register, except ``write_ready``
+(decoded from the write state register) and ``column``, which is the AND of a rising-edge and a
 falling-edge register and changes on one edge at a time. The controller also
 writes the weights into the bitcells, through its write port.
 
@@ -29,7 +28,7 @@ charge           out       weight DAC capacitors charge
 share            out       DAC capacitors share with the accumulation capacitor
 autozero         out       column line at VCM, preamp offset stored
 column           out       units joined to the column line
-latch            out       comparator clock
+search           out       search window; the column gates its latch clock with it
 dac[5:0]         out       readout DAC bits, 1 pulls the column line down
 dummy            out       half-LSB unit of the readout DAC
 xbit[7:0]        out       magnitude bit of activation n for the bit applied
@@ -61,7 +60,7 @@ Cycle  Outputs
 4, 5   charge, then share, with xbit = activation bit 1
 6, 7   charge, then share, with xbit = activation bit 2
 8      autozero falls at the rising edge, column rises at the falling edge
-9-14   column, dummy = 1, latch in the low half, one SAR bit a cycle
+9-14   column, dummy = 1, search, one SAR bit a cycle
 15     column, dummy = 1, dac = code, valid
 ====== =================================================================
 
@@ -76,8 +75,9 @@ Successive approximation
 The readout DAC is at mid code (100000) from cycle 0, so the trial of bit 5
 is already in place when auto-zero releases the column line. When the
 search starts in cycle 9, ``dummy`` moves the half-LSB unit from VCM to
-VREFP, which lifts the column line by half a step. The latch fires in the
-low half of each search cycle and the decision is registered at the next
+VREFP, which lifts the column line by half a step. The column gates the
+comparator's latch clock from its own clk input with ``search``, so the latch
+fires in the low half of each search cycle and the decision is registered at the next
 rising edge. A decision of 1 keeps the bit, a decision of 0 clears it, and
 the next lower bit is set as the new trial. The edge that starts cycle 15
 registers bit 0 into ``code`` and raises ``valid``.
@@ -128,7 +128,8 @@ Verification
 ``make ctrl-bench`` runs two Icarus testbenches. ``benches/ctrl_tb.sv``
 wraps the controller in a behavioural model of the column (bit-serial charge
 sharing in each unit, the column line against the readout DAC and the
-dummy) that answers each latch pulse. The decision is valid only from just
+dummy, and the latch clock gated from ``search`` and the clock as the
+column gates it) that answers each latch pulse. The decision is valid only from just
 after the latch edge to just after the next rising edge and unknown
 otherwise, so a decision taken at the wrong edge is seen. It checks the code
 against 32 + round(32 D / 168), every output against the cycle table in
@@ -153,7 +154,7 @@ Result of ``make ctrl-bench``                        Value
 =================================================== ==========
 operations, 21 corners and 467 fixed-seed random     488
 writes                                               488
-checks                                               319,012
+checks                                               334,640
 failures                                             0
 unknown_outputs                                      0
 =================================================== ==========
@@ -178,18 +179,20 @@ Timing constraints
 ------------------
 
 ``flow/controller.sdc`` times the controller at 250 MHz with a derate of
-5 %, early and late, on every cell and net. The latch clock is the kit's
-clock gate (``sg13g2_lgcp_1``) on the inverted clock, instantiated when
-``SYNTHESIS`` is defined, so that the flow propagates the clock through it,
-checks the window against it and measures the latch clock's own delay to
-its port. The column's boundary paths count from that port:
+5 %, early and late, on every cell and net. The column gates the latch clock
+from its clk input (``sg13g2_nor2b_1`` with ``search``, then
+``sg13g2_buf_4``), so the decision loop starts at the clock's fall and does
+not pass the controller's clock tree. The column's boundary paths count from
+that fall:
 
 ============================ ======================================== ===========
 Ports                        Constraint                               ns
 ============================ ======================================== ===========
-column outputs, rising edge  at the port before the latch clock       1.0 max
-column outputs, rising edge  held after the latch clock               0.961 min
-decision                     after the latch clock at its port        1.291 max
+column outputs, rising edge  before the clock's fall                  0.67 max
+column outputs, rising edge  held after the clock's fall              1.291 min
+search                       before the clock's fall, held after it   0.67 max,
+                                                                      2.0 min
+decision                     after the clock's fall                   1.441 max
 xbit, column                 before the next rising edge              1.0 max
 host inputs                  after the rising edge                    1.0 max,
                                                                       0.1 min
@@ -202,13 +205,14 @@ share, autozero, dummy, dac, xsign, wwl, wbl and wblb. The host inputs are
 rst_n, start, act, write and write_data, and the host outputs code, valid,
 undecided and write_ready.
 
-The decision's 1.291 ns is the comparator's slowest extracted decision
-(0.961 ns at ss_cold) with the column's latch buffer (sg13g2_buf_4, 0.18 ns)
-and decision buffer (sg13g2_buf_1, 0.15 ns) from the slow Liberty. The
-1.0 ns before the latch clock is the budget left to the column's kit buffer
-and the readout DAC. Inputs are driven by sg13g2_buf_4 and every output is
-loaded with 15 fF. ``check_setup`` lists only the ``latch`` port, which is
-a clock and has no output delay.
+The latch fires 0.33 ns after the clock's fall at the slow Liberty corner
+(the gate 0.15 ns and the buffer 0.18 ns, read from the slow Liberty at
+their loads), so the 0.67 ns before the fall leaves the column's kit buffers
+and the readout DAC 1.0 ns before the latch fires. The decision's 1.441 ns
+adds the comparator's slowest extracted decision (0.961 ns at ss_cold) and
+the decision buffer (sg13g2_buf_1, 0.15 ns). ``search`` must not change
+while the clock is low, because it gates the latch clock. Inputs are driven
+by sg13g2_buf_4 and every output is loaded with 15 fF.
 
 Flow
 ----
@@ -227,20 +231,28 @@ the router's log, and fails on a missing report, section or figure.
 ``signoff/column.toml``; it runs the flow unless ``build/flow`` holds a run
 of the same sources.
 
-The results below are from ``make flow-bench`` on a clean ``build/flow`` at
-commit 71263ba, which took 4 min 55 s and 374 s of CPU time on two cores.
+The results below are from ``make flow-bench`` on a clean ``build/flow`` with
+the latch clock gated in the column, on two cores beside three simulations.
+The CI run that the README names repeats it.
 
 =========================================== ========= ==========
 Figure                                      Limit     Result
 =========================================== ========= ==========
 route violations (router and antenna)       0         0
-worst setup slack, slow                     0 ns      -0.502 ns
-worst setup slack, fast                     0 ns      0.208 ns
-worst hold slack, slow                      0 ns      0.316 ns
-worst hold slack, fast                      0 ns      0.134 ns
+worst setup slack, slow                     0 ns      0.139 ns
+worst setup slack, fast                     0 ns      0.409 ns
+worst hold slack, slow                      0 ns      0.308 ns
+worst hold slack, fast                      0 ns      0.127 ns
 derate held and seen in the paths           5 %       5.0 %
 =========================================== ========= ==========
 
-Setup at the slow corner is missed on the decision paths and stays open;
-the cause and the attempts are in the note "Decision path misses setup at
-the slow corner". Every other path meets at both corners.
+The worst setup path at the slow corner is the decision into the SAR
+register (0.139 ns); the activation bits leave 0.16 ns. When the controller
+gated the latch clock itself, the decision path missed by 0.502 ns (note
+"Decision path misses setup at the slow corner").
+
+The column's share and search testbenches drive the column switch with an
+ideal edge. At the slow Liberty corner the controller's ``column`` output
+reaches its port up to 1.1 ns after the clock's fall, which shortens the
+column share before the first latch edge from 4.3 to about 3.2 ns; this was
+not simulated.

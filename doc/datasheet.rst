@@ -12,7 +12,7 @@ Block diagram
 
 ::
 
-     act[31:0] --> controller (SystemVerilog) --> phases, xbit[7:0], xsign[7:0], dac[5:0], latch
+     act[31:0] --> controller (SystemVerilog) --> phases, xbit[7:0], xsign[7:0], dac[5:0], search
                         ^ decision                       | kit buffers, non-overlap generator
                         |                                v
      WWL, WBL[23:0] --> unit 0..7: 3 x bitcell -> read sense -> weight DAC (C1, C2) -> accumulator (Cacc)
@@ -66,7 +66,8 @@ Cycle    Action
 3, 5, 7  share: C1, C2 and Cacc joined
 0 to 7   comparator auto-zero
 8        column switch closes on the falling edge, auto-zero released
-9 to 14  SAR search, one bit a cycle, latch clock in the low half
+9 to 14  SAR search, one bit a cycle, latch clock in the low half, gated
+         from clk in the column
 15       code registered and valid for one cycle
 =======  ==================================================================
 
@@ -82,7 +83,8 @@ vrefp, vrefn, vcm              reference 1.0, 0.2 and 0.6 V, decoupled on chip b
 ibias                          in        20 uA into the comparator's bias diode
 clk                            in        the controller's clock, which also runs the boosted rail
 reset, read, charge, share     in        phase requests from the controller
-autozero, column, latch        in        comparator and column switch phases
+autozero, column               in        comparator auto-zero and column switch phases
+search                         in        search window; the latch clock is search and not clk
 dac5 to dac0, dummy            in        readout DAC bits and the half-LSB unit
 xbit0 to xbit7                 in        activation magnitude bit of each unit
 xsign0 to xsign7               in        activation sign of each unit
@@ -187,6 +189,7 @@ the auto-zero release and on the search drift, which comes from the boosted
 rail's recovery and not from leakage. The oxide row is met with no margin:
 the worst device is a driver's sense clamp with VDDD on its gate and its line
 at 0 V. The Python model is described in its own document, Model of the
-column. The controller's flow routes clean and meets hold at both corners,
-but misses setup at the slow corner by 0.50 ns on the comparator decision's
-half-cycle path (note "Decision path misses setup at the slow corner").
+column. The controller's flow routes clean and meets setup and hold at both
+corners; the comparator decision's half-cycle path met only once the latch
+clock was gated in the column (note "Decision path misses setup at the slow
+corner").

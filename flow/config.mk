@@ -7,8 +7,6 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(project_root)/rtl/controller.sv
 export SDC_FILE = $(flow_folder)/controller.sdc
 export SYNTH_HDL_FRONTEND = slang
-# the latch clock gate is a kit cell, which slang takes from the Liberty read before it
-export SYNTH_SLANG_ARGS = --extern-modules
 
 # SDC_FILE is unset after clock tree synthesis, so the repair step reads it under its own name
 export CONTROLLER_SDC = $(flow_folder)/controller.sdc

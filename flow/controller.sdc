@@ -1,19 +1,27 @@
 current_design controller
 
 set clk_period 4.0
-# Beyond the latch port the column adds its latch buffer (sg13g2_buf_4 into
-# the comparator, 20 fF), the comparator's slowest extracted decision
-# (ss_cold) and its decision buffer (sg13g2_buf_1, 8 fF). The buffers are
-# taken from the slow Liberty and hold at the fast corner too.
+# The column gates the latch clock from its clk input with search (sg13g2_nor2b_1)
+# and drives the comparator through sg13g2_buf_4 (20 fF). Beyond that come the
+# comparator's slowest extracted decision (ss_cold) and its decision buffer
+# (sg13g2_buf_1, 8 fF). The cell delays are read from the slow Liberty and hold
+# at the fast corner too.
+set latch_gate_delay 0.15
 set latch_buffer_delay 0.18
 set comparator_delay 0.961
 set decision_buffer_delay 0.15
+set latch_delay [expr {$latch_gate_delay + $latch_buffer_delay}]
 # kit buffer and readout DAC before the latch fires
 set dac_settling 1.0
 set host_delay 1.0
 set host_hold 0.1
 # a kit buffer's input and its wire
 set column_load 0.015
+# The activation bits act only after the charge phase's 0.5 ns hold pulse, and
+# the column switch first counts at the latch a cycle later, so these need
+# only pass their kit buffer and the unit's enable gates before the next
+# rising edge.
+set unit_setup 0.5
 
 create_clock -name clk -period $clk_period [get_ports clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -38,17 +46,21 @@ set_output_delay -clock clk -max $host_delay $host_outputs
 set_output_delay -clock clk -min [expr {-$host_hold}] $host_outputs
 
 # Outputs launched on the rising edge must settle at the column, DAC
-# included, before the latch clock leaves its port; the latch clock itself
-# is propagated through the clock gate, so its output delay is the flow's.
-set_output_delay -clock clk -reference_pin [get_ports latch] -max $dac_settling $rising_outputs
-set_output_delay -clock clk -reference_pin [get_ports latch] -min [expr {-$comparator_delay}] $rising_outputs
+# included, before the latch fires after the clock's fall, and hold until the
+# decision is made.
+set_output_delay -clock clk -clock_fall -max [expr {$dac_settling - $latch_delay}] $rising_outputs
+set_output_delay -clock clk -clock_fall -min [expr {-($latch_delay + $comparator_delay)}] $rising_outputs
 
-# activation bits and the column switch move on the falling edge and must
-# settle before the next charge or latch edge
-set_output_delay -clock clk -max $host_delay $falling_outputs
+# search gates the clock in the column, so it must settle before the clock
+# falls and stay until the clock has risen again
+set_output_delay -clock clk -clock_fall -max [expr {$dac_settling - $latch_delay}] [get_ports search]
+set_output_delay -clock clk -clock_fall -min [expr {-$clk_period / 2}] [get_ports search]
+
+# activation bits and the column switch move on the falling edge
+set_output_delay -clock clk -max $unit_setup $falling_outputs
 set_output_delay -clock clk -min 0 $falling_outputs
 
-# the decision counts from the latch clock at its port
-set_input_delay -clock clk -reference_pin [get_ports latch] \
-    -max [expr {$latch_buffer_delay + $comparator_delay + $decision_buffer_delay}] [get_ports decision]
-set_input_delay -clock clk -reference_pin [get_ports latch] -min 0 [get_ports decision]
+# the decision counts from the clock's fall at the column
+set_input_delay -clock clk -clock_fall \
+    -max [expr {$latch_delay + $comparator_delay + $decision_buffer_delay}] [get_ports decision]
+set_input_delay -clock clk -clock_fall -min 0 [get_ports decision]

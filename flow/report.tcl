@@ -1,5 +1,4 @@
-# One corner loaded at a time, so that the latch clock's latency through the
-# gate is never mixed between corners.
+# one corner loaded at a time, as sign-off times them
 set corner $::env(FLOW_CORNER)
 set report $::env(FLOW_REPORT)
 

@@ -221,6 +221,15 @@ def main():
     }
     for index, (_, weights, activations) in enumerate(mac_cases):
         figures[f"code_{index}"] = column.code(model, weights, activations)
+
+    # per-vector codes for the datasheet's plots
+    with open(folder / "model_codes.csv", "w") as handle:
+        handle.write("cases,index,product,analog,code\n")
+        for name, chosen in (("inl", inl_cases), ("mac", mac_cases)):
+            for index, (_, weights, activations) in enumerate(chosen):
+                handle.write(f"{name},{index},{vectors.product(weights, activations)},"
+                             f"{column.analog_code(model, weights, activations):.6f},"
+                             f"{column.code(model, weights, activations)}\n")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not finite")

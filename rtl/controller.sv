@@ -12,7 +12,7 @@ module controller (
     output logic        share,
     output logic        autozero,
     output logic        column,
-    output logic        latch,
+    output logic        search,
     output logic [5:0]  dac,
     output logic        dummy,
     output logic [7:0]  xbit,
@@ -237,16 +237,9 @@ module controller (
         end
     end
 
-    // Comparator clock, high in the low half of cycles 9 to 14. Synthesis
-    // builds it from the kit's clock gate on the inverted clock, so that the
-    // flow times the window against the clock edge that opens the gate.
-`ifdef SYNTHESIS
-    logic clock_inverted;
-
-    sg13g2_inv_1 latch_clock_inverter (.A(clk), .Y(clock_inverted));
-    sg13g2_lgcp_1 latch_gate (.CLK(clock_inverted), .GATE(window), .GCLK(latch));
-`else
-    assign latch = window && !clk;
-`endif
+    // The column gates the latch clock from clk with this window, so that the
+    // decision loop does not pass the clock tree. It changes only after a
+    // rising edge, while clk is high.
+    assign search = window;
 
 endmodule

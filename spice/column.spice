@@ -1,4 +1,4 @@
-.subckt column vdda vddd vss vrefp vrefn vcm ibias clk reset read charge share autozero column latch dummy dac5
+.subckt column vdda vddd vss vrefp vrefn vcm ibias clk reset read charge share autozero column search dummy dac5
 + dac4 dac3 dac2 dac1 dac0 xbit0 xbit1 xbit2 xbit3 xbit4 xbit5 xbit6 xbit7 xsign0 xsign1 xsign2 xsign3 xsign4
 + xsign5 xsign6 xsign7 wwl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14
 + wbl15 wbl16 wbl17 wbl18 wbl19 wbl20 wbl21 wbl22 wbl23 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8
@@ -15,7 +15,10 @@ xprechargeinv precharge_n reset vddd vss sg13g2_inv_4
 xreadbuf rwl read vddd vss sg13g2_buf_4
 xwritebuf wwl_p wwl vddd vss sg13g2_buf_8
 xautozerobuf autozero_p autozero vddd vss sg13g2_buf_2
-xlatchbuf latch_p latch vddd vss sg13g2_buf_4
+* The latch clock is gated here from clk, so that the decision loop does not pass the
+* controller's clock tree; search changes only while clk is high.
+xlatchgate latch_gated clk search vddd vss sg13g2_nor2b_1
+xlatchbuf latch_p latch_gated vddd vss sg13g2_buf_4
 xdummybuf dummy_p dummy vddd vss sg13g2_buf_1
 xdacbuf5 dac5_p dac5 vddd vss sg13g2_buf_4
 xdacbuf4 dac4_p dac4 vddd vss sg13g2_buf_2

@@ -44,12 +44,17 @@ Attempts:
 3. The landed SAR logic with the full column part: -0.502 ns, the figure
    on the pending list.
 
-Fix, not built: the decision can be registered at the falling edge of the
-latch clock, which the SR latch on the comparator output holds, so that the
-clock tree and the gate fall out of the loop, which then holds the port
-buffer, the column, the input buffer and a setup time (about +0.15 ns at the
-slow corner, estimated from the same report). The SAR register then takes the decision one cycle later
-and the DAC bits apply the last decision combinationally, and the code is
-registered at the end of cycle 15 instead of its start. That changes the
-cycle table of the column and needs its own review and a rerun of the
-column testbenches.
+4. The latch clock gated in the column from its own clk input
+   (``sg13g2_nor2b_1`` with the controller's registered ``search``, then the
+   latch buffer), so that the loop starts at the clock's fall at the column
+   and no longer passes the controller's clock tree, its clock gate and its
+   port buffer (0.86 ns), while the register's clock tree delay still counts
+   for it. The decision path then met with 0.139 ns at the slow corner.
+   The falling-edge outputs (xbit, column) had been held to 1.0 ns before
+   the next rising edge, a figure taken over from the host ports; they need
+   only pass a kit buffer and the unit's enable gates before the charge
+   phase ends its 0.5 ns hold pulse, and are now held to 0.5 ns, with
+   0.16 ns left.
+
+Fix: attempt 4. The cycle table is unchanged. The column testbenches gave the
+same codes with the gate in the column.

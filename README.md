@@ -3,7 +3,7 @@
 A charge-domain compute-in-memory column on IHP SG13G2 (sg13_lv devices and cap_cmim, 1.08 to 1.32 V, -20 to 100 C). One operation forms the dot product of eight sign-magnitude 3-bit weights, held in 8T SRAM cells, with eight 4-bit activations, and returns a 6-bit code in 16 cycles of a 250 MHz clock. Each unit turns its weight into a voltage with a binary MIM DAC whose reference is picked by the XOR of the weight and activation signs, multiplies it bit-serially by charge sharing with its accumulation capacitor, and the eight accumulation capacitors are then shared onto the column line. The column line is the top plate of a 6-bit charge-redistribution DAC, and an auto-zeroed preamplifier and StrongARM latch complete the SAR readout. The NMOS half of every switch that works near VCM (hold, share, reset and column) is gated from a boosted rail, VBST = 2 VREFP - VCM = 1.4 V, which a switched-capacitor stacker makes from the references, because at 1.08 V and -20 C a transmission gate has no conductance near VCM. The comparator and the readout DAC are drawn in Magic Tcl, and the column benches simulate their extracted netlists. The ideal code is 32 + round(32 D / 168), clamped to 0 to 63, where D is the dot product.
 
 ```
- act[31:0] --> controller (SystemVerilog) --> phases, xbit[7:0], xsign[7:0], dac[5:0], latch
+ act[31:0] --> controller (SystemVerilog) --> phases, xbit[7:0], xsign[7:0], dac[5:0], search
                     ^ decision                       | kit buffers, non-overlap generator
                     |                                v
  WWL, WBL[23:0] --> unit 0..7: 3 x bitcell -> read sense -> weight DAC (C1, C2) -> accumulator (Cacc)
