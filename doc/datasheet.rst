@@ -157,39 +157,61 @@ IEEE Transactions on VLSI Systems, 2021). The changes are:
 Results
 -------
 
-Figures from the clean-clone CI run of commit 635148d that the README names.
-The comparator and the readout DAC are simulated from their extracted
-layouts; the units, the boosted rail and the kit cells are schematics with
-estimated wire loads.
+Every figure in this section comes from the clean-clone CI run of commit
+CIHASH that the README names. The tables of rows, power and model figures
+are generated from that run's outputs by ``make datasheet``
+(``doc/results.py``), and the plots by ``doc/plots.py``. The comparator and
+the readout DAC are simulated from their extracted layouts (capacitance
+only) in every mac, weights, settle and hold run and in the offset runs. The
+units, the boosted rail and the kit cells are schematics with estimated wire
+loads, and the controller runs as RTL in cosimulation. A margin is the
+distance from the worst figure to its limit, negative where the row is
+missed.
 
-=============================================  =========  ==================  ==================
-Figure                                         Limit      Result              Corner
-=============================================  =========  ==================  ==================
-worst code error, eight operations             1 LSB      1 LSB               tt
-worst code error, eight operations             2 LSB      1 LSB               every corner
-worst code error, 400 MHz (stretch)            1 LSB      1 LSB               tt
-power in continuous operation                  1 mW       0.678 mW            tt
-stored bits flipped                            0          0                   all five
-read errors of a written pattern               0          0                   ss_cold, sf_cold
-comparator offset after auto-zero, sigma       2 mV       0.726 mV            ff_hot, 30 samples
-comparator offset after auto-zero, sigma       2 mV       0.420 mV            ss_cold, 30 samples
-comparator offset before auto-zero, sigma      none       3.18 mV             ss_cold, 30 samples
-comparator decision delay, extracted           1.25 ns    0.96 ns             ss_cold
-readout DAC worst step error, extracted        0.05 LSB   0.046 LSB           ss_cold
-boosted rail start-up error after 28 cycles    20 mV      12.4 mV             ss_cold
-largest device voltage on the boosted rail     1.32 V     1.320 V             ff_hot
-phase residual                                 0.05 LSB   0.073 LSB, open     ss_cold
-zero-weight offset                             0.25 LSB   -0.67 LSB, open     ss_cold
-column line drift over the search              0.1 LSB    0.39 LSB, open      ff_hot
-transistors in the column                                 1,450
-=============================================  =========  ==================  ==================
+.. include:: results.rst
 
 The open rows are described in the failure notes on slow cold settling, on
 the auto-zero release and on the search drift, which comes from the boosted
 rail's recovery and not from leakage. The oxide row is met with no margin:
 the worst device is a driver's sense clamp with VDDD on its gate and its line
-at 0 V. The Python model is described in its own document, Model of the
-column. The controller's flow routes clean and meets setup and hold at both
-corners; the comparator decision's half-cycle path met only once the latch
-clock was gated in the column (note "Decision path misses setup at the slow
-corner").
+at 0 V. The model's INL at ss_cold misses its stretch limit, because the
+unit testbench's fixed phase gaps there are shorter than the non-overlap
+generator's (Model of the column). The controller's flow routes clean and
+meets setup and hold at both corners; the comparator decision's half-cycle
+path met only once the latch clock was gated in the column (note "Decision
+path misses setup at the slow corner").
+
+Codes
+~~~~~
+
+CODESTABLE
+
+.. image:: codes.png
+
+.. image:: model_inl.png
+
+.. image:: offset_histogram.png
+
+Power by block
+~~~~~~~~~~~~~~
+
+VDDA feeds the units' gate logic, the bitcells and read sense, the
+comparator with its 20 uA bias and the readout DAC's bottom-plate drivers.
+VDDD feeds the control-line buffers, the write drivers and the boosted line
+drivers. VREFP, VREFN and VCM carry the weight DACs' and the readout DAC's
+charge and the stacker's refill. POWERNOTE The controller's own power is not
+in these figures.
+
+Layout
+~~~~~~
+
+=============  ==========  ===============  ==========================
+Block          Area        Wiring load      Checks
+=============  ==========  ===============  ==========================
+comparator     5,422 um2   402.0 fF         DRC clean, LVS match
+readout DAC    4,247 um2   455.6 fF         DRC clean, LVS match
+=============  ==========  ===============  ==========================
+
+.. image:: comparator_layout.png
+
+.. image:: readout_dac_layout.png

@@ -83,6 +83,7 @@ The project needs the sign-off command `signoff`, which is installed on the deve
 | `make flow` | the controller through the kit's OpenROAD flow on 2 cores, and its timing at the slow and fast corners, in build/flow/ |
 | `make layout` | draws the readout DAC and the comparator with Magic into build/layout/ (part of `make all`) |
 | `make layout-png` | redraws doc/readout_dac_layout.png and doc/comparator_layout.png from those layouts |
+| `make datasheet` | after a `signoff run` of each configuration, writes doc/results.rst and the plots of doc/datasheet.rst from its outputs (needs matplotlib) |
 | `make draw` | rewrites the generated schematics (units, memory, readout DAC, boosted rail) from xschem/draw/ |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI (doc/crossed.rst) |
 | `make model-vectors` | rewrites tests/cases/model_vectors.csv, the model's 64 INL vectors, from its generator |
