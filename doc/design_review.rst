@@ -167,7 +167,8 @@ signoff/column.toml, and its figures are those of the CI run in the README.
      - serious
      - The model's fault becomes the share switches' NMOS gates wired to the
        plain logic line instead of the boosted one.
-     - kept for the model and its fault, not built yet
+     - the planted fault share_gate_logic on model_gain, caught in the CI
+       run that the README names
    * - S6
      - VCM-switch dummies left on unboosted lines leave about 0.3 LSB between
        vectors with all and with no zero bits.

@@ -78,14 +78,7 @@ def margin(spec, value):
 
 
 def table(entries):
-    header = ["Row", "Limit", "Unit", "Where", "Result", "Margin", "Simulated on"]
-    cells = [header] + entries
-    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
-    rule = "  ".join("=" * w for w in widths)
-    lines = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in entries]
-    lines.append(rule)
-    return "\n".join(lines)
+    return simple_table(["Row", "Limit", "Unit", "Where", "Result", "Margin", "Simulated on"], entries)
 
 
 def printed(log, names):
