@@ -38,7 +38,7 @@ magnitude bit, least significant first, C1 (one Cw) is charged to that
 reference if b0 and the activation bit are both 1 and to VCM otherwise, C2
 (two Cw) likewise with b1, and then C1 and C2 share their charge with Cacc
 (three Cw). After three bits Cacc holds VCM plus or minus
-VR |w| |x| / 24, with VR = 0.4 V.
+``VR |w| |x| / 24``, with VR = 0.4 V.
 
 In cycle 8 the comparator's auto-zero releases the column line and the eight
 accumulation capacitors are joined to it. The column line is the top plate of
@@ -107,16 +107,16 @@ in reset while RST_N is low or the column is idle.
 Operating conditions
 --------------------
 
-=============================  ==============  ================================
-Quantity                       Value           Note
-=============================  ==============  ================================
-vdda, vddd                     1.08 to 1.32 V  equal at every corner in CI
+=============================  ================  ================================
+Quantity                       Value             Note
+=============================  ================  ================================
+vdda, vddd                     1.08 to 1.32 V    equal at every corner in CI
 temperature                    -20 to 100 C
-vrefp, vrefn, vcm              1.0, 0.2, 0.6 V through 100 ohm in the testbenches
-ibias                          20 uA           into the comparator's bias diode
-clk                            250 MHz         400 MHz at typical as a stretch
-RST_N low after power-up       32 cycles       for the boosted rail at ss_cold
-=============================  ==============  ================================
+vrefp, vrefn, vcm              1.0, 0.2, 0.6 V   through 100 ohm in the testbenches
+ibias                          20 uA             into the comparator's bias diode
+clk                            250 MHz           400 MHz at typical as a stretch
+RST_N low after power-up       32 cycles         for the boosted rail at ss_cold
+=============================  ================  ================================
 
 Changes from the published circuit
 ----------------------------------
@@ -158,7 +158,7 @@ Results
 -------
 
 Every figure in this section comes from the clean-clone CI run of commit
-CIHASH that the README names. The tables of rows, power and model figures
+595d838 that the README names. The tables of rows, power and model figures
 are generated from that run's outputs by ``make datasheet``
 (``doc/results.py``), and the plots by ``doc/plots.py``. The comparator and
 the readout DAC are simulated from their extracted layouts (capacitance
@@ -184,13 +184,46 @@ path misses setup at the slow corner").
 Codes
 ~~~~~
 
-CODESTABLE
+The eight vectors of the mac testbench gave the same codes at every corner
+and at 400 MHz. The model's codes at tt come from the model testbench of the
+same run.
 
-.. image:: codes.png
+=========  =====  =====  ============  ============
+Operation  D      Ideal  Transistors   Model at tt
+=========  =====  =====  ============  ============
+0          +168   63     63            63
+1          -168   0      0             0
+2          0      32     31            32
+3          -147   4      3             3
+4          +42    40     39            40
+5          -44    24     24            24
+6          +39    39     39            40
+7          -25    27     28            27
+=========  =====  =====  ============  ============
 
-.. image:: model_inl.png
+The ideal codes of operations 2, 3 and 4 fall exactly on code centres
+(32 D / 168 is a whole number), so a column error of half an LSB moves them
+by one; the zero-weight offset of -0.67 to -0.35 LSB that the settle
+testbench measures is of that size. Operation 7 (ideal 27.24 before
+rounding) needs an error of +0.26 LSB. The
+weights testbench gave 39, 39, 44, 25, 14 and 60 against 39, 38, 43, 26, 14
+and 60.
 
-.. image:: offset_histogram.png
+.. figure:: codes.png
+
+   Codes against D: the mac testbench's transistors at tt and the model's
+   code before rounding over its 64 INL vectors, from the CI run of commit
+   595d838.
+
+.. figure:: model_inl.png
+
+   The model's INL at tt over the 64 signed vectors, from the model
+   testbench of the same run.
+
+.. figure:: offset_histogram.png
+
+   Comparator offset after auto-zero, 30 fixed-seed samples at ss_cold and
+   ff_hot on the extracted comparator, from the same run.
 
 Power by block
 ~~~~~~~~~~~~~~
@@ -199,8 +232,8 @@ VDDA feeds the units' gate logic, the bitcells and read sense, the
 comparator with its 20 uA bias and the readout DAC's bottom-plate drivers.
 VDDD feeds the control-line buffers, the write drivers and the boosted line
 drivers. VREFP, VREFN and VCM carry the weight DACs' and the readout DAC's
-charge and the stacker's refill. POWERNOTE The controller's own power is not
-in these figures.
+charge and the stacker's refill. The table above gives each source's share
+at every corner. The controller's own power is not in these figures.
 
 Layout
 ~~~~~~
@@ -212,6 +245,10 @@ comparator     5,422 um2   402.0 fF         DRC clean, LVS match
 readout DAC    4,247 um2   455.6 fF         DRC clean, LVS match
 =============  ==========  ===============  ==========================
 
-.. image:: comparator_layout.png
+.. figure:: comparator_layout.png
 
-.. image:: readout_dac_layout.png
+   Comparator layout, drawn by layout/comparator.tcl.
+
+.. figure:: readout_dac_layout.png
+
+   Readout DAC layout, drawn by layout/readout_dac.tcl.

@@ -128,7 +128,8 @@ Figure                         Meaning
 =============================  ================================================================
 gain_error_pct                 the model's column gain against the transistors', in percent
 gain_model, gain_transistors   codes per product unit, ideal 32/168
-analog_*_model, *_transistors  codes before rounding of the two operations
+analog_plus, analog_minus      codes before rounding of the two operations, model and
+                               transistors
 inl_lsb                        largest distance of A from its least-squares line over the 64
                                signed vectors of tests/cases/model_vectors.csv
 analog_error_lsb               largest distance of A from 32 + 32 D / 168 over those vectors and
@@ -158,11 +159,14 @@ sf_cold    0.12 %      0.1939        0.1937       0.10 LSB      100 %   398 s
 fs_hot     0.04 %      0.1930        0.1930       0.17 LSB      100 %   394 s
 =========  ==========  ============  ===========  ============  ======  =======
 
-The limit on the gain error is 3 % and on the INL 0.5 LSB. The INL at
-ss_cold misses, and there the unit testbench's shares fit the linear share
-equation worst (3.5 mV rms against 0.1 to 0.9 mV at the other corners),
-because the fixed phase gaps of the unit testbench are shorter than those of
-the non-overlap generator at that corner. The worst analog error before
-rounding is 0.51 to 0.77 LSB, most of it the model's offset. The column run
-takes 333 to 365 s of the CPU time, which is over the 4 to 5 minutes that
-the plan gives the whole testbench (see the pending list).
+The CI run that the README names repeated the testbench at every corner with
+the latch clock gated in the column; its figures are in the datasheet's
+model table (gain error 0.03 to 2.73 %, INL 0.10 to 0.55 LSB, 315 to 347 s
+of CPU time). The limit on the gain error is 3 % and on the INL 0.5 LSB. The
+INL at ss_cold misses, and there the unit testbench's shares fit the linear
+share equation worst (3.5 mV rms against 0.1 to 0.9 mV at the other
+corners), because the fixed phase gaps of the unit testbench are shorter
+than those of the non-overlap generator at that corner. The worst analog
+error before rounding is 0.51 to 0.77 LSB, most of it the model's offset. In
+the runs above the column run took 333 to 365 s of the CPU time, so the
+testbench is over its 5 minutes (see the pending list).
