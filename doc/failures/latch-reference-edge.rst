@@ -18,3 +18,7 @@ name the latch port, so that they count from the edge at which the latch
 fires. A timing report of the placed design (``report_checks`` to
 ``charge`` and from ``decision``) showed the rising latch edge at 2 ns
 before the flow was run again.
+
+The latch clock has since moved into the column, and the constraints count
+from the clock's fall at its own port with ``-clock_fall`` and no reference
+pin (note "Decision path misses setup at the slow corner", attempt 4).

@@ -16,32 +16,32 @@ A charge-domain compute-in-memory column on IHP SG13G2 (sg13_lv devices and cap_
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 635148d, with an empty HOME, one thread an ngspice run and the machine's 8 cores. It took 2,747 s, over the 30 minutes aimed at: the spec check took 2,415 s, of which each of the six mac runs took 1,357 to 1,559 s, and the two settle runs, which started only after the mac runs, ended it. The mac runs took 26 % fewer time points than in the run of commit d547768 (2,562 s), but the machine was slower that day: it ran the start-up testbench in 83 s against 71 s and the hold testbench in 865 s against 720 s. It ended in SIGNOFF OPEN for column.toml, every failure being on the pending list, and in SIGNOFF PASS for comparator.toml and readout_dac.toml. The planted faults offset_az (auto-zero short switch on the wrong phase), logic_bench (SAR register keeping the trial bit) and lvs (a readout DAC unit on the wrong bit) were each caught.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 595d838, with an empty HOME, one thread an ngspice run and the machine's 8 cores. It took 3,102 s, over the 30 minutes aimed at (listed as ci_duration in signoff/pending): the spec check took 2,122 s and the planted faults 929 s. It ended in SIGNOFF OPEN for column.toml, every failure being on the pending list, and in SIGNOFF PASS for comparator.toml and readout_dac.toml. The four planted faults were each caught: offset_az (auto-zero short switch on the wrong phase), model_gain (the share switches' NMOS gates on the plain logic line), logic_bench (SAR register keeping the trial bit) and lvs (a readout DAC unit on the wrong bit).
 
-The comparator and the readout DAC are simulated from their extracted layouts (capacitance only) in every mac, weights, settle and hold run and in the offset runs. Signoff labels those rows "on the schematic" because the units, the rail and the kit cells in the same benches are schematics; the offset bench also holds a schematic copy of the latch for the raw offset's latch term. The last seven rows are the project's own.
+The comparator and the readout DAC are simulated from their extracted layouts (capacitance only) in every mac, weights, settle and hold run, in the offset runs and in the model testbench's block and column runs. Signoff labels those rows "on the schematic" because the units, the rail and the kit cells in the same benches are schematics; the offset bench also holds a schematic copy of the latch for the raw offset's latch term. The model rows compare the Python model with the schematic column. The controller rows come from its RTL testbenches and its routed netlist. The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Eight signed vectors back to back at 250 MHz, worst code error at typical | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | Eight signed vectors back to back at 250 MHz, worst code error at every corner | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Power in continuous operation, supplies and references | at most 1 | 0.67834 | mW | tt | 0.67834 | 0.67834 | met on the schematic |
+| Power in continuous operation, supplies and references | at most 1 | 0.68036 | mW | tt | 0.68036 | 0.68036 | met on the schematic |
 | Stored bits flipped over eight back-to-back operations (all-ones, then checkerboard) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Bits of a written pattern read back wrong | at most 0 | 0 | bits | ss_cold | 0 | 0 | met on the schematic |
 | Comparator input-referred offset after auto-zero, sigma | at most 2 | 0.72584 | mV | ff_hot, sigma of 30 samples | 0.41956 | 0.72584 | met on the schematic |
 | Comparator input-referred offset before auto-zero, sigma | no limit | 3.1775 | mV | ss_cold, sigma of 30 samples | 2.7772 | 3.1775 | measured on the schematic (stretch) |
-| Column gain of the model against transistors | at most 3 |  | % |  |  |  | not measured |
+| Column gain of the model against transistors | at most 3 | 2.7295 | % | ss_cold | 0.03058 | 2.7295 | met on the schematic |
 | Controller self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller routed with the kit's stock flow, violations | at most 0 |  |  |  |  |  | not measured |
-| Controller worst setup slack at 250 MHz over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller worst hold slack over the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| On-chip variation derate applied in the slack figures | at least 5 |  | % |  |  |  | not measured |
+| Controller routed with the kit's stock flow, violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller worst setup slack at 250 MHz over the slow and fast corners, 5 % derate | at least 0 | 0.1394 | ns | tt | 0.1394 | 0.1394 | met |
+| Controller worst hold slack over the slow and fast corners, 5 % derate | at least 0 | 0.1272 | ns | tt | 0.1272 | 0.1272 | met |
+| On-chip variation derate applied in the slack figures | at least 5 | 5 | % | tt | 5 | 5 | met |
 | Eight signed vectors in 16 cycles at 400 MHz, worst code error at typical | at most 1 | 1 | LSB | tt fclk_mhz=400 | 1 | 1 | met on the schematic (stretch) |
-| Model full-range INL over 64 signed vectors | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| Model full-range INL over 64 signed vectors | at most 0.5 | 0.54541 | LSB | ss_cold | 0.10397 | 0.54541 | missed on the schematic (stretch) |
 | Six operations with weights +1, +3, -2 and 0, the first right after reset with no bit 0, and D = +147, worst code error at typical | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Column line droop over the search from leakage, in LSB | at least -0.1, at most 0.1 | 0.38656 | LSB | ff_hot | 0.38656 | 0.38656 | missed on the schematic |
 | Charge still to move at the end of each charge, hold, share and column phase, worst, in LSB of charge on the column line | at most 0.05 | 0.072519 | LSB | ss_cold | 0.072519 | 0.072519 | missed on the schematic |
 | Column line against VCM with every weight zero, after three shares and the column share, in LSB | at least -0.25, at most 0.25 | -0.66992 | LSB | ss_cold | -0.66992 | -0.34665 | missed on the schematic |
+| Column line droop over the search from leakage, in LSB | at least -0.1, at most 0.1 | 0.386 | LSB | ff_hot | 0.386 | 0.386 | missed on the schematic |
 | Boosted rail after power-up from VBST = VREFP, distance from its final value | at most 20 | 12.368 | mV | ss_cold | 12.368 | 12.368 | met on the schematic |
 | Largest gate-source, gate-drain or drain-source voltage of a device on or driving a boosted node, power-up and one operation | at most 1.32 | 1.32 | V | ff_hot | 1.32 | 1.32 | met on the schematic |
 
@@ -57,17 +57,22 @@ Further figures from the same run:
 | Bench | Corners | Figures |
 |---|---|---|
 | mac | tt, ss_cold, sf_cold, ff_hot, fs_hot, and tt at 400 MHz | codes 63, 0, 31, 3, 39, 24, 39, 28 at every corner and at 400 MHz, against 63, 0, 32, 4, 40, 24, 39, 27; no bit flipped; no undecided comparison |
-| mac | the same | power 0.678 mW at tt, 0.552 to 0.848 mW at the other corners, 0.981 mW at 400 MHz |
+| mac | the same | power 0.680 mW at tt, 0.554 to 0.851 mW at the other corners, 0.984 mW at 400 MHz |
 | weights | tt | codes 39, 39, 44, 25, 14, 60 against 39, 38, 43, 26, 14, 60 |
 | offset | ss_cold, ff_hot, 30 samples each | sigma after auto-zero 0.420 and 0.726 mV |
-| settle | ss_cold, ff_hot | worst residual 0.073 (select phase) and 0.017 LSB; zero-weight offset -0.67 and -0.35 LSB in an LSB of 4.44 and 4.25 mV; gaps 0.72 to 0.95 ns and 0.31 to 0.40 ns |
-| hold | ff_hot | column line +2.20 mV over the search (0.39 LSB); DAC node 7.0 mV over a 0.24 ns gap |
-| startup | ss_cold | VBST 12.4 mV from its final 1.341 V after the stated 28 cycles; within 20 mV from cycle 26 on |
-| oxide | ff_hot | 1.3200 V, the sense clamp of the hold driver (gate-source, its gate at VDDD and its line at 0 V) |
+| model | all five | column gain error 0.03 to 2.73 % (worst ss_cold); INL 0.10 to 0.55 LSB (stretch limit 0.5, missed at ss_cold); mismatch yield 100 % of 1,000 draws; 315 to 347 s of CPU time a corner |
+| ctrl | RTL | 488 operations with 488 writes through the write port, 334,640 checks, no failure; no unknown output after reset |
+| flow | slow and fast Liberty | routed with no violation; setup slack 0.139 ns (slow) and 0.409 ns (fast), hold 0.308 and 0.127 ns, 5 % derate |
+| settle | ss_cold, ff_hot | worst residual 0.073 (select phase) and 0.017 LSB; zero-weight offset -0.67 and -0.35 LSB |
+| hold | ff_hot | column line 0.386 LSB over the search |
+| startup | ss_cold | VBST 12.4 mV from its final value after the stated 28 cycles |
+| oxide | ff_hot | 1.3200 V, the sense clamp of the hold driver |
 | readout_dac | tt, ss_cold, ff_hot | DRC clean, LVS match, 455.6 fF of wiring, 4,247 um2 |
 | comparator | tt, ss_cold, ff_hot | DRC clean, LVS match, 402.0 fF of wiring, 5,422 um2 |
 
-The column holds 1,450 transistors and the mac testbench's transient 1,486 (the rail 103, the seven line drivers 26 each), counted in the flattened deck of that run.
+The column holds 1,456 transistors and the mac testbench's transient 1,492 (the rail 103, the seven line drivers 26 each), counted in the flattened deck of that run.
+
+`signoff run --release` on the same clone: comparator.toml and readout_dac.toml end in SIGNOFF PASS. RELEASECOLUMN
 
 Open items are listed in signoff/pending.
 
