@@ -72,7 +72,7 @@ Further figures from the same run:
 
 The column holds 1,456 transistors and the mac testbench's transient 1,492 (the rail 103, the seven line drivers 26 each), counted in the flattened deck of that run.
 
-`signoff run --release` on the same clone: comparator.toml and readout_dac.toml end in SIGNOFF PASS. RELEASECOLUMN
+`signoff run --release` on the same clone after that run: comparator.toml and readout_dac.toml end in SIGNOFF PASS, and column.toml in SIGNOFF FAIL, because its spec check fails on the three open rows settle_residual, settle_zero_offset and hold_leakage (16 of 19 items passed, with the same figures as above; the three planted faults were caught). No release is cut while those rows stand; their attempts are recorded in doc/failures/slow-cold-settling.rst and doc/failures/search-leakage.rst.
 
 Open items are listed in signoff/pending.
 
