@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import re
 import sys
 from pathlib import Path
 
@@ -8,15 +7,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from results import printed
 
 FIGURE = dict(figsize=(4.8, 3.2), dpi=100)
 
 
 def figure(log, name):
-    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", log.read_text())
-    if match is None:
-        raise SystemExit(f"{log}: no {name}")
-    return float(match.group(1))
+    return printed(log, [name])[name]
 
 
 def offset_histogram(spec, output):
