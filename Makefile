@@ -42,12 +42,17 @@ build/controller/weights_driver.vvp: benches/mac_driver.sv rtl/controller.sv bui
 	@mkdir -p $(@D)
 	$(IVERILOG) -DOPERATIONS=6 -DVECTORS='"$(abspath build/cases/weight_vectors.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
 
+build/controller/recovery_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/cases/recovery_vectors.hex
+	@mkdir -p $(@D)
+	$(IVERILOG) -DVECTORS='"$(abspath build/cases/recovery_vectors.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
+
 # two operations for the model testbench's column run
 build/controller/model_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/cases/model_column.hex
 	@mkdir -p $(@D)
 	$(IVERILOG) -DOPERATIONS=2 -DVECTORS='"$(abspath build/cases/model_column.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
 
-controller: build/controller/mac_driver.vvp build/controller/weights_driver.vvp build/controller/model_driver.vvp
+controller: build/controller/mac_driver.vvp build/controller/weights_driver.vvp build/controller/recovery_driver.vvp \
+  build/controller/model_driver.vvp
 
 build/controller/%.vvp: benches/%.sv rtl/controller.sv
 	@mkdir -p $(@D)

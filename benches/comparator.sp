@@ -18,6 +18,13 @@ rautozero autozero_source autozero 1k
 vlatch latch_source 0 pwl(0 0 {tfirst} 0 {tfirst+tedge} {vdd} {tfirst+tcycle/2} {vdd} {tfirst+tcycle/2+tedge} 0
 + {tsecond} 0 {tsecond+tedge} {vdd} {tsecond+tcycle/2} {vdd} {tsecond+tcycle/2+tedge} 0)
 rlatch latch_source latch 1k
+* The column clears the preamplifier from the end of each latch pulse, or from the first input
+* step, until the new trial word has moved the line. Here the clear ends 0.6 ns before the latch
+* edge, where the column leaves 0.85 ns or more.
+.param twindow=0.6n
+vclear clear_source 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} 0 {tfirst-twindow} 0 {tfirst-twindow+tedge} {vdd}
++ {tfirst+tcycle/2} {vdd} {tfirst+tcycle/2+tedge} 0 {tsecond-twindow} 0 {tsecond-twindow+tedge} {vdd})
+rclear clear_source clear_n 1k
 
 * column line, 560 fF, driven through its own capacitor as the readout dac drives it;
 * the latch fires at 10 ns on vfirst and at 14 ns on vsecond, set 1.9 ns before
@@ -25,7 +32,7 @@ vdrive drive_source 0 pwl(0 0 {tstep} 0 {tstep+tedge} {vfirst} {tflip} {vfirst} 
 rdrive drive_source drive 100
 xcolumn inp drive cap_cmim w=19.3u l=19.3u m=1
 
-xdut inp vcm autozero latch ibias decision vdd 0 comparator
+xdut inp vcm autozero latch clear_n ibias decision vdd 0 comparator
 .ic v(decision)=0 v(xdut.decision_n)={vdd}
 
 .control

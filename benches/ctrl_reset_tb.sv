@@ -12,7 +12,7 @@ module ctrl_reset_tb;
     logic        write = 1'b0;
     logic [23:0] write_data = 24'h5A_C3_96;
 
-    logic        reset, read, charge, share, autozero, column, search, dummy, valid, undecided;
+    logic        reset, read, charge, share, autozero, column, search, step, dummy, valid, undecided;
     logic        write_ready, wwl;
     logic [5:0]  dac, code;
     logic [7:0]  xbit, xsign;
@@ -23,7 +23,7 @@ module ctrl_reset_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // one flag an output bit, set when that bit is ever seen as x or z
-    localparam int OUTPUT_BITS = 88;
+    localparam int OUTPUT_BITS = 89;
 
     logic [OUTPUT_BITS-1:0] seen_unknown = '0;
     int          samples = 0;
@@ -32,7 +32,7 @@ module ctrl_reset_tb;
         logic [OUTPUT_BITS-1:0] outputs;
         logic [OUTPUT_BITS-1:0] flags;
         outputs = {write_ready, wwl, wbl, wblb,
-                   reset, read, charge, share, autozero, column, search, dummy, valid, undecided,
+                   reset, read, charge, share, autozero, column, search, step, dummy, valid, undecided,
                    dac, code, xbit, xsign};
         for (int i = 0; i < OUTPUT_BITS; i++)
             flags[i] = outputs[i] === 1'bx || outputs[i] === 1'bz;
@@ -40,7 +40,7 @@ module ctrl_reset_tb;
     endfunction
 
     function automatic string bit_name(int i);
-        string singles [10] = '{"undecided", "valid", "dummy", "search", "column",
+        string singles [11] = '{"undecided", "valid", "dummy", "step", "search", "column",
                                 "autozero", "share", "charge", "read", "reset"};
         if (i < 8)
             return $sformatf("xsign[%0d]", i);
@@ -50,13 +50,13 @@ module ctrl_reset_tb;
             return $sformatf("code[%0d]", i - 16);
         if (i < 28)
             return $sformatf("dac[%0d]", i - 22);
-        if (i < 38)
+        if (i < 39)
             return singles[i - 28];
-        if (i < 62)
-            return $sformatf("wblb[%0d]", i - 38);
-        if (i < 86)
-            return $sformatf("wbl[%0d]", i - 62);
-        return i == 86 ? "wwl" : "write_ready";
+        if (i < 63)
+            return $sformatf("wblb[%0d]", i - 39);
+        if (i < 87)
+            return $sformatf("wbl[%0d]", i - 63);
+        return i == 87 ? "wwl" : "write_ready";
     endfunction
 
     task automatic sample();

@@ -21,7 +21,7 @@ module ctrl_tb;
     logic        write = 1'b0;
     logic [23:0] write_data = '0;
 
-    logic        reset, read, charge, share, autozero, column, search, dummy, valid, undecided;
+    logic        reset, read, charge, share, autozero, column, search, step, dummy, valid, undecided;
     logic        write_ready, wwl;
     logic [5:0]  dac, code;
     logic [7:0]  xbit, xsign;
@@ -391,10 +391,17 @@ module ctrl_tb;
             check(wblb === ~wbl, {where, $sformatf(": bitlines %h and %h not complementary in a write", wbl, wblb)});
     endtask
 
+    // step toggles on the edges that start cycles 9 to 14, and only there
+    logic step_before = 1'b0;
+
     always @(posedge clk) begin
         #0.5;
-        if (started)
+        if (started) begin
             check_table(1'b0);
+            check(step === (in_cycles(9, 14) ? !step_before : step_before),
+                  $sformatf("operation %0d cycle %0d: step %b after %b", current, expected_cycle, step, step_before));
+        end
+        step_before = step;
         if (expected_busy && expected_cycle == 15) begin
             product = dot(effective_weights[current], act_list[current]);
             expected = undecided_list[current] < 0 ? ideal_code(product) : search_code(product, undecided_list[current]);

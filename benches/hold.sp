@@ -70,9 +70,10 @@ rxbit5 xbit_source xbit5 50
 rxbit6 xbit_source xbit6 50
 rxbit7 xbit_source xbit7 50
 
-* inputs held low: search, dac4 to dac0, xsign, wblb
+* inputs held low: search, step, dac4 to dac0, xsign, wblb
 vlow low_source 0 0
 rsearch low_source search 50
+rstep low_source step 50
 rdac4 low_source dac4 50
 rdac3 low_source dac3 50
 rdac2 low_source dac2 50
@@ -140,7 +141,7 @@ xcolumn vdda vddd 0 vrefp vrefn vcm ibias clk reset read charge share autozero c
 + dac2 dac1 dac0 xbit0 xbit1 xbit2 xbit3 xbit4 xbit5 xbit6 xbit7 xsign0 xsign1 xsign2 xsign3 xsign4 xsign5
 + xsign6 xsign7 wwl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wbl16 wbl17 wbl18 wbl19 wbl20 wbl21 wbl22 wbl23 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9
-+ wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 wblb16 wblb17 wblb18 wblb19 wblb20 wblb21 wblb22 wblb23 decision column
++ wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 wblb16 wblb17 wblb18 wblb19 wblb20 wblb21 wblb22 wblb23 step decision column
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/mac_unit.spice
 .include $ROOT/spice/comparator.spice

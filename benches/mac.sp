@@ -6,6 +6,7 @@ mac: eight signed operations back to back
 .csparam period={period}
 
 .include $ROOT/benches/column_rig.spice
+.include $ROOT/benches/controller_pins.spice
 .model driver d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/controller/mac_driver.vvp"]
 
 * eight operations of 16 cycles after four cycles of reset and the first write

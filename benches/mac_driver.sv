@@ -11,7 +11,7 @@
 //   0 reset, 1 read, 2 charge, 3 share, 4 autozero, 5 column, 6 search,
 //   7 dummy, 8 valid, 9 undecided, 10 start, 11 wwl,
 //   12-17 dac[5:0], 18-23 code[5:0], 24-31 xbit[7:0], 32-39 xsign[7:0],
-//   40-63 wbl[23:0], 64-87 wblb[23:0]
+//   40-63 wbl[23:0], 64-87 wblb[23:0], 88 step
 // No port is wider than 32 bits, because the Icarus shim passes one 32-bit word a port.
 module mac_driver (
     input  logic        clk,
@@ -34,7 +34,8 @@ module mac_driver (
     output logic [7:0]  xbit,
     output logic [7:0]  xsign,
     output logic [23:0] wbl,
-    output logic [23:0] wblb
+    output logic [23:0] wblb,
+    output logic        step
 );
 
     localparam int OPERATIONS = `OPERATIONS;
@@ -79,7 +80,7 @@ module mac_driver (
         .clk(clock), .rst_n(clear_n), .start, .act, .decision,
         .write, .write_data,
         .reset, .read, .charge, .share, .autozero, .column, .search,
-        .dac, .dummy, .xbit, .xsign, .code, .valid, .undecided,
+        .step, .dac, .dummy, .xbit, .xsign, .code, .valid, .undecided,
         .write_ready, .wwl, .wbl, .wblb
     );
 

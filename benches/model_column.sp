@@ -6,6 +6,7 @@ model_column: two operations, D = +147 and D = -147, to the fourth cycle of the 
 .csparam period={period}
 
 .include $ROOT/benches/column_rig.spice
+.include $ROOT/benches/controller_pins.spice
 .model driver d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/controller/model_driver.vvp"]
 
 * The boosted rail starts at its settled level and the reset is that of the write alone, because the rail's

@@ -22,6 +22,11 @@ xautozerobuf autozero autozero_pad vddd 0 sg13g2_buf_2
 vlow low_source 0 0
 xlatchbuf latch low_source vddd 0 sg13g2_buf_4
 xdecisionload decision_load decision vddd 0 sg13g2_buf_1
+* the preamplifier clear as the column gives it, from the input step until 0.6 ns before the
+* latch edge (1.8 ns after the step), the shortest window that the column leaves
+vclear clear_source 0 pwl(0 {vddd} {tstep} {vddd} {tstep+edge} 0 {tstep+1.2n} 0 {tstep+1.2n+edge} {vddd})
+rclear clear_source clear_pad 50
+xclearbuf clear_n clear_pad vddd 0 sg13g2_buf_1
 
 * The input is driven from VCM's own source through 100 ohm and a current probe, and steps by
 * vstep a cycle's half before the latch would fire; the gain is the step run less the flat run.
@@ -34,7 +39,7 @@ bmeter 0 meter i=i(vprobe)
 cmeter meter 0 1p
 .ic v(meter)=0
 
-xcomparator inp vcm autozero latch ibias decision vdda 0 comparator
+xcomparator inp vcm autozero latch clear_n ibias decision vdda 0 comparator
 
 * the SR latch starts at 0
 .ic v(decision)=0 v(xcomparator.decision_n)={vdd}

@@ -29,7 +29,8 @@ xdummybuf dummy low_pad vddd 0 sg13g2_buf_1
 xautozerobuf autozero high_pad vddd 0 sg13g2_buf_2
 xlatchbuf latch low_pad vddd 0 sg13g2_buf_4
 xreadout cl dac5 dac4 dac3 dac2 dac1 dac0 dummy vrefp vrefn vcm vdda 0 readout_dac
-xcomparator cl vcm autozero latch ibias decision vdda 0 comparator
+xclearbuf clear_n high_pad vddd 0 sg13g2_buf_1
+xcomparator cl vcm autozero latch clear_n ibias decision vdda 0 comparator
 xdecisionload decision_load decision vddd 0 sg13g2_buf_1
 xwirecl cl 0 cparasitic c=10f
 

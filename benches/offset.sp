@@ -3,7 +3,9 @@ comparator offset by successive approximation, before and after autozero
 
 .param vin=0 vlone=0 vkick=0
 .param tcycle=4n tedge=50p trelease={2*tcycle}
-.param tstep={trelease+0.2n} tlatch={trelease+tcycle/2} tread={tlatch+tcycle/2+0.5n}
+* The controller's search and step reach the column up to 1.0 ns after the clock edge, and the
+* trial word moves the line about 0.15 ns later through its buffer and the readout DAC.
+.param arrival=1.0n tstep={trelease+arrival+0.15n}
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -17,8 +19,23 @@ xdecouple vcm 0 cap_cmim w=36u l=36u m=1
 * control lines through an estimated buffer output resistance
 vautozero autozero_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
 rautozero autozero_source autozero 1k
-vlatch latch_source 0 pwl(0 0 {tlatch} 0 {tlatch+tedge} {vdd} {tlatch+tcycle/2} {vdd} {tlatch+tcycle/2+tedge} 0)
-rlatch latch_source latch 1k
+vsearch search_source 0 pwl(0 0 {trelease+arrival} 0 {trelease+arrival+tedge} {vdd})
+rsearch search_source search 1k
+vstep step_source 0 pwl(0 0 {trelease+arrival} 0 {trelease+arrival+tedge} {vdd})
+rstep step_source step 1k
+
+* clock through 50 ohm, the edge that the arrival counts from; it falls at trelease + tcycle/2
+vclk clk_source 0 pulse(0 {vdd} 0 {tedge} {tedge} {tcycle/2-tedge} {tcycle})
+rclk clk_source clk 50
+
+* latch clock and clear made by the column's own cells, so that the window between the end of the
+* clear and the latch edge is the column's at every corner
+xlatchgate latch_gated clk search vdd 0 sg13g2_nor2b_1
+xlatchbuf latch latch_gated vdd 0 sg13g2_buf_4
+xstepdelay step_late step vdd 0 sg13g2_dlygate4sd1_1
+xstepheld step_held step_late clk vdd vdd 0 sg13g2_dllrq_1
+xstepsame step_same step_late step_held vdd 0 sg13g2_xnor2_1
+xclear clear_n clk search step_same vdd 0 sg13g2_nand3_1
 
 * column line, 560 fF, moved through its own capacitor as the readout DAC would move it
 * vkick throws the line off vcm at the start to show the autozero switch settling it.
@@ -26,7 +43,7 @@ vdrive drive_source 0 pwl(0 0 0.1n 0 {0.1n+tedge} {vkick} {tstep} {vkick} {tstep
 rdrive drive_source drive 100
 xcolumn inp drive cap_cmim w=19.3u l=19.3u m=1
 
-xdut inp vcm autozero latch ibias decision vdd 0 comparator
+xdut inp vcm autozero latch clear_n ibias decision vdd 0 comparator
 
 * second latch for its own trip point, at the hold bias of the first
 vlone_p lone_source_p 0 {0.6+vlone/2}
@@ -43,7 +60,8 @@ save v(vdd) v(inp) v(vcm) v(latch) v(decision) v(lone_out) v(xdut.amp_p) v(xdut.
 let half_supply = 0
 let rail = 0
 
-* Times below repeat tlatch (10n), tstep (8.2n) and tread (12.5n) because .control cannot read .param values.
+* Times below repeat the release (8n) and the read (12.5n) because .control cannot read .param
+* values; the line is read at the latch edge.
 
 * search state, made before the first run so that it outlives each run's plot
 let vin_try = 0
@@ -73,8 +91,9 @@ repeat 8
   let line = v(inp) - v(vcm)
   let amplified = v(xdut.amp_p) - v(xdut.amp_n)
   let stored = v(xdut.amp_p) - v(xdut.hold_p) - v(xdut.amp_n) + v(xdut.hold_n)
-  meas tran input find line at=10n
-  meas tran output find amplified at=10n
+  meas tran latch_edge when v(latch)=$&half_supply rise=1
+  meas tran input find line at=$&latch_edge
+  meas tran output find amplified at=$&latch_edge
   meas tran held find stored at=8.18n
   meas tran decided find v(decision) at=12.5n
   meas tran latch_decided find v(lone_out) at=12.5n

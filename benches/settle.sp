@@ -48,6 +48,14 @@ vlatch latch_source 0 pwl(0 0
 + {t0+12.5*period} 0 {t0+12.5*period+edge} {vddd} {t0+13*period} {vddd} {t0+13*period+edge} 0
 + {t0+13.5*period} 0 {t0+13.5*period+edge} {vddd} {t0+14*period} {vddd} {t0+14*period+edge} 0
 + {t0+14.5*period} 0 {t0+14.5*period+edge} {vddd} {t0+15*period} {vddd} {t0+15*period+edge} 0)
+* preamplifier clear, low for 0.5 ns from each new trial word as the column gives it
+vclear clear_source 0 pwl(0 {vddd}
++ {t0+9*period} {vddd} {t0+9*period+edge} 0 {t0+9*period+0.5n} 0 {t0+9*period+0.5n+edge} {vddd}
++ {t0+10*period} {vddd} {t0+10*period+edge} 0 {t0+10*period+0.5n} 0 {t0+10*period+0.5n+edge} {vddd}
++ {t0+11*period} {vddd} {t0+11*period+edge} 0 {t0+11*period+0.5n} 0 {t0+11*period+0.5n+edge} {vddd}
++ {t0+12*period} {vddd} {t0+12*period+edge} 0 {t0+12*period+0.5n} 0 {t0+12*period+0.5n+edge} {vddd}
++ {t0+13*period} {vddd} {t0+13*period+edge} 0 {t0+13*period+0.5n} 0 {t0+13*period+0.5n+edge} {vddd}
++ {t0+14*period} {vddd} {t0+14*period+edge} 0 {t0+14*period+0.5n} 0 {t0+14*period+0.5n+edge} {vddd})
 rreset reset_source reset_pad 50
 rcharge charge_source charge_pad 50
 rshare share_source share_pad 50
@@ -55,6 +63,7 @@ rcolumn column_source column_pad 50
 rautozero autozero_source autozero_pad 50
 rdummy dummy_source dummy_pad 50
 rlatch latch_source latch_pad 50
+rclear clear_source clear_pad 50
 xresetbuf reset reset_pad vddd 0 sg13g2_buf_1
 xchargebuf charge charge_pad vddd 0 sg13g2_buf_1
 xsharebuf share share_pad vddd 0 sg13g2_buf_1
@@ -62,6 +71,7 @@ xcolumnbuf column column_pad vddd 0 sg13g2_buf_1
 xautozerobuf autozero autozero_pad vddd 0 sg13g2_buf_2
 xdummybuf dummy dummy_pad vddd 0 sg13g2_buf_1
 xlatchbuf latch latch_pad vddd 0 sg13g2_buf_4
+xclearbuf clear_n clear_pad vddd 0 sg13g2_buf_1
 
 * search path of code 36, one dac bit a line; probe raises dac3 at the dummy's edge in the lsb run
 .param probe=0
@@ -123,7 +133,7 @@ xwirecl cl 0 cparasitic c=10f
 
 * readout dac and comparator on the column line
 xreadout cl dac5 dac4 dac3 dac2 dac1 dac0 dummy vrefp vrefn vcm vdda 0 readout_dac
-xcomparator cl vcm autozero latch ibias decision vdda 0 comparator
+xcomparator cl vcm autozero latch clear_n ibias decision vdda 0 comparator
 xdecisionload decision_load decision vddd 0 sg13g2_buf_1
 
 .include $ROOT/spice/column.spice

@@ -6,6 +6,7 @@ weights: six operations with weights +1, +3, -2 and 0, the first right after res
 .csparam period={period}
 
 .include $ROOT/benches/column_rig.spice
+.include $ROOT/benches/controller_pins.spice
 .model driver d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/controller/weights_driver.vvp"]
 
 * six operations of 16 cycles after four cycles of reset and the first write

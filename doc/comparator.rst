@@ -6,8 +6,8 @@ cascoded NMOS preamplifier drives a StrongARM latch through two output offset
 storage capacitors, and an SR latch of NAND gates holds the decision through
 the reset phase. The preamplifier and the latch are xschem leaves
 (``xschem/preamp.sch``, ``xschem/latch.sch``), and ``spice/comparator.spice``
-joins them with the capacitors, the autozero switches and their clock
-inverters.
+joins them with the capacitors, the autozero switches, their clock inverters
+and the inverter of the clear.
 
 While autozero is high, a transmission gate ties inp to inn, so the column line
 is held at VCM, and the latch-side plates of the storage capacitors are held at
@@ -22,9 +22,33 @@ inp, and each dummy turns on only after its own switch is off: the NMOS
 switch opens on az_late and its dummy closes on az_late_b, the PMOS switch
 opens on az_late_b and its dummy closes on az_last, one inverter later. The
 metal4 spine of inp runs between two spines of inn, so that the phase lines
-couple less than 0.6 fF each into the column line. The release then moves
-the open column line by -0.24 to +0.47 mV over the three corners (failure
-note "Auto-zero release on the column line").
+couple less than 0.6 fF each into the column line.
+
+Clear
+-----
+
+The SAR has no redundancy, so a decision must not carry any part of the one
+before it. While clear_n is low, a PMOS shorts the preamplifier outputs and
+an NMOS shorts the drains of the input pair. The column holds clear_n low
+from each rising edge of the search until a delay cell after the
+controller's step output has toggled, which it does with each new trial
+word, so the clear covers the latch reset and the move of the column line
+however late the word arrives. A large input cuts one side of the pair off
+and lifts its drain; the second short brings that side back during the
+clear, where it would otherwise push the outputs after the release. The
+preamplifier then settles from the same state before every latch edge, in
+the window that the column leaves after the clear (0.6 to 0.7 ns at ss_cold
+with the controller's outputs 1.0 ns after their edge).
+
+The preamplifier's loads drop only 0.3 V, so that the output common mode
+stays above 0.8 V and the PMOS has gate drive at ss_cold; at the 0.4 to
+0.6 V of a higher drop neither half of a transmission gate conducts there.
+The price is gain: about 5 at the outputs, where the settling in the window
+matters more than the gain.
+
+The decision is kept by the SR latch into the next comparison, so its wires
+run on rows of their own, away from the floating latch inputs: 1 fF between
+them moved the next trip point by 2 mV.
 
 Ports
 -----
@@ -47,6 +71,9 @@ Ports
    * - latch
      - input
      - high: latch evaluates; low: latch resets
+   * - clear_n
+     - input
+     - low: preamplifier outputs and pair drains shorted
    * - ibias
      - input
      - 20 uA sunk into a diode NMOS
@@ -67,11 +94,11 @@ Sizes
      - Size (W/L, um)
      - Reason
    * - preamplifier pair
-     - 20/0.25, 4 fingers
-     - about 2 uA/um, so VGS stays under 0.42 V at ss_cold
+     - 40/0.25, 4 fingers
+     - 1 uA/um, for the most transconductance from the 80 uA tail
    * - cascodes
-     - 20/0.25, 4 fingers
-     - restore the gain that the pair's own output resistance takes from resistor loads
+     - 12/0.25, 4 fingers
+     - keep the outputs off the column line; narrow, for little drain capacitance on the outputs
    * - cascode bias diode
      - 0.2/2 on the tail node, 2 uA
      - sets the pair drain from the tail node, so it follows the input common mode
@@ -79,19 +106,28 @@ Sizes
      - 40/1 and 10/1
      - 80 uA tail from the 20 uA input
    * - loads
-     - rppd 0.5/36
-     - gain of 10.6 at tt at the first latch edge
+     - rppd 0.5/14
+     - 0.3 V drop, output pole 0.44 to 0.52 ns
+   * - clear, outputs
+     - PMOS 4/0.13
+     - equalises about 65 fF from a 0.5 V difference within the clear
+   * - clear, pair drains
+     - NMOS 4/0.13
+     - 2/0.13 left 0.55 mV of memory after 140 mV at ss_cold, 4/0.13 0.3 mV
    * - storage capacitors
      - cap_cmim 11.5 x 11.5, about 200 fF
-     - several times the latch input capacitance (estimate), to keep the attenuation into the latch small
+     - several times the latch-side capacitance, to keep the attenuation into the latch small
+   * - hold switches
+     - NMOS 1/0.35, PMOS 2/0.13
+     - their junctions load the storage capacitors in series with the outputs
    * - latch input pair
-     - 4/0.5
-     - 2 um2 of gate per device for the latch offset
+     - 8/0.5, 2 fingers
+     - 4 um2 of gate per device for the latch offset
    * - latch regeneration pairs
-     - 1/0.25
+     - 2/0.25
      - longer than minimum for matching
    * - latch output buffers
-     - 0.5/0.13 and 1/0.13
+     - 1/0.13 and 2/0.13
      - keep the SR latch state from loading the two regeneration nodes unequally
    * - column switch
      - NMOS 9/0.35, PMOS 18/0.13
@@ -99,22 +135,20 @@ Sizes
    * - column switch dummies
      - NMOS 4.5/0.35, PMOS 9/0.13
      - half of each switch, so that each takes back the half of its switch's channel and overlap charge that lands on the column line
-   * - hold switches
-     - NMOS 2/0.35, PMOS 4/0.13
-     - with the short between the plates, a differential time constant under 1 ns at ss_cold (estimate)
 
-Testbench
----------
+Testbenches
+-----------
 
-``benches/offset.sp`` loads inp with a 560 fF cap_cmim, which is driven through
-100 ohm as the readout DAC would drive the line. VCM comes through 100 ohm with
-about 2 pF of decoupling, and IBIAS from a 20 uA source with 1 MOhm output
-resistance. Autozero is high for two 4 ns cycles. The input moves by vin 0.2 ns
-after the fall of autozero, and the latch is high for 2 ns from half a cycle
-after that fall. A ten-step successive approximation finds the trip point and
-prints it as the input difference at the latch edge (offset_az_mv), so the
-column switch charge is not counted as offset. Every run keeps its mismatch
-sample across alterparam and reset.
+``benches/offset.sp`` loads inp with a 560 fF cap_cmim, which is driven
+through 100 ohm as the readout DAC would drive the line. VCM comes through
+100 ohm with about 2 pF of decoupling, and IBIAS from a 20 uA source with
+1 MOhm output resistance. Autozero is high for two 4 ns cycles. The input
+moves by vin 0.2 ns after the fall of autozero, the clear lasts from that
+step until 0.6 ns before the latch edge, and the latch is high for 2 ns
+from half a cycle after the fall of autozero. A ten-step successive
+approximation finds the trip point and prints it as the input difference at
+the latch edge (offset_az_mv), so the column switch charge is not counted
+as offset. Every run keeps its mismatch sample across alterparam and reset.
 
 The latch offset is found by a second search, in the same runs, on a separate
 latch instance whose inputs are driven at VCM plus and minus half the trial
@@ -123,86 +157,20 @@ have the same distribution and are independent of the preamplifier offset, so
 the sigma of offset_raw_mv is not changed. offset_raw_mv is the latch offset
 less the differential voltage stored on the capacitors at release, divided by
 the preamplifier gain. The gain is measured in the same run from the first two
-search steps (0 and 16 mV), at the latch edge 1.8 ns after the input step, so
-it includes incomplete settling.
+search steps (0 and 16 mV), at the latch edge, so it includes the settling
+left in the window.
 
 A last run applies half an LSB (2.9 mV) past the trip point for the decision
 delay, and throws the column line 0.2 V below VCM at the start of autozero for
 the settling figure.
 
+``benches/decision_memory.sp`` drives the line in the same way for two
+decisions a cycle apart. The second input arrives 1.15 ns after the first
+latch pulse ends and the clear ends 0.6 ns before the second latch edge.
+Ten-step searches find the second trip point after first inputs of plus
+and minus half an LSB and plus and minus 140 mV on the line, the largest
+residue of a search, and shift_mv is the largest distance of a trip point
+after 140 mV from the mean of the two after half an LSB.
+
 Results
 -------
-
-Runs: nominal, the offset testbench at each corner without mismatch; mismatch,
-the offset testbench with 30 fixed-seed samples at ss_cold and ff_hot. All
-leaves are schematics.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - Run
-   * - offset after autozero, sigma (mV)
-     - not run
-     - 0.53
-     - 1.05
-     - mismatch
-   * - offset after autozero, mean (mV)
-     - 0.16 (nominal)
-     - 0.32
-     - 0.16
-     - mismatch, tt nominal
-   * - offset before autozero, sigma (mV)
-     - not run
-     - 3.2
-     - 2.9
-     - mismatch
-   * - latch offset, sigma (mV)
-     - not run
-     - 6.0
-     - 7.4
-     - mismatch
-   * - preamplifier gain at the latch edge
-     - 10.6
-     - 11.3 to 12.1
-     - 7.3 to 8.4
-     - nominal (tt), mismatch
-   * - decision delay from the latch edge at 2.9 mV overdrive (ns)
-     - 0.38
-     - 0.48
-     - 0.30
-     - nominal
-   * - power with IBIAS (uW)
-     - 143
-     - 114
-     - 178
-     - nominal
-   * - column switch charge on the line (mV)
-     - -1.3
-     - -1.5
-     - 0.03
-     - nominal
-   * - column line error one cycle after a 0.2 V throw (mV)
-     - -0.009
-     - -4.0
-     - -0.003
-     - nominal
-
-Open items
-----------
-
-The offset after autozero meets the specification's 2 mV at both corners, but
-at ff_hot it is above the 0.6 mV design target. There it follows the stored
-preamplifier offset (correlation 0.48, 0.023 mV per mV stored) as well as the
-latch offset over a gain near 8. The cause of the stored-offset term has not
-been found.
-
-The preamplifier gain at the first latch edge falls below 8 in some ff_hot
-samples. At ff_hot the cascodes have about 0.11 V of drain-source voltage, so a
-larger load resistor lowers the gain there instead of raising it.
-
-At ss_cold the column line is 4 mV from VCM one cycle after a 0.2 V throw, so it
-settles within two cycles rather than one.

@@ -29,6 +29,7 @@ share            out       DAC capacitors share with the accumulation capacitor
 autozero         out       column line at VCM, preamp offset stored
 column           out       units joined to the column line
 search           out       search window; the column gates its latch clock with it
+step             out       toggles with each trial word of cycles 9 to 14
 dac[5:0]         out       readout DAC bits, 1 pulls the column line down
 dummy            out       half-LSB unit of the readout DAC
 xbit[7:0]        out       magnitude bit of activation n for the bit applied
@@ -60,7 +61,7 @@ Cycle  Outputs
 4, 5   charge, then share, with xbit = activation bit 1
 6, 7   charge, then share, with xbit = activation bit 2
 8      autozero falls at the rising edge, column rises at the falling edge
-9-14   column, dummy = 1, search, one SAR bit a cycle
+9-14   column, dummy = 1, search, one SAR bit a cycle, step toggles
 15     column, dummy = 1, dac = code, valid
 ====== =================================================================
 
@@ -81,6 +82,13 @@ fires in the low half of each search cycle and the decision is registered at the
 rising edge. A decision of 1 keeps the bit, a decision of 0 clears it, and
 the next lower bit is set as the new trial. The edge that starts cycle 15
 registers bit 0 into ``code`` and raises ``valid``.
+
+``step`` toggles at each edge that starts cycles 9 to 14, from the same kind
+of flop as the ``dac`` bits, so it reaches the column with the trial word.
+The column shorts the comparator's preamplifier from each rising edge of the
+search until a delay cell after ``step`` has changed, and so until the new
+word has moved the column line, whenever the word arrives (comparator note,
+"Clear").
 
 Because of the dummy, the search returns floor(32 + 32 D / 168 + 1/2). This
 equals the specification's 32 + round(32 D / 168), because 8 D - 42 k - 21
@@ -144,8 +152,9 @@ sends a request with the complement while the port is busy, which must be
 dropped. The testbench checks that the word line is never high in cycle 0
 or 1, that each pulse writes the word taken and comes at most three edges
 after it, that the bitlines hold for a cycle on either side of the pulse,
-carry complements during a write and idle high, and that the number of
-pulses equals the number of requests taken. ``benches/ctrl_reset_tb.sv``
+carry complements during a write and idle high, that the number of
+pulses equals the number of requests taken, and that ``step`` toggles at the
+edges that start cycles 9 to 14 and at no other. ``benches/ctrl_reset_tb.sv``
 asserts the reset with known inputs and looks for x or z on every output
 bit, during the reset and through one operation with a write.
 
@@ -154,7 +163,7 @@ Result of ``make ctrl-bench``                        Value
 =================================================== ==========
 operations, 21 corners and 467 fixed-seed random     488
 writes                                               488
-checks                                               334,640
+checks                                               342,454
 failures                                             0
 unknown_outputs                                      0
 =================================================== ==========
@@ -188,12 +197,12 @@ that fall:
 ============================ ======================================== ===========
 Ports                        Constraint                               ns
 ============================ ======================================== ===========
-column outputs, rising edge  before the clock's fall                  0.67 max
-column outputs, rising edge  held after the clock's fall              1.291 min
-search                       before the clock's fall, held after it   0.67 max,
+column outputs, rising edge  before the clock's fall                  1.0 max
+column outputs, rising edge  held after the clock's fall              1.283 min
+search                       before the clock's fall, held after it   1.0 max,
                                                                       2.0 min
-decision                     after the clock's fall                   1.441 max
-xbit, column                 before the next rising edge              1.0 max
+decision                     after the clock's fall                   1.433 max
+xbit, column                 before the next rising edge              0.5 max
 host inputs                  after the rising edge                    1.0 max,
                                                                       0.1 min
 host outputs                 before the next rising edge, held after  1.0 max,
@@ -201,16 +210,20 @@ host outputs                 before the next rising edge, held after  1.0 max,
 ============================ ======================================== ===========
 
 The column outputs launched on the rising edge are reset, read, charge,
-share, autozero, dummy, dac, xsign, wwl, wbl and wblb. The host inputs are
+share, autozero, dummy, step, dac, xsign, wwl, wbl and wblb. The host inputs are
 rst_n, start, act, write and write_data, and the host outputs code, valid,
 undecided and write_ready.
 
-The latch fires 0.33 ns after the clock's fall at the slow Liberty corner
-(the gate 0.15 ns and the buffer 0.18 ns, read from the slow Liberty at
-their loads), so the 0.67 ns before the fall leaves the column's kit buffers
-and the readout DAC 1.0 ns before the latch fires. The decision's 1.441 ns
-adds the comparator's slowest extracted decision (0.961 ns at ss_cold) and
-the decision buffer (sg13g2_buf_1, 0.15 ns). ``search`` must not change
+An output launched on the rising edge must reach the column within 1.0 ns
+of that edge. The trial word then moves the column line, the
+preamplifier's clear ends a delay cell after ``step`` has changed, and what
+is left before the latch fires, 0.33 ns after the clock's fall at the slow
+Liberty corner (the gate 0.15 ns and the buffer 0.18 ns, read from the slow
+Liberty at their loads), is the preamplifier's window to settle: 0.6 to
+0.7 ns at ss_cold in the recovery testbench, whose outputs arrive exactly
+this late. The decision's 1.433 ns adds the comparator's slowest extracted
+decision (0.953 ns at ss_cold) and the decision buffer (sg13g2_buf_1,
+0.15 ns). ``search`` must not change
 while the clock is low, because it gates the latch clock. Inputs are driven
 by sg13g2_buf_4 and every output is loaded with 15 fF.
 

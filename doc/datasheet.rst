@@ -67,7 +67,8 @@ Cycle    Action
 0 to 7   comparator auto-zero
 8        column switch closes on the falling edge, auto-zero released
 9 to 14  SAR search, one bit a cycle, latch clock in the low half, gated
-         from clk in the column
+         from clk in the column; the preamplifier is cleared from each
+         rising edge until the new trial word has moved the column line
 15       code registered and valid for one cycle
 =======  ==================================================================
 
@@ -85,6 +86,7 @@ clk                            in        the controller's clock, which also runs
 reset, read, charge, share     in        phase requests from the controller
 autozero, column               in        comparator auto-zero and column switch phases
 search                         in        search window; the latch clock is search and not clk
+step                           in        toggles with each trial word; ends the preamplifier clear
 dac5 to dac0, dummy            in        readout DAC bits and the half-LSB unit
 xbit0 to xbit7                 in        activation magnitude bit of each unit
 xsign0 to xsign7               in        activation sign of each unit
@@ -152,7 +154,12 @@ IEEE Transactions on VLSI Systems, 2021). The changes are:
   signal and the DAC step alike and drops out of the code. A half-LSB unit
   makes the search round.
 - The comparator is a preamplifier with output offset storage ahead of a
-  StrongARM latch, to hold its offset well below one LSB (about 5.7 mV).
+  StrongARM latch, to hold its offset well below one LSB (about 4.4 mV on
+  the column line). Its outputs and the drains of its input pair are
+  shorted between decisions, from each rising edge of the search until the
+  new trial word has moved the column line, so that no decision carries
+  part of the one before it into the SAR, which has no redundancy to undo
+  it.
 
 Results
 -------

@@ -106,6 +106,13 @@ plan.
      - ACT is captured with START at cycle 0; the ctrl bench changes ACT in
        cycle 1 of every operation.
      - logic_bench
+   * - C5
+     - The comparator keeps part of each input into the next decision; with
+       the trial word 1.33 ns late, D = +50 reads 48, not 42.
+     - blocking
+     - Preamplifier outputs and pair drains shorted until each trial word has
+       moved the line, timed by step.
+     - recovery_typical, recovery_corners, comparator_memory
 
 Review of the switch revision
 -----------------------------

@@ -11,6 +11,10 @@ export SYNTH_HDL_FRONTEND = slang
 # SDC_FILE is unset after clock tree synthesis, so the repair step reads it under its own name
 export CONTROLLER_SDC = $(flow_folder)/controller.sdc
 
+# No port buffers: they put 0.15 ns on the trial word's way to the column and
+# on the decision's way in
+export DONT_BUFFER_PORTS = 1
+
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 

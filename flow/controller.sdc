@@ -8,11 +8,15 @@ set clk_period 4.0
 # at the fast corner too.
 set latch_gate_delay 0.15
 set latch_buffer_delay 0.18
-set comparator_delay 0.961
+set comparator_delay 0.953
 set decision_buffer_delay 0.15
 set latch_delay [expr {$latch_gate_delay + $latch_buffer_delay}]
-# kit buffer and readout DAC before the latch fires
-set dac_settling 1.0
+# Outputs launched on the rising edge must reach the column within
+# column_arrival. The preamplifier clear runs from the step toggle until the
+# trial word has moved the column line, and what is left of the half cycle
+# before the latch fires is the preamplifier's window, 0.6 ns at ss_cold with
+# outputs this late (recovery testbench).
+set column_arrival 1.0
 set host_delay 1.0
 set host_hold 0.1
 # a kit buffer's input and its wire
@@ -36,7 +40,7 @@ set_load $column_load [all_outputs]
 
 set host_inputs [get_ports {rst_n start act[*] write write_data[*]}]
 set host_outputs [get_ports {code[*] valid undecided write_ready}]
-set rising_outputs [get_ports {reset read charge share autozero dummy dac[*] xsign[*] wwl wbl[*] wblb[*]}]
+set rising_outputs [get_ports {reset read charge share autozero dummy step dac[*] xsign[*] wwl wbl[*] wblb[*]}]
 set falling_outputs [get_ports {xbit[*] column}]
 
 # host side
@@ -45,15 +49,13 @@ set_input_delay -clock clk -min $host_hold $host_inputs
 set_output_delay -clock clk -max $host_delay $host_outputs
 set_output_delay -clock clk -min [expr {-$host_hold}] $host_outputs
 
-# Outputs launched on the rising edge must settle at the column, DAC
-# included, before the latch fires after the clock's fall, and hold until the
-# decision is made.
-set_output_delay -clock clk -clock_fall -max [expr {$dac_settling - $latch_delay}] $rising_outputs
+# Outputs launched on the rising edge hold until the decision is made.
+set_output_delay -clock clk -clock_fall -max [expr {$clk_period / 2 - $column_arrival}] $rising_outputs
 set_output_delay -clock clk -clock_fall -min [expr {-($latch_delay + $comparator_delay)}] $rising_outputs
 
 # search gates the clock in the column, so it must settle before the clock
 # falls and stay until the clock has risen again
-set_output_delay -clock clk -clock_fall -max [expr {$dac_settling - $latch_delay}] [get_ports search]
+set_output_delay -clock clk -clock_fall -max [expr {$clk_period / 2 - $column_arrival}] [get_ports search]
 set_output_delay -clock clk -clock_fall -min [expr {-$clk_period / 2}] [get_ports search]
 
 # activation bits and the column switch move on the falling edge

@@ -33,27 +33,33 @@ proc pin {name layer x1 y1 x2 y2} {
 # rows from the bottom: kind, then name, width, length, source, gate, drain.
 # Fingers of one device carry its name and a number; d is a dummy on vss.
 set rows {
+    {pmos
+        tap 1 0 vdd vdd vdd
+        gap 12.7 0 - - -
+        clear 4 0.13 amp_p clear_n amp_n
+        tap 1 0 vdd vdd vdd
+    }
     {nmos
         tap 1 0 vss vss vss
-        d_pair_1 5 0.25 vss vss vss
-        m1_1 5 0.25 tail inp drain_p
-        m2_1 5 0.25 tail inn drain_n
-        m2_2 5 0.25 tail inn drain_n
-        m1_2 5 0.25 tail inp drain_p
-        m1_3 5 0.25 tail inp drain_p
-        m2_3 5 0.25 tail inn drain_n
-        m2_4 5 0.25 tail inn drain_n
-        m1_4 5 0.25 tail inp drain_p
-        d_pair_2 5 0.25 vss vss vss
-        gap 0.6 0 - - -
-        m3_1 5 0.25 drain_p cascode amp_n
-        m4_1 5 0.25 drain_n cascode amp_p
-        m4_2 5 0.25 drain_n cascode amp_p
-        m3_2 5 0.25 drain_p cascode amp_n
-        m3_3 5 0.25 drain_p cascode amp_n
-        m4_3 5 0.25 drain_n cascode amp_p
-        m4_4 5 0.25 drain_n cascode amp_p
-        m3_4 5 0.25 drain_p cascode amp_n
+        d_pair_1 10 0.25 vss vss vss
+        m1_1 10 0.25 tail inp drain_p
+        m2_1 10 0.25 tail inn drain_n
+        m2_2 10 0.25 tail inn drain_n
+        m1_2 10 0.25 tail inp drain_p
+        m1_3 10 0.25 tail inp drain_p
+        m2_3 10 0.25 tail inn drain_n
+        m2_4 10 0.25 tail inn drain_n
+        m1_4 10 0.25 tail inp drain_p
+        d_pair_2 10 0.25 vss vss vss
+        equalizer 4 0.13 drain_p clear drain_n
+        m3_1 3 0.25 drain_p cascode amp_n
+        m4_1 3 0.25 drain_n cascode amp_p
+        m4_2 3 0.25 drain_n cascode amp_p
+        m3_2 3 0.25 drain_p cascode amp_n
+        m3_3 3 0.25 drain_p cascode amp_n
+        m4_3 3 0.25 drain_n cascode amp_p
+        m4_4 3 0.25 drain_n cascode amp_p
+        m3_4 3 0.25 drain_p cascode amp_n
         tap 1 0 vss vss vss
     }
     {nmos
@@ -78,12 +84,13 @@ set rows {
         inverter2 2 0.13 vss az_b az_late
         inverter3 2 0.13 vss az_late az_late_b
         inverter4 2 0.13 vss az_late_b az_last
+        clear_inverter 1 0.13 vss clear_n clear
         column_1 4.5 0.35 inn az_late inp
         column_2 4.5 0.35 inn az_late inp
         dummy 4.5 0.35 inp az_late_b inp
-        hold_p 2 0.35 inn autozero hold_p
-        short 2 0.35 hold_n autozero hold_p
-        hold_n 2 0.35 inn autozero hold_n
+        hold_p 1 0.35 inn autozero hold_p
+        short 1 0.35 hold_n autozero hold_p
+        hold_n 1 0.35 inn autozero hold_n
         tap 1 0 vss vss vss
     }
     {pmos
@@ -94,24 +101,22 @@ set rows {
         inverter2 4 0.13 vdd az_b az_late
         inverter3 4 0.13 vdd az_late az_late_b
         inverter4 4 0.13 vdd az_late_b az_last
+        clear_inverter 2 0.13 vdd clear_n clear
         column_1 4.5 0.13 inn az_late_b inp
         column_2 4.5 0.13 inn az_late_b inp
         column_3 4.5 0.13 inn az_late_b inp
         column_4 4.5 0.13 inn az_late_b inp
         dummy_1 4.5 0.13 inp az_last inp
         dummy_2 4.5 0.13 inp az_last inp
-        hold_p 4 0.13 inn az_b hold_p
-        short 4 0.13 hold_n az_b hold_p
-        hold_n 4 0.13 inn az_b hold_n
+        hold_p 2 0.13 inn az_b hold_p
+        short 2 0.13 hold_n az_b hold_p
+        hold_n 2 0.13 inn az_b hold_n
         tap 1 0 vdd vdd vdd
     }
     {nmos
         tap 1 0 vss vss vss
-        latch_m25 1 0.13 vss set set_b
         latch_m21 1 0.13 vss set_n set
-        latch_m15 2 0.13 vss decision_n stack_p
-        latch_m14 2 0.13 stack_p set_b decision
-        latch_m3 2 0.25 l_drain_p reset_n set_n
+        latch_m3 4 0.25 l_drain_p reset_n set_n
         d_latch_1 4 0.5 vss vss vss
         latch_m1_1 4 0.5 l_tail hold_p l_drain_p
         latch_m2_1 4 0.5 l_tail hold_n l_drain_n
@@ -120,34 +125,45 @@ set rows {
         latch_m1_2 4 0.5 l_drain_p hold_p l_tail
         latch_m2_2 4 0.5 l_drain_n hold_n l_tail
         d_latch_2 4 0.5 vss vss vss
-        latch_m4 2 0.25 reset_n set_n l_drain_n
-        latch_m18 2 0.13 decision_n reset_b stack_n
-        latch_m19 2 0.13 stack_n decision vss
+        latch_m4 4 0.25 reset_n set_n l_drain_n
         latch_m23 1 0.13 reset reset_n vss
-        latch_m27 1 0.13 reset_b reset vss
         tap 1 0 vss vss vss
     }
     {pmos
         tap 1 0 vdd vdd vdd
-        latch_m24 2 0.13 vdd set set_b
         latch_m20 2 0.13 vdd set_n set
-        latch_m12 2 0.13 vdd set_b decision
-        latch_m13 2 0.13 vdd decision_n decision
         latch_m7 1 0.13 vdd latch set_n
         latch_m5 2 0.25 vdd reset_n set_n
         latch_m9 1 0.13 vdd latch l_drain_p
         latch_m10 1 0.13 l_drain_n latch vdd
         latch_m6 2 0.25 reset_n set_n vdd
         latch_m8 1 0.13 reset_n latch vdd
+        latch_m22 2 0.13 reset reset_n vdd
+        tap 1 0 vdd vdd vdd
+    }
+    {nmos
+        tap 1 0 vss vss vss
+        latch_m25 1 0.13 vss set set_b
+        latch_m15 2 0.13 vss decision_n stack_p
+        latch_m14 2 0.13 stack_p set_b decision
+        latch_m18 2 0.13 decision_n reset_b stack_n
+        latch_m19 2 0.13 stack_n decision vss
+        latch_m27 1 0.13 reset_b reset vss
+        tap 1 0 vss vss vss
+    }
+    {pmos
+        tap 1 0 vdd vdd vdd
+        latch_m24 2 0.13 vdd set set_b
+        latch_m12 2 0.13 vdd set_b decision
+        latch_m13 2 0.13 vdd decision_n decision
         latch_m17 2 0.13 decision_n decision vdd
         latch_m16 2 0.13 decision_n reset_b vdd
-        latch_m22 2 0.13 reset reset_n vdd
         latch_m26 2 0.13 reset_b reset vdd
         tap 1 0 vdd vdd vdd
     }
 }
 
-set ports {inp inn autozero latch ibias decision vdd vss}
+set ports {inp inn autozero latch clear_n ibias decision vdd vss}
 
 # the two loads and below them the storage capacitors lie under the rows
 set row_base 0.0
@@ -207,8 +223,11 @@ proc reach {k net x} {
 # tracks and spines of each pair of its nets: an imbalance of 1 fF between its
 # drain nodes gave the extracted latch 12 mV of offset. The input pair is
 # interdigitated as ABAB about the tail, which the mirror maps onto BABA.
+# The SR latch has rows of its own above, because the decision keeps its
+# level into the next comparison: on a track beside hold_n it coupled 1 fF
+# onto that floating node and moved the next trip point by 2 mV.
 set centre [expr {$right / 2.0}]
-set mirrored {4 5}
+set mirrored {5 6 7 8}
 array set partner {set_n reset_n reset_n set_n set reset reset set set_b reset_b reset_b set_b
     stack_p stack_n stack_n stack_p decision decision_n decision_n decision
     l_drain_p l_drain_n l_drain_n l_drain_p hold_p hold_n hold_n hold_p}
@@ -222,9 +241,13 @@ foreach r $mirrored {
     set placed($r) $moved
 }
 
-# the loads' terminals rise into channel 0
+# The loads' terminals rise into channel 0, each output beside its spine.
+# A load is a plain bar, so load_p takes vdd on its right end.
+set load_length 14
+set load_end [expr {$load_length / 2.0 + 0.24}]
 lappend low(0) vdd amp_n amp_p
-foreach {net x} [list vdd [expr {$centre - 18.24}] vdd [expr {$centre - 17.24}] amp_n [expr {$centre + 18.24}] amp_p [expr {$centre + 19.24}]] {
+foreach {net x} [list vdd [expr {$centre - $load_end}] amp_n [expr {$centre + $load_end}] \
+        amp_p [expr {$centre - 1.0 - $load_end}] vdd [expr {$centre - 1.0 + $load_end}]] {
     reach 0 $net,low $x
 }
 
@@ -250,8 +273,8 @@ foreach row $rows {
 # the latch 12 mV of offset. The l_drain_n track below the latch runs on
 # past its last drop to make up the difference.
 set trim 7.0
-lassign $span(4,l_drain_n,high) a b
-reach 4 l_drain_n,high [expr {$a - $trim}]
+lassign $span(5,l_drain_n,high) a b
+reach 5 l_drain_n,high [expr {$a - $trim}]
 
 # spines of the storage capacitor plates, fixed by the capacitors below the loads
 foreach {net x} [list amp_p [expr {$centre - 7.25}] hold_p [expr {$centre - 14.65}] amp_n [expr {$centre + 7.25}] hold_n [expr {$centre + 14.65}]] {
@@ -455,23 +478,23 @@ foreach row $rows {
     incr r
 }
 
-# loads: two rppd bars below channel 0, vdd on the left, each offset by 1 um so
-# that the four terminals rise at their own x
+# loads: two rppd bars below channel 0, load_p offset by 1 um so that the four
+# terminals rise at their own x
 puts "rows [format %.2f $right] um wide, top at [format %.2f $top_y] um"
 for {set k 0} {$k < $channel_count} {incr k} { puts "channel $k: [llength $tracks($k)] tracks, " }
 box values 0 0 0 0
-magic::gencell sg13g2::rppd made w 0.5 l 36 bar 0 guard 0 doports 0
+magic::gencell sg13g2::rppd made w 0.5 l $load_length bar 0 guard 0 doports 0
 set load [instance list celldef made]
 select cell made
 delete
-foreach {name net y shift} {load_n amp_n -1.2 0.0 load_p amp_p -3.4 1.0} {
+foreach {name left right y shift} {load_n vdd amp_n -1.2 0.0 load_p amp_p vdd -3.4 -1.0} {
     set x [expr {$centre + $shift}]
     box values $x $y $x $y
     getcell $load 90 child 0 0
     identify $name
     select clear
-    drop 0 vdd low [expr {$x - 18.24}] $y
-    drop 0 $net low [expr {$x + 18.24}] $y
+    drop 0 $left low [expr {$x - $load_end}] $y
+    drop 0 $right low [expr {$x + $load_end}] $y
 }
 
 # storage capacitors below the loads, mirrored about the centre, next to the
@@ -590,6 +613,8 @@ foreach net $nets {
     }
     if {[info exists spine($net)]} {
         if {[info exists spine_end($net)]} { set low_y $spine_end($net) }
+        # a port on a single track still needs the least metal4 area
+        if {$high_y - $low_y < 0.4} { set high_y [expr {$low_y + 0.4}] }
         set x $spine($net)
         rect metal4 [expr {$x - 0.15}] [expr {$low_y - 0.15}] [expr {$x + 0.15}] [expr {$high_y + 0.15}]
         if {[info exists extra($net)]} {

@@ -15,6 +15,19 @@ class CaseError(ValueError):
     pass
 
 
+class Signed(int):
+    """An integer that remembers a minus sign, so that -0 keeps its set sign bit."""
+
+    def __new__(cls, text):
+        value = super().__new__(cls, text)
+        value.negative = text.strip().startswith("-")
+        return value
+
+
+def negative(value):
+    return bool(getattr(value, "negative", value < 0))
+
+
 def product(weights, activations):
     return sum(w * x for w, x in zip(weights, activations))
 
@@ -35,15 +48,15 @@ def ideal_code(d):
 
 
 def weight_bits(w):
-    """[b0, b1, sign] of one unit; zero is stored with sign 0."""
+    """[b0, b1, sign] of one unit; zero is stored with sign 0 unless it is read as -0."""
     magnitude = abs(w)
-    return [magnitude & 1, magnitude >> 1 & 1, int(w < 0)]
+    return [magnitude & 1, magnitude >> 1 & 1, int(negative(w))]
 
 
 def activation_bits(x):
-    """[m0, m1, m2, sign] of one activation; zero is sent with sign 0."""
+    """[m0, m1, m2, sign] of one activation; zero is sent with sign 0 unless it is read as -0."""
     magnitude = abs(x)
-    return [magnitude & 1, magnitude >> 1 & 1, magnitude >> 2 & 1, int(x < 0)]
+    return [magnitude & 1, magnitude >> 1 & 1, magnitude >> 2 & 1, int(negative(x))]
 
 
 def weight_word(weights):
@@ -66,7 +79,7 @@ def activation_word(activations):
 
 def _integer(text, row_number, column):
     try:
-        return int(text.strip())
+        return Signed(text)
     except (ValueError, AttributeError):
         raise CaseError(f"row {row_number}: {column} is not an integer: {text!r}") from None
 
@@ -74,7 +87,7 @@ def _integer(text, row_number, column):
 def read_cases(path):
     """Rows of (op, weights, activations), ordered by op, which must run 0..N-1.
 
-    Lines that start with # are comments.
+    Lines that start with # are comments. A value written -0 is zero with its sign bit set.
     """
     with open(path, newline="") as handle:
         rows = list(csv.reader(line for line in handle if not line.startswith("#")))

@@ -13,6 +13,7 @@ module controller (
     output logic        autozero,
     output logic        column,
     output logic        search,
+    output logic        step,
     output logic [5:0]  dac,
     output logic        dummy,
     output logic [7:0]  xbit,
@@ -241,5 +242,15 @@ module controller (
     // decision loop does not pass the clock tree. It changes only after a
     // rising edge, while clk is high.
     assign search = window;
+
+    // step toggles with every trial word of cycles 9 to 14 and leaves its
+    // flop with the dac bits, so the column can time the preamplifier clear
+    // from the moment the word reaches it
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            step <= 1'b0;
+        else if (busy_next && cycle_next >= 4'd9 && cycle_next <= 4'd14)
+            step <= !step;
+    end
 
 endmodule

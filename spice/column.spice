@@ -3,7 +3,7 @@
 + xsign5 xsign6 xsign7 wwl wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14
 + wbl15 wbl16 wbl17 wbl18 wbl19 wbl20 wbl21 wbl22 wbl23 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8
 + wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 wblb16 wblb17 wblb18 wblb19 wblb20 wblb21 wblb22 wblb23
-+ decision
++ step decision
 
 * unit phase lines and the boosted rail
 xlines clk reset charge share column charge_p hold_b hold_bn share_n share_b reset_b reset_bn column_p column_n
@@ -121,7 +121,16 @@ xunit7 wwl_p rwl precharge_n wbl21_p wblb21_p wbl22_p wblb22_p wbl23_p wblb23_p 
 
 * readout
 xreadout cl dac5_p dac4_p dac3_p dac2_p dac1_p dac0_p dummy_p vrefp vrefn vcm vdda vss readout_dac
-xcomparator cl vcm autozero_p latch_p ibias decision_a vdda vss comparator
+* preamplifier clear
+* In the search the preamplifier outputs are shorted from each rising edge until the new trial
+* word has moved the column line, so that every decision starts from the same state whatever the
+* last one was. The word's arrival is seen on step, which toggles with it; a latch keeps the level
+* that step had before the edge, and the clear ends a delay cell after the two differ.
+xstepdelay step_late step vddd vss sg13g2_dlygate4sd1_1
+xstepheld step_held step_late clk vddd vddd vss sg13g2_dllrq_1
+xstepsame step_same step_late step_held vddd vss sg13g2_xnor2_1
+xclear clear_n clk search step_same vddd vss sg13g2_nand3_1
+xcomparator cl vcm autozero_p latch_p clear_n ibias decision_a vdda vss comparator
 xdecisionbuf decision decision_a vddd vss sg13g2_buf_1
 
 * reference decoupling, about 2 pF each

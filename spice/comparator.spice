@@ -1,5 +1,9 @@
-.subckt comparator inp inn autozero latch ibias decision vdd vss
-xpreamp inp inn amp_p amp_n ibias vdd vss preamp
+.subckt comparator inp inn autozero latch clear_n ibias decision vdd vss
+xpreamp inp inn amp_p amp_n ibias vdd vss clear_n clear preamp
+
+* clear, active high for the pair drains' equalizer
+xclear_invn clear clear_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclear_invp clear clear_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlatch hold_p hold_n latch decision decision_n vdd vss latch
 
 * output offset storage, bottom plates on the preamp side
@@ -29,10 +33,12 @@ xdummy_n inp az_late_b inp vss sg13_lv_nmos w=4.5u l=0.35u ng=1 m=1 as=1.53p ad=
 xdummy_p inp az_last inp vdd sg13_lv_pmos w=9u l=0.13u ng=1 m=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * hold switches, latch side to inn and across
-xhold_pn hold_p autozero inn vss sg13_lv_nmos w=2u l=0.35u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhold_pp hold_p az_b inn vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_nn hold_n autozero inn vss sg13_lv_nmos w=2u l=0.35u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhold_np hold_n az_b inn vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xshort_n hold_p autozero hold_n vss sg13_lv_nmos w=2u l=0.35u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xshort_p hold_p az_b hold_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Half the width that settling needs would allow, because their junctions load the storage
+* capacitors in series with the preamplifier output.
+xhold_pn hold_p autozero inn vss sg13_lv_nmos w=1u l=0.35u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_pp hold_p az_b inn vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_nn hold_n autozero inn vss sg13_lv_nmos w=1u l=0.35u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_np hold_n az_b inn vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xshort_n hold_p autozero hold_n vss sg13_lv_nmos w=1u l=0.35u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xshort_p hold_p az_b hold_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends

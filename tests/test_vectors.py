@@ -7,6 +7,7 @@ import pytest
 from measure import vectors
 
 CASES = Path(__file__).parent / "cases" / "mac_vectors.csv"
+RECOVERY = Path(__file__).parent / "cases" / "recovery_vectors.csv"
 HEADER = ",".join(vectors.HEADER)
 
 
@@ -47,6 +48,17 @@ def test_activation_bits():
     assert vectors.activation_bits(6) == [0, 1, 1, 0]
     assert vectors.activation_bits(-4) == [0, 0, 1, 1]
     assert vectors.activation_bits(0) == [0, 0, 0, 0]
+
+
+def test_negative_zero_keeps_its_sign_bit(tmp_path):
+    cases = vectors.read_cases(write(tmp_path, "0,-0,0,0,0,0,0,0,1,7,0,0,0,0,0,0,-0"))
+    _, weights, activations = cases[0]
+    assert vectors.weight_bits(weights[0]) == [0, 0, 1]
+    assert vectors.weight_bits(weights[1]) == [0, 0, 0]
+    assert vectors.activation_bits(activations[7]) == [0, 0, 0, 1]
+    assert vectors.weight_word(weights) == 1 << 2 | 1 << 21
+    assert vectors.activation_word(activations) == 1 << 31 | 7
+    assert vectors.product(weights, activations) == 0
 
 
 def test_words_place_units_in_order():
@@ -115,6 +127,15 @@ def test_project_cases():
         pairings |= {(w > 0, x > 0) for w, x in zip(weights, activations) if x != 0}
         assert 4 <= vectors.ideal_code(vectors.product(weights, activations)) <= 59
     assert pairings == {(True, True), (True, False), (False, True), (False, False)}
+
+
+def test_recovery_cases():
+    cases = vectors.read_cases(RECOVERY)
+    products = [vectors.product(w, x) for _, w, x in cases]
+    assert products == [0, 168, -168, 134, -92, 50, -13, -50]
+    assert [vectors.ideal_code(d) for d in products] == [32, 63, 0, 58, 14, 42, 30, 22]
+    assert vectors.weight_bits(cases[0][1][6]) == [0, 0, 1]
+    assert vectors.activation_bits(cases[0][2][7]) == [0, 0, 0, 1]
 
 
 @pytest.mark.parametrize("row, message", [

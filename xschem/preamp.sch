@@ -13,21 +13,21 @@ C {iopin.sym} -300 -400 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 400 0 0 {name=p7 lab=vss}
 N -300 -400 1000 -400 {}
 N -300 400 1000 400 {}
-C {sg13g2_pr/rppd.sym} 300 -320 0 0 {name=R1 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -320 0 0 {name=R1 w=0.5e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 300 -350 300 -400 {}
-T {load, sets gain near 11 at tt} 320 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -320 0 0 {name=R2 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, drops only 0.3 V so the clear pmos has gate drive; gain near 5, 0.45 ns} 320 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -320 0 0 {name=R2 w=0.5e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 600 -350 600 -400 {}
 T {matches R1} 620 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -200 0 0 {name=M3 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -200 0 0 {name=M3 l=0.25u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=3.18p ad=2.28p ps=20.12u pd=13.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 300 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {cascode, same size as pair} 320 -192 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -200 0 0 {name=M4 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {cascode, narrow to keep its drain off the output} 320 -192 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -200 0 0 {name=M4 l=0.25u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=3.18p ad=2.28p ps=20.12u pd=13.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 600 -200 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -60 0 0 {name=M1 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -60 0 0 {name=M1 l=0.25u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 300 -60 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {pair, 4 fingers interdigitated with M2, 1 uA/um} 320 -52 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -60 0 0 {name=M2 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -60 0 0 {name=M2 l=0.25u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 600 -60 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 300 -290 300 -230 {}
 N 600 -290 600 -230 {}
@@ -93,14 +93,28 @@ N -300 -60 260 -60 {}
 N -300 180 520 180 {}
 N 520 180 520 -60 {}
 N 520 -60 560 -60 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=MD1 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=MD1 l=0.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 320 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {pair dummy} 840 328 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 320 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 290 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 350 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 0 {name=MD2 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 0 {name=MD2 l=0.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 320 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 320 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 290 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 350 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {ipin.sym} -300 -200 0 0 {name=p8 lab=clear_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -320 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {clear, shorts the outputs from each new trial word until the column line has moved} 800 -332 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 -350 0 1 {name=l31 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 780 -290 0 1 {name=l32 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 740 -320 0 0 {name=l33 sig_type=std_logic lab=clear_n}
+C {lab_pin.sym} 780 -320 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {ipin.sym} -300 -230 0 0 {name=p9 lab=clear}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -140 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {equalizer, levels the pair drains in the clear, so a side cut off by a large input recovers before the release} 800 -152 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 -170 0 1 {name=l35 sig_type=std_logic lab=drain_p}
+C {lab_pin.sym} 780 -110 0 1 {name=l36 sig_type=std_logic lab=drain_n}
+C {lab_pin.sym} 740 -140 0 0 {name=l37 sig_type=std_logic lab=clear}
+C {lab_pin.sym} 780 -140 0 1 {name=l38 sig_type=std_logic lab=vss}
