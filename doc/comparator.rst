@@ -37,8 +37,10 @@ however late the word arrives. A large input cuts one side of the pair off
 and lifts its drain; the second short brings that side back during the
 clear, where it would otherwise push the outputs after the release. The
 preamplifier then settles from the same state before every latch edge, in
-the window that the column leaves after the clear (0.6 to 0.7 ns at ss_cold
-with the controller's outputs 1.0 ns after their edge).
+the window that the column leaves after the clear: 0.88 ns at ss_cold,
+0.92 ns at tt and 0.95 ns at ff_hot with the controller's outputs 1.0 ns
+after their edge (the offset testbench, which makes the latch clock and the
+clear with the column's own cells).
 
 The preamplifier's loads drop only 0.3 V, so that the output common mode
 stays above 0.8 V and the PMOS has gate drive at ss_cold; at the 0.4 to
@@ -113,7 +115,7 @@ Sizes
      - equalises about 65 fF from a 0.5 V difference within the clear
    * - clear, pair drains
      - NMOS 4/0.13
-     - 2/0.13 left 0.55 mV of memory after 140 mV at ss_cold, 4/0.13 0.3 mV
+     - brings the side that a large input cut off back within the clear; at 2/0.13 a probe of the extracted comparator kept 0.55 mV after 140 mV at ss_cold
    * - storage capacitors
      - cap_cmim 11.5 x 11.5, about 200 fF
      - several times the latch-side capacitance, to keep the attenuation into the latch small
@@ -124,8 +126,8 @@ Sizes
      - 8/0.5, 2 fingers
      - 4 um2 of gate per device for the latch offset
    * - latch regeneration pairs
-     - 2/0.25
-     - longer than minimum for matching
+     - NMOS 4/0.25, PMOS 2/0.25
+     - longer than minimum for matching; the NMOS pair is the largest share of the latch offset
    * - latch output buffers
      - 1/0.13 and 2/0.13
      - keep the SR latch state from loading the two regeneration nodes unequally
@@ -174,3 +176,73 @@ after 140 mV from the mean of the two after half an LSB.
 
 Results
 -------
+
+Runs on the drawn comparator, extracted with capacitance: decision,
+``signoff run signoff/comparator.toml``; nominal, ``signoff sim
+signoff/column.toml offset --samples 0``; mismatch, the same with
+``--samples 30`` (fixed seeds); memory, ``signoff sim signoff/column.toml
+decision_memory``. All on commit 65fad72. The lone latch of the offset
+testbench is the schematic's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - offset after autozero, sigma (mV)
+     - not run
+     - 0.557
+     - 0.989
+     - mismatch
+   * - offset after autozero, range of 30 samples (mV)
+     - not run
+     - -1.04 to 0.84
+     - -2.64 to 1.38
+     - mismatch
+   * - offset after autozero (mV)
+     - -0.43
+     - -0.16
+     - -0.70
+     - nominal
+   * - offset before autozero, sigma (mV)
+     - not run
+     - 1.84
+     - 2.07
+     - mismatch
+   * - preamplifier gain at the latch edge
+     - 4.85
+     - 5.28 to 5.87
+     - 3.85 to 4.17
+     - nominal (tt), mismatch
+   * - trip point after 140 mV, moved from that after half an LSB (mV)
+     - 0.28
+     - 0.14
+     - 0.29
+     - memory
+   * - decision delay from the latch clock, half an LSB either way (ns)
+     - 0.632
+     - 0.951
+     - 0.497
+     - decision
+   * - column switch charge on the line at the latch edge (mV)
+     - 1.42
+     - 0.74
+     - 2.83
+     - nominal
+   * - column line error one cycle after a 0.2 V throw (mV)
+     - -0.015
+     - -5.2
+     - 0.003
+     - nominal
+
+The offset after autozero meets the specification's 2 mV, but not the
+design target of 0.6 mV at ff_hot: the preamplifier's gain at the latch edge
+is 4 to 6, so the latch offset (3.3 and 4.0 mV of sigma in the same runs)
+counts for 0.6 to 1 mV. A larger gain needs a larger drop in the loads, and
+the clear's PMOS then loses its gate drive at ss_cold.
+
+At ss_cold the column line is 5 mV from VCM one cycle after a 0.2 V throw, so
+it settles within two cycles rather than one.

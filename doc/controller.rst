@@ -219,9 +219,9 @@ of that edge. The trial word then moves the column line, the
 preamplifier's clear ends a delay cell after ``step`` has changed, and what
 is left before the latch fires, 0.33 ns after the clock's fall at the slow
 Liberty corner (the gate 0.15 ns and the buffer 0.18 ns, read from the slow
-Liberty at their loads), is the preamplifier's window to settle: 0.6 to
-0.7 ns at ss_cold in the recovery testbench, whose outputs arrive exactly
-this late. The decision's 1.433 ns adds the comparator's slowest extracted
+Liberty at their loads), is the preamplifier's window to settle: 0.88 ns
+at ss_cold and 0.95 ns at ff_hot in the offset testbench, which makes the
+latch clock and the clear with the column's cells from outputs this late. The decision's 1.433 ns adds the comparator's slowest extracted
 decision (0.953 ns at ss_cold) and the decision buffer (sg13g2_buf_1,
 0.15 ns). ``search`` must not change
 while the clock is low, because it gates the latch clock. Inputs are driven

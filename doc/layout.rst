@@ -183,53 +183,67 @@ Comparator
 
 The comparator is one drawn leaf: the preamp, the two storage capacitors,
 the auto-zero switches and their phase inverters of ``spice/comparator.spice``,
-and the StrongARM latch with its SR latch. Every transistor is drawn as
-single fingers of the kit's generator, with its gate contact on top, in six
-rows from the bottom:
+the clear's inverter, and the StrongARM latch with its SR latch. Every
+transistor is drawn as single fingers of the kit's generator, with its gate
+contact on top, in nine rows from the bottom:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Devices
-   * - 0, nmos
-     - preamp pair, 4 + 4 fingers of 5 um interdigitated ABBAABBA with a
-       dummy at each end, and the cascodes in the same order
+   * - 0, pmos
+     - the clear's PMOS across the preamp outputs, alone at the centre
    * - 1, nmos
-     - tail (8 fingers), bias diode (2 fingers), M10 and the cascode diode M7
+     - preamp pair, 4 + 4 fingers of 10 um interdigitated ABBAABBA with a
+       dummy at each end, the equalizer of the pair drains, and the cascodes
+       (3 um fingers) in the same order
    * - 2, nmos
-     - four phase inverters, column switch and its dummy, hold and short switches
-   * - 3, pmos
-     - the same switches' pmos halves, and the bias pair M8 and M9
-   * - 4, nmos
+     - tail (8 fingers), bias diode (2 fingers), M10 and the cascode diode M7
+   * - 3, nmos
+     - four phase inverters, the clear's inverter, column switch and its
+       dummy, hold and short switches
+   * - 4, pmos
+     - the same switches' and inverters' pmos halves, and the bias pair M8
+       and M9
+   * - 5, nmos
      - latch: pair of 2 + 2 fingers of 4 um, ABAB about the two tail fingers
-       with a dummy at each end, cross-coupled nmos and the SR latch nmos
-   * - 5, pmos
-     - latch precharge, cross-coupled pmos and the SR latch pmos
+       with a dummy at each end, cross-coupled nmos and the first buffer
+   * - 6, pmos
+     - latch precharge, cross-coupled pmos and the first buffer
+   * - 7, nmos
+     - SR latch and the second buffer
+   * - 8, pmos
+     - SR latch and the second buffer
 
 Sources and drains drop in metal2 to a channel of metal3 tracks below their
 row, gates rise to the channel above, and a net on more than one track runs
 on a metal4 spine beside its tracks. The spine of the column line (``inp``)
 stands between two spines of ``inn``, which keep the phase lines off it.
-Tracks whose reach is apart share a level. The two latch rows are mirror
+Tracks whose reach is apart share a level. The four latch rows are mirror
 images about the block's centre line, devices, tracks and spines alike, with
 the latch clock and tail spines on that line; vdd and vss run on a spine at
 each side of the block. Each row has a substrate or well tap at both ends.
+The SR latch has rows of its own, so that no track of ``decision``, which
+keeps its level into the next comparison, runs in the channel of the latch
+inputs; beside ``hold_n`` it coupled 1 fF onto that floating node.
 
-The two rppd loads (36 um bars) lie below the rows, and below them the two
-storage capacitors (cap_cmim 11.5 x 11.5 um) sit side by side, mirrored
-about the centre line. Each bottom plate (``amp_p``, ``amp_n``) is reached
-from a metal4 spine under the plate; each top plate (``hold_p``,
+The clear's row lies below the preamp, so that the spines of the outputs run
+only from the storage capacitors to the cascodes. The two rppd loads (14 um
+bars) lie below the rows, each output terminal beside its spine, and below
+them the two storage capacitors (cap_cmim 11.5 x 11.5 um) sit side by side,
+mirrored about the centre line. Each bottom plate (``amp_p``, ``amp_n``) is
+reached from a metal4 spine under the plate; each top plate (``hold_p``,
 ``hold_n``) leaves by a topmetal1 tab on its outer side. The ports are
-labelled on metal4 at the top of their spines. The block is 43.9 x 123.5 um.
+labelled on metal4 at the top of their spines. The block is 43.9 x 156.9 um.
 
 .. image:: comparator_layout.png
 
 Comparator results
 ------------------
 
-From ``signoff run signoff/comparator.toml -j 2 --out build/work/comp_run``
-on commit 7b520f9, which ended in SIGNOFF PASS in 45 s:
+From ``signoff run signoff/comparator.toml -j 2`` on commit 65fad72, which
+ended in SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -239,27 +253,26 @@ on commit 7b520f9, which ended in SIGNOFF PASS in 45 s:
    * - DRC, the kit's KLayout deck
      - no violation
    * - LVS
-     - 67 devices and 8 ports match
+     - 72 devices and 9 ports match
    * - Wiring capacitance
-     - 402.0 fF
+     - 419.3 fF
    * - Area
-     - 5422 um2
+     - 6888 um2
    * - Decision delay from the latch clock, extracted (``benches/comparator.sp``)
-     - 0.659 ns at tt, 0.961 ns at ss_cold, 0.523 ns at ff_hot, against 1.25 ns
+     - 0.632 ns at tt, 0.951 ns at ss_cold, 0.497 ns at ff_hot, against 1.25 ns
 
 The testbench auto-zeroes the comparator as the offset testbench does, finds
 the trip point of the first decision by an eight-step search, and then moves
 the column line half an LSB above it for a decision at 10 ns and half an LSB
-below it for one at 14 ns. The figure is the slower of the two, from the
-latch clock crossing half the supply to ``decision`` crossing it. The bound
-is the whole SAR loop's budget at ss_cold (buffer, regeneration, SR latch
-and register setup), so the latch's own delay leaves 0.25 ns of it to the
-rest of the loop at ss_cold. The trip points that the same runs found, in
-drive (about 1.25 times the line), are -0.06, 0.31 and -1.44 mV.
+below it for one at 14 ns, with the preamplifier cleared until 0.6 ns before
+each latch edge. The figure is the slower of the two, from the latch clock
+crossing half the supply to ``decision`` crossing it. The bound is the whole
+SAR loop's budget at ss_cold (buffer, regeneration, SR latch and register
+setup).
 
 The offset rows of ``signoff/column.toml`` on the extracted comparator, from
-``signoff sim signoff/column.toml offset --corner CORNER --samples 30
--j 1`` on commit 471cda6:
+``signoff sim signoff/column.toml offset --corner ss_cold,ff_hot --samples
+30`` on commit 65fad72:
 
 .. list-table::
    :header-rows: 1
@@ -268,28 +281,25 @@ The offset rows of ``signoff/column.toml`` on the extracted comparator, from
      - ss_cold
      - ff_hot
    * - offset after auto-zero, sigma (at most 2 mV)
-     - 0.482 mV
-     - 0.905 mV
+     - 0.557 mV
+     - 0.989 mV
    * - offset after auto-zero, range of 30 samples
-     - -1.39 to 0.75 mV
-     - -2.85 to 0.88 mV
+     - -1.04 to 0.84 mV
+     - -2.64 to 1.38 mV
    * - offset before auto-zero, sigma
-     - 2.82 mV
-     - 2.58 mV
-   * - preamp gain, 1.8 ns after the input step
-     - 8.9 to 9.3
-     - 6.1 to 7.0
+     - 1.84 mV
+     - 2.07 mV
+   * - preamp gain at the latch edge
+     - 5.28 to 5.87
+     - 3.85 to 4.17
    * - decision delay of the offset testbench
      - 0.77 to 0.81 ns
-     - 0.49 to 0.51 ns
+     - 0.43 to 0.45 ns
 
-After the release was balanced (commit 7b520f9), 10 samples gave 0.244 mV
-(ss_cold) and 0.535 mV (ff_hot) and the 30 samples at ff_hot 0.709 mV; the
-30 samples at ss_cold were not rerun (failure note "Auto-zero release on the
-column line"). The schematic gave 0.54 and 1.04 mV of sigma after auto-zero. The offset
-after auto-zero is not centred on zero (see the failure note "Comparator
-after extraction"). The preamp gain at ff_hot, read 1.8 ns after the step,
-is below the 8 to 15 of the architecture, because the preamp output carries
-the storage capacitor's bottom-plate parasitic and wiring. The lone latch of the offset testbench, whose
-offset enters the figure before auto-zero, is still simulated from
-``build/netlist/latch.spice``, since no layout of the latch alone exists.
+The offset after auto-zero is not centred on zero (see the failure note
+"Comparator after extraction"). The preamp gain is below the 8 to 15 of the
+architecture, because the loads drop only 0.3 V so that the clear's PMOS has
+gate drive at ss_cold (comparator note). The lone latch of the offset
+testbench, whose offset enters the figure before auto-zero, is still
+simulated from ``build/netlist/latch.spice``, since no layout of the latch
+alone exists.

@@ -14,8 +14,8 @@ set latch_delay [expr {$latch_gate_delay + $latch_buffer_delay}]
 # Outputs launched on the rising edge must reach the column within
 # column_arrival. The preamplifier clear runs from the step toggle until the
 # trial word has moved the column line, and what is left of the half cycle
-# before the latch fires is the preamplifier's window, 0.6 ns at ss_cold with
-# outputs this late (recovery testbench).
+# before the latch fires is the preamplifier's window, 0.88 ns at ss_cold with
+# outputs this late (offset testbench, with the column's clear cells).
 set column_arrival 1.0
 set host_delay 1.0
 set host_hold 0.1

@@ -121,6 +121,7 @@ xunit7 wwl_p rwl precharge_n wbl21_p wblb21_p wbl22_p wblb22_p wbl23_p wblb23_p 
 
 * readout
 xreadout cl dac5_p dac4_p dac3_p dac2_p dac1_p dac0_p dummy_p vrefp vrefn vcm vdda vss readout_dac
+
 * preamplifier clear
 * In the search the preamplifier outputs are shorted from each rising edge until the new trial
 * word has moved the column line, so that every decision starts from the same state whatever the

@@ -41,7 +41,7 @@ N 300 0 600 0 {}
 N 450 0 450 50 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 430 80 0 0 {name=M5 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=9.1p ad=7.6p ps=53.64u pd=43.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 450 80 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {tail, 40 uA from a 4:1 mirror} 470 88 0 0 0.2 0.2 {}
+T {tail, 80 uA from a 4:1 mirror} 470 88 0 0 0.2 0.2 {}
 N 450 110 450 400 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -170 80 0 0 {name=M6 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=1.9p ps=21.36u pd=10.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -150 80 0 1 {name=l13 sig_type=std_logic lab=vss}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 920 290 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 350 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {ipin.sym} -300 -200 0 0 {name=p8 lab=clear_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -320 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {clear, shorts the outputs from each new trial word until the column line has moved} 800 -332 0 0 0.2 0.2 {}
+T {clear, shorts the outputs from the rising edge until the new trial word has moved the column line} 800 -332 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 -350 0 1 {name=l31 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 780 -290 0 1 {name=l32 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 740 -320 0 0 {name=l33 sig_type=std_logic lab=clear_n}
