@@ -29,34 +29,44 @@ draw:
 IVERILOG ?= iverilog -g2012
 VVP ?= vvp -n
 
+# The controller instantiates the kit's integrated clock gate, so every image
+# of it is compiled with the kit's cell models. Icarus parses the whole cell
+# file and prints a "sorry" for each conditional edge path of other cells'
+# specify blocks, which it leaves out; specify blocks are off here anyway.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+kit_cells := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+controller_sources := rtl/controller.sv $(kit_cells)
+icarus = $(IVERILOG) $(1) -o $@ $(2) $(controller_sources) 2> $@.log; status=$$?; \
+	grep -v 'sorry: ifnone with an edge-sensitive path is not supported' $@.log >&2; exit $$status
+
 build/cases/%.hex: tests/cases/%.csv measure/vectors.py
 	@mkdir -p $(@D)
 	$(PYTHON) measure/vectors.py $< $@
 
 # d_cosim runs from each signoff run folder, so the vectors path is compiled in whole
-build/controller/mac_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/cases/mac_vectors.hex
+build/controller/mac_driver.vvp: benches/mac_driver.sv $(controller_sources) build/cases/mac_vectors.hex
 	@mkdir -p $(@D)
-	$(IVERILOG) -DVECTORS='"$(abspath build/cases/mac_vectors.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
+	@$(call icarus,-DVECTORS='"$(abspath build/cases/mac_vectors.hex)"',benches/mac_driver.sv)
 
-build/controller/weights_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/cases/weight_vectors.hex
+build/controller/weights_driver.vvp: benches/mac_driver.sv $(controller_sources) build/cases/weight_vectors.hex
 	@mkdir -p $(@D)
-	$(IVERILOG) -DOPERATIONS=6 -DVECTORS='"$(abspath build/cases/weight_vectors.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
+	@$(call icarus,-DOPERATIONS=6 -DVECTORS='"$(abspath build/cases/weight_vectors.hex)"',benches/mac_driver.sv)
 
-build/controller/recovery_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/cases/recovery_vectors.hex
+build/controller/recovery_driver.vvp: benches/mac_driver.sv $(controller_sources) build/cases/recovery_vectors.hex
 	@mkdir -p $(@D)
-	$(IVERILOG) -DVECTORS='"$(abspath build/cases/recovery_vectors.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
+	@$(call icarus,-DVECTORS='"$(abspath build/cases/recovery_vectors.hex)"',benches/mac_driver.sv)
 
 # two operations for the model testbench's column run
-build/controller/model_driver.vvp: benches/mac_driver.sv rtl/controller.sv build/cases/model_column.hex
+build/controller/model_driver.vvp: benches/mac_driver.sv $(controller_sources) build/cases/model_column.hex
 	@mkdir -p $(@D)
-	$(IVERILOG) -DOPERATIONS=2 -DVECTORS='"$(abspath build/cases/model_column.hex)"' -o $@ benches/mac_driver.sv rtl/controller.sv
+	@$(call icarus,-DOPERATIONS=2 -DVECTORS='"$(abspath build/cases/model_column.hex)"',benches/mac_driver.sv)
 
 controller: build/controller/mac_driver.vvp build/controller/weights_driver.vvp build/controller/recovery_driver.vvp \
   build/controller/model_driver.vvp
 
-build/controller/%.vvp: benches/%.sv rtl/controller.sv
+build/controller/%.vvp: benches/%.sv $(controller_sources)
 	@mkdir -p $(@D)
-	$(IVERILOG) -o $@ $^
+	@$(call icarus,,$<)
 
 .PHONY: ctrl-bench
 ctrl-bench: build/controller/ctrl_tb.vvp build/controller/ctrl_reset_tb.vvp
@@ -126,7 +136,8 @@ flow_work := $(CURDIR)/build/flow
 flow_results := $(flow_work)/results/ihp-sg13g2/controller/base
 flow_make = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	WORK_HOME=$(flow_work) NUM_CORES=$(FLOW_CORES)
-flow_sources := rtl/controller.sv flow/config.mk flow/controller.sdc flow/post_cts.tcl flow/tracks.tcl flow/fastroute.tcl
+flow_sources := rtl/controller.sv flow/config.mk flow/controller.sdc flow/post_cts.tcl flow/tracks.tcl flow/fastroute.tcl \
+	flow/clock_cells.tcl flow/pre_cts.tcl
 
 .PHONY: flow flow-bench
 flow: $(flow_work)/report/slow.rpt $(flow_work)/report/fast.rpt
@@ -145,3 +156,42 @@ $(flow_work)/report/%.rpt: $(flow_results)/6_final.odb flow/report.tcl
 
 flow-bench: flow
 	$(PYTHON) measure/flow.py $(flow_work)
+
+# Liberty power estimate of the routed controller at the typical corner, with
+# the switching activity of the mac testbench's host sequence (flow/power_tb.sv
+# around benches/mac_driver.sv). The routed netlist is simulated with the
+# kit's cell models, whose register outputs are given 0.1 ns so that the
+# zero-delay clock buffers cannot race them; its outputs must match a run of
+# the RTL, sampled 1 ns after every clock edge. OpenSTA then reads its VCD
+# with the routed database and the extracted parasitics (flow/power.tcl).
+power_work := $(flow_work)/power
+power_defines = -DVECTORS='"$(abspath build/cases/mac_vectors.hex)"' -DPOWER_VCD='"$(power_work)/$(1).vcd"' \
+	-DPOWER_TRACE='"$(power_work)/$(1).trace"'
+
+.PHONY: ctrl-power
+ctrl-power: $(power_work)/power.rpt
+	@sed -n '/^Group/,$$p' $<
+
+$(power_work)/gate_cells.v: $(KIT_VERILOG)/sg13g2_stdcell.v
+	@mkdir -p $(@D)
+	sed -e 's/^\tbuf (Q, /\tbuf #0.1 (Q, /; s/^\tbuf (Q_N, /\tbuf #0.1 (Q_N, /' $< > $@
+
+$(power_work)/rtl.vvp: flow/power_tb.sv benches/mac_driver.sv $(controller_sources) build/cases/mac_vectors.hex
+	@mkdir -p $(@D)
+	@$(call icarus,$(call power_defines,rtl),flow/power_tb.sv benches/mac_driver.sv)
+
+$(power_work)/gate.vvp: flow/power_tb.sv benches/mac_driver.sv $(flow_results)/6_final.odb $(power_work)/gate_cells.v \
+  build/cases/mac_vectors.hex
+	$(IVERILOG) $(call power_defines,gate) -o $@ flow/power_tb.sv benches/mac_driver.sv $(flow_results)/6_final.v \
+	  $(power_work)/gate_cells.v $(KIT_VERILOG)/sg13g2_udp.v 2> $@.log; status=$$?; \
+	  grep -v 'sorry: ifnone with an edge-sensitive path is not supported' $@.log >&2; exit $$status
+
+$(power_work)/%.trace: $(power_work)/%.vvp
+	$(VVP) $< > $(power_work)/$*.log
+
+$(power_work)/power.rpt: $(power_work)/rtl.trace $(power_work)/gate.trace flow/power.tcl
+	cmp $(power_work)/rtl.trace $(power_work)/gate.trace
+	POWER_VCD=$(power_work)/gate.vcd POWER_SCOPE=power_tb/driver/column_controller POWER_REPORT=$@ \
+	  $(flow_make) run RUN_SCRIPT=$(CURDIR)/flow/power.tcl RUN_LOG_NAME_STEM=power > $(power_work)/power.log 2>&1 \
+	  || { tail -30 $(power_work)/power.log; exit 1; }
+	@test -s $@

@@ -436,6 +436,102 @@ module ctrl_tb;
                   $sformatf("xbit changed outside the falling edge of cycles 1, 3, 5, 7 (cycle %0d)", expected_cycle));
         end
 
+    // column rises only at the falling edge of cycle 8 and falls only at a
+    // rising edge; search moves only while clk is high. Each change is seen,
+    // a glitch included.
+
+    always @(column)
+        if (started) begin
+            if (column === 1'b1)
+                check(clk === 1'b0 && expected_busy && expected_cycle == 8,
+                      $sformatf("column rose outside the falling edge of cycle 8 (cycle %0d)", expected_cycle));
+            else
+                check(clk === 1'b1, "column fell outside a rising edge");
+        end
+
+    always @(search)
+        if (started)
+            check(clk === 1'b1, "search moved while clk is low");
+
+    // Clock gates: every gated clock of the controller pulses at a rising
+    // edge exactly when its enable, derived here from the expected cycle, the
+    // inputs and write_ready before that edge, asks for it. The unit gate's
+    // pulse carries the falling edge of the same cycle.
+
+    localparam int GATES = 11;
+
+    function automatic string gate_name(int g);
+        string names [GATES] = '{"zero", "count", "phase", "search", "code", "unit", "act", "port",
+                                 "word 0", "word 1", "word 2"};
+        return names[g];
+    endfunction
+
+    wire [GATES-1:0] gated_clocks = {dut.word_gclk, dut.port_clk, dut.act_gclk, dut.unit_gclk, dut.code_clk,
+                                     dut.search_gclk, dut.phase_gclk, dut.count_clk, dut.zero_clk};
+    int gate_pulses [GATES];
+    int gate_counted [GATES];
+    int gate_edges = 0;
+    logic [GATES-1:0] gate_expected;
+    logic before_ready;
+
+    initial
+        for (int g = 0; g < GATES; g++) begin
+            gate_pulses[g] = 0;
+            gate_counted[g] = 0;
+        end
+
+    for (genvar g = 0; g < GATES; g++) begin : gate_count
+        always @(posedge gated_clocks[g])
+            gate_pulses[g]++;
+    end
+
+    function automatic bit in_set(int value, int low, int high);
+        return value >= low && value <= high;
+    endfunction
+
+    bit gate_launch;
+    bit gate_busy;
+    int gate_cycle;
+
+    always @(negedge clk) begin
+        #1.0;
+        begin
+            gate_launch = start && (!expected_busy || expected_cycle == 15);
+            gate_busy = expected_busy;
+            gate_cycle = expected_cycle;
+            gate_expected[0] = gate_busy;
+            gate_expected[1] = gate_launch || (gate_busy && gate_cycle % 2 == 1);
+            gate_expected[2] = gate_launch || (gate_busy && (gate_cycle <= 7 || gate_cycle == 15));
+            gate_expected[3] = gate_busy && gate_cycle >= 8;
+            gate_expected[4] = gate_busy && gate_cycle == 14;
+            gate_expected[5] = gate_busy && (gate_cycle == 0 || gate_cycle == 2 || gate_cycle == 4 || gate_cycle == 6 || gate_cycle == 7);
+            gate_expected[6] = gate_launch;
+            gate_expected[7] = write_ready !== 1'b1 || write === 1'b1;
+            // the word gates also pulse at the edge that ends a write, seen
+            // below as write_ready rising
+            gate_expected[10:8] = {3{write_ready === 1'b1 && write === 1'b1}};
+            before_ready = write_ready;
+        end
+    end
+
+    always @(posedge clk) begin
+        #0.5;
+        if (started && rst_n === 1'b1) begin
+            if (before_ready === 1'b0 && write_ready === 1'b1)
+                gate_expected[10:8] = 3'b111;
+            for (int g = 0; g < GATES; g++) begin
+                check(gate_pulses[g] - gate_counted[g] == int'(gate_expected[g]),
+                      $sformatf("operation %0d cycle %0d: %0d pulses of the %s clock gate, expected %0d", current,
+                                expected_cycle, gate_pulses[g] - gate_counted[g], gate_name(g), gate_expected[g]));
+                gate_counted[g] = gate_pulses[g];
+            end
+            gate_edges++;
+        end else begin
+            for (int g = 0; g < GATES; g++)
+                gate_counted[g] = gate_pulses[g];
+        end
+    end
+
     // write requests: one taken an operation, and while it is in progress a
     // spoiling request with the complement, which must be dropped
 
@@ -545,6 +641,8 @@ module ctrl_tb;
         check(results == operations, $sformatf("%0d results for %0d operations", results, operations));
         check(pulses == requests, $sformatf("%0d word line pulses for %0d requests", pulses, requests));
         $display("writes = %0d", pulses);
+        for (int g = 0; g < GATES; g++)
+            $display("gated clock %s: %0d pulses in %0d edges", gate_name(g), gate_counted[g], gate_edges);
         $display("operations = %0d", operations);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

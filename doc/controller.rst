@@ -4,10 +4,13 @@ Controller
 The controller sequences one operation of the column in 16 cycles of the
 250 MHz clock and runs the 6-bit successive approximation of the readout. It
 is synthesisable SystemVerilog (``rtl/controller.sv``) with an asynchronous
-active-low reset. Every output is a register, except ``write_ready``
-(decoded from the write state register) and ``column``, which is the AND of a rising-edge and a
-falling-edge register and changes on one edge at a time. The controller also
-writes the weights into the bitcells, through its write port.
+active-low reset. Every output is a register, except ``write_ready`` (the
+complement of the register ``writing``) and ``column``, which is the AND of
+the column window (``busy`` and ``cycle[3]``, two rising-edge registers that
+fall together) and a falling-edge register, and changes on one edge at a
+time. The controller also writes the weights into the bitcells, through its
+write port. Its registers are clocked through the kit's integrated clock gate
+(sg13g2_lgcp_1) only at the edges where they may change ("Clock gating").
 
 Ports
 -----
@@ -130,6 +133,73 @@ is idle a write goes through without a wait. In the column testbenches
 ``benches/mac_driver.sv`` requests each row in cycle 2, so the bitlines
 change in cycle 3 and the word line is high in cycle 4.
 
+Clock gating
+------------
+
+The controller has 118 flip-flops after synthesis (120 before: the column
+window is now decoded from ``busy`` and ``cycle[3]``, and synthesis drops the
+simulation-only ``undecided`` register as before). Each sits behind one of 11
+integrated clock gates. A gate latches its enable while the clock is low and
+passes the next clock pulse only if the enable was high before the rising
+edge, so an enable is high in each cycle whose closing edge may change a
+register of its group, and a register of the group keeps its value at any
+other pulse it gets. The groups, and the pulses each gate passed in
+``benches/ctrl_tb.sv`` (488 operations, 7,814 checked edges):
+
+=========== ================================== ========================================= ========
+Gate        Registers                          Edges passed                              Pulses
+=========== ================================== ========================================= ========
+zero        cycle[0]                           every edge of an operation                7,808
+count       cycle[3:1], busy                   the edges that end odd cycles, START      3,906
+phase       reset, read, charge, share,        the edges that end cycles 0 to 7 and      4,394
+            autozero                           cycle 15, START
+search      sar (dac), step, dummy, search,    the edges that end cycles 8 to 15         3,904
+            valid, undecided
+code        code                               the edge that ends cycle 14                 488
+unit        xbit, column_late (falling edge)   the falling edges of cycles 1, 3, 5, 7, 8 2,440
+act         xsign, the 24 magnitude bits       the edge that takes START                   488
+port        writing, wwl, recover              a request, and each edge of a write       1,982
+word (3)    wbl, wblb                          the edge that takes a request and the     976 each
+                                               one that ends the write
+=========== ================================== ========================================= ========
+
+Before, every register was clocked at every edge. ``column_late`` now follows
+the column window only at the unit gate's falling edges: it rises in cycle 8
+and falls in cycle 1 of the next operation, while the window is low, so
+``column`` is unchanged. The write port is three registers, ``writing``
+(setup, pulse and recover), ``wwl`` and ``recover``, and ``write_ready`` is
+``!writing``.
+
+``wblb`` stays a register. As the complement of ``wbl`` gated with a copy of
+``writing``, which the word gates would clock at the same two edges, it
+passes one gate after its register, and with four copies of ``writing`` that
+path left -0.004 ns of setup slack at the slow corner in a run of the flow
+(same note): the column's 1.0 ns after the rising edge does not leave room for the
+gated clock and that gate. Both bitlines therefore come straight from their
+registers, which the word gates clock twice a write.
+
+The clock tree is drawn in the RTL. With the gates in place, the flow's
+clock tree synthesis put two buffer levels before and two after each gate,
+and delayed the ungated registers to match (0.56 to 0.71 ns of clock latency
+at the slow corner, against 0.42 to 0.47 ns before the gating), which made
+registers that drive the column miss its 1.0 ns by up to 0.064 ns (note
+"Gated clocks make the column outputs late"). In
+``rtl/controller.sv`` two root buffers (sg13g2_buf_8) drive the gates; a gate
+drives up to six registers itself, or leaf buffers (sg13g2_buf_8) of at most
+eight registers each, and the activation gate drives the signs' leaf and a
+trunk buffer for the magnitude leaves. The slow-corner latency is then
+0.24 ns for ``cycle[0]``, 0.30 to 0.37 ns for the gates that drive their
+registers themselves, 0.40 ns for the unit phases, 0.48 to 0.54 ns for the
+SAR, step, dummy, search, bitline and sign registers, 0.53 ns (from the
+clock's fall) for the activation bits and 0.67 ns for the magnitudes. ``flow/clock_cells.tcl``
+(before floorplan) keeps the buffers from the placer's buffer removal and from
+resizing, and ``flow/pre_cts.tcl`` tells clock tree synthesis to leave these
+nets alone. The Icarus images of the controller (``make ctrl-bench``, ``make
+controller``) are compiled with the kit's cell models
+(``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog``); Icarus prints a
+"sorry" for each conditional edge path of other cells' specify blocks, which
+the Makefile filters out.
+
 Verification
 ------------
 
@@ -154,7 +224,13 @@ or 1, that each pulse writes the word taken and comes at most three edges
 after it, that the bitlines hold for a cycle on either side of the pulse,
 carry complements during a write and idle high, that the number of
 pulses equals the number of requests taken, and that ``step`` toggles at the
-edges that start cycles 9 to 14 and at no other. ``benches/ctrl_reset_tb.sv``
+edges that start cycles 9 to 14 and at no other. It also checks that
+``column`` rises only at the falling edge of cycle 8 and falls only at a
+rising edge and that ``search`` moves only while the clock is high, at every
+change, so that a glitch is seen, and that each of the 11 clock gates passes
+a pulse at a rising edge exactly when its enable, derived in the testbench
+from its own cycle count, the inputs and ``write_ready`` before that edge,
+asks for one (table in "Clock gating"). ``benches/ctrl_reset_tb.sv``
 asserts the reset with known inputs and looks for x or z on every output
 bit, during the reset and through one operation with a write.
 
@@ -163,7 +239,7 @@ Result of ``make ctrl-bench``                        Value
 =================================================== ==========
 operations, 21 corners and 467 fixed-seed random     488
 writes                                               488
-checks                                               342,454
+checks                                               430,360
 failures                                             0
 unknown_outputs                                      0
 =================================================== ==========
@@ -173,7 +249,8 @@ In the column benches the controller runs under ngspice's d_cosim from
 ``benches/mac_driver.sv`` requests a write of each row of
 ``tests/cases/mac_vectors.csv`` and starts the eight operations back to
 back; the controller drives the word line and the bitlines. With the write
-port of commit 5f4fb0b (unchanged since), ``signoff sim signoff/column.toml weights --corner
+port of commit 5f4fb0b (its function unchanged since; the clock-gated
+controller has not been run in the column benches), ``signoff sim signoff/column.toml weights --corner
 tt`` returned the codes 39, 39, 44, 25, 14 and 60 and the mac testbench at
 tt 63, 0, 31, 3, 39, 24, 39 and 28, the same codes as the clean-clone CI run
 that the README names, with no bit flipped and no undecided comparison. The
@@ -233,9 +310,10 @@ Flow
 ``make flow`` runs the kit's stock OpenROAD flow from ``$FLOW_HOME`` on the
 configuration in ``flow/config.mk``, in ``build/flow``, on two cores. It
 synthesises with the slang frontend, repairs at the slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) Liberty corners together, repairs timing after the
-clock tree with the constraints read again (``flow/post_cts.tcl``), and
-routes on tracks of the cells' grid. ``flow/report.tcl`` then loads one
+fast (1.32 V, -40 C) Liberty corners together, keeps the controller's drawn
+clock tree (``flow/clock_cells.tcl``, ``flow/pre_cts.tcl``; "Clock gating"),
+repairs timing after the clock tree step with the constraints read again
+(``flow/post_cts.tcl``), and routes on tracks of the cells' grid. ``flow/report.tcl`` then loads one
 corner at a time with the extracted parasitics and writes the worst slacks
 and the worst register-to-register paths with and without the derate to
 ``build/flow/report/CORNER.rpt``. ``measure/flow.py`` reads those reports and
@@ -244,28 +322,74 @@ the router's log, and fails on a missing report, section or figure.
 ``signoff/column.toml``; it runs the flow unless ``build/flow`` holds a run
 of the same sources.
 
-The results below are from ``make flow-bench`` on a clean ``build/flow`` with
-the latch clock gated in the column, on two cores beside three simulations.
-The CI run that the README names repeats it.
+The results below are from ``make flow-bench`` on a clean ``build/flow``
+with the clock-gated controller, on two cores; the same run on four cores
+gave the same figures. Before the clock gating, the same command at the
+parent commit (65fad72) gave the second column.
 
-=========================================== ========= ==========
-Figure                                      Limit     Result
-=========================================== ========= ==========
-route violations (router and antenna)       0         0
-worst setup slack, slow                     0 ns      0.139 ns
-worst setup slack, fast                     0 ns      0.409 ns
-worst hold slack, slow                      0 ns      0.308 ns
-worst hold slack, fast                      0 ns      0.127 ns
-derate held and seen in the paths           5 %       5.0 %
-=========================================== ========= ==========
+=========================================== ========= ========== ==========
+Figure                                      Limit     Result     Before
+=========================================== ========= ========== ==========
+route violations (router and antenna)       0         0          0
+worst setup slack, slow                     0 ns      0.068 ns   0.083 ns
+worst setup slack, fast                     0 ns      0.424 ns   0.446 ns
+worst hold slack, slow                      0 ns      0.140 ns   0.108 ns
+worst hold slack, fast                      0 ns      0.109 ns   0.085 ns
+derate held and seen in the paths           5 %       5.0 %      5.0 %
+=========================================== ========= ========== ==========
 
-The worst setup path at the slow corner is the decision into the SAR
-register (0.139 ns); the activation bits leave 0.16 ns. When the controller
+The worst setup paths at the slow corner are rising-edge outputs against
+the column's 1.0 ns: ``wbl`` 0.068 ns, ``dac`` 0.071 ns, ``wblb`` 0.073 ns
+and ``xsign`` 0.098 ns at their worst bits, then ``step``, ``dummy`` and
+``search`` 0.14 to 0.17 ns, the unit phases 0.19 to 0.24 ns and ``wwl``
+0.23 ns. The decision into the result register leaves 0.199 ns, the
+activation bits 0.57 ns and ``column`` 0.44 ns. The clock latency is 0.20 to 0.67 ns at the slow
+corner, and hold repair put 81 delay cells on the host inputs and on the
+paths into the later registers (59 before). The routed netlist has 503 cells
+(649 before, the flow's 52 clock buffers among them). When the controller
 gated the latch clock itself, the decision path missed by 0.502 ns (note
 "Decision path misses setup at the slow corner").
 
 The column's share and search testbenches drive the column switch with an
 ideal edge. At the slow Liberty corner the controller's ``column`` output
-reaches its port up to 1.1 ns after the clock's fall, which shortens the
-column share before the first latch edge from 4.3 to about 3.2 ns; this was
-not simulated.
+reaches its port up to 1.06 ns after the clock's fall (1.1 ns before the
+clock gating), which shortens the column share before the first latch edge
+from 4.3 to about 3.2 ns; this was not simulated.
+
+Power estimate
+--------------
+
+``make ctrl-power`` estimates the controller's power with OpenSTA's
+``report_power`` on the routed database and its extracted parasitics at the
+typical Liberty corner (1.2 V, 25 C), ``flow/power.tcl``. The switching
+activity is that of the mac testbench's host sequence: ``flow/power_tb.sv``
+runs ``benches/mac_driver.sv`` with the clock and reset of
+``benches/mac.sp``, a seeded random decision in place of the comparator, and
+dumps the controller from the edge that starts the first operation to the fall
+of the eighth ``valid`` (the window of the mac testbench's power figures,
+512 ns with seven writes). The routed netlist itself is simulated, with the
+kit's cell models, whose register outputs are given 0.1 ns so that the
+zero-delay clock buffers cannot race them, and its outputs must equal those
+of an RTL run 1 ns after every clock edge, so every pin of the netlist has
+its activity from the VCD. These are Liberty estimates, not transistor-level
+figures: for the controller before the clock gating they give 3.34 mW where
+the transistors drew about 0.96 mW (0.78 mW from its supply and 0.18 mW in the
+buffers that drive its clock pins), partly because OpenSTA adds the
+library's unconditional clock-pin power group of each flip-flop to its
+conditional ones (seen in its power debug output), which about doubles a
+flip-flop's clock-pin power. Their ratio is the guide.
+
+=========================== ========= ========== =========
+Liberty estimate, typical   Before    After      Cells
+=========================== ========= ========== =========
+flip-flops                  1.824 mW  0.430 mW   120, 118
+clock gates                 --        0.095 mW   0, 11
+clock buffers               1.302 mW  0.150 mW   52, 18
+other cells                 0.214 mW  0.146 mW
+total                       3.340 mW  0.821 mW
+=========================== ========= ========== =========
+
+The estimate falls by a factor of 4.1. The "before" figure is the same
+command on the routed controller of the parent commit, whose netlist gave
+the same outputs as the RTL of this one. A transistor-level power bench of
+the routed controller is being built apart from this note.

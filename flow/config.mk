@@ -18,6 +18,11 @@ export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
+# The clock tree is drawn in the RTL (clock gates and buffers); the flow keeps
+# its cells and clock tree synthesis leaves its nets alone
+export PRE_GLOBAL_PLACE_TCL = $(flow_folder)/clock_cells.tcl
+export PRE_CTS_TCL = $(flow_folder)/pre_cts.tcl
+
 # slow and fast corners repaired together
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05

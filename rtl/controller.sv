@@ -44,9 +44,9 @@ module controller (
     logic [5:0] decided;
     logic       unknown_decision;
 
-    typedef enum logic [1:0] {WRITE_IDLE, WRITE_SETUP, WRITE_PULSE, WRITE_RECOVER} write_state_t;
-    write_state_t write_state;
-    logic         pulse_allowed;
+    logic       writing;
+    logic       recover;
+    logic       pulse_allowed;
 
     // START is taken when idle or in cycle 15 only
     assign launch = start && (!busy || cycle == 4'd15);
@@ -94,106 +94,236 @@ module controller (
         end
     end
 
+    // Clock. Every register sits behind one of the kit's integrated clock
+    // gates, which latches its enable while the clock is low and passes the
+    // next pulse only if the enable was high before the rising edge. An enable
+    // is high in each cycle whose closing edge may change a register of its
+    // group, and the registers of a group hold their value at any other pulse
+    // they receive. The tree is drawn here rather than by the flow's clock
+    // tree synthesis, which puts two buffer levels before and two after each
+    // gate and so makes the registers that drive the column too late for its
+    // 1 ns. Two root buffers drive the gates. A gate drives a few registers
+    // itself, or leaf buffers of at most eight registers each, so that the
+    // registers that drive the column get a sharp clock edge. The flow keeps
+    // these cells and leaves their nets to the router (flow/clock_cells.tcl,
+    // flow/pre_cts.tcl).
+    logic clk_root_a, clk_root_b;
+
+    sg13g2_buf_8 clk_root_a_buf (.A(clk), .X(clk_root_a));
+    sg13g2_buf_8 clk_root_b_buf (.A(clk), .X(clk_root_b));
+
+    // cycle[0], which moves at every edge of an operation
+    logic zero_enable, zero_clk;
+    assign zero_enable = busy;
+    sg13g2_lgcp_1 zero_gate (.GCLK(zero_clk), .CLK(clk_root_a), .GATE(zero_enable));
+
+    // cycle[3:1] and busy, which move only when cycle[0] is 1 or START is taken
+    logic count_enable, count_clk;
+    assign count_enable = launch || (busy && cycle[0]);
+    sg13g2_lgcp_1 count_gate (.GCLK(count_clk), .CLK(clk_root_a), .GATE(count_enable));
+
+    // unit phases: the edges that end cycles 0 to 7 and the one that ends cycle 15
+    logic phase_enable, phase_gclk, phase_clk;
+    assign phase_enable = launch || (busy && (cycle <= 4'd7 || cycle == 4'd15));
+    sg13g2_lgcp_1 phase_gate (.GCLK(phase_gclk), .CLK(clk_root_a), .GATE(phase_enable));
+    sg13g2_buf_8 phase_leaf (.A(phase_gclk), .X(phase_clk));
+
+    // search: the edges that end cycles 8 to 15
+    logic search_enable, search_gclk;
+    logic [1:0] search_clk;
+    assign search_enable = busy && cycle >= 4'd8;
+    sg13g2_lgcp_1 search_gate (.GCLK(search_gclk), .CLK(clk_root_a), .GATE(search_enable));
+    sg13g2_buf_8 search_leaf_0 (.A(search_gclk), .X(search_clk[0]));
+    sg13g2_buf_8 search_leaf_1 (.A(search_gclk), .X(search_clk[1]));
+
+    // result: the edge that ends cycle 14
+    logic code_enable, code_clk;
+    assign code_enable = busy && cycle == 4'd14;
+    sg13g2_lgcp_1 code_gate (.GCLK(code_clk), .CLK(clk_root_b), .GATE(code_enable));
+
+    // activation bits and the column switch: the falling edges of cycles 1,
+    // 3, 5, 7 and 8, passed by a gate whose enable was high at the rising edge
+    // that starts those cycles
+    logic unit_enable, unit_gclk;
+    logic [1:0] unit_clk;
+    assign unit_enable = busy && (cycle == 4'd0 || cycle == 4'd2 || cycle == 4'd4 || cycle == 4'd6 || cycle == 4'd7);
+    sg13g2_lgcp_1 unit_gate (.GCLK(unit_gclk), .CLK(clk_root_b), .GATE(unit_enable));
+    sg13g2_buf_8 unit_leaf_0 (.A(unit_gclk), .X(unit_clk[0]));
+    sg13g2_buf_8 unit_leaf_1 (.A(unit_gclk), .X(unit_clk[1]));
+
+    // activation capture: the edge that takes START. The signs drive the
+    // column and have a leaf of their own; the magnitudes pass a trunk buffer.
+    logic act_enable, act_gclk, act_trunk;
+    logic [3:0] act_clk;
+    assign act_enable = launch;
+    sg13g2_lgcp_1 act_gate (.GCLK(act_gclk), .CLK(clk_root_b), .GATE(act_enable));
+    sg13g2_buf_8 act_leaf_0 (.A(act_gclk), .X(act_clk[0]));
+    sg13g2_buf_8 act_trunk_buf (.A(act_gclk), .X(act_trunk));
+    sg13g2_buf_8 act_leaf_1 (.A(act_trunk), .X(act_clk[1]));
+    sg13g2_buf_8 act_leaf_2 (.A(act_trunk), .X(act_clk[2]));
+    sg13g2_buf_8 act_leaf_3 (.A(act_trunk), .X(act_clk[3]));
+
+    // write port sequence: a request, and every edge of a write
+    logic port_enable, port_clk;
+    assign port_enable = writing || write;
+    sg13g2_lgcp_1 port_gate (.GCLK(port_clk), .CLK(clk_root_b), .GATE(port_enable));
+
+    // write bitlines: the edge that takes a request and the one that ends the
+    // write. Three gates with the same enable drive two leaves of eight
+    // registers each.
+    logic word_enable;
+    logic [2:0] word_gclk;
+    logic [5:0] word_clk;
+    assign word_enable = writing ? recover : write;
+    sg13g2_lgcp_1 word_gate_0 (.GCLK(word_gclk[0]), .CLK(clk_root_a), .GATE(word_enable));
+    sg13g2_lgcp_1 word_gate_1 (.GCLK(word_gclk[1]), .CLK(clk_root_b), .GATE(word_enable));
+    sg13g2_lgcp_1 word_gate_2 (.GCLK(word_gclk[2]), .CLK(clk_root_b), .GATE(word_enable));
+    sg13g2_buf_8 word_leaf_0 (.A(word_gclk[0]), .X(word_clk[0]));
+    sg13g2_buf_8 word_leaf_1 (.A(word_gclk[0]), .X(word_clk[1]));
+    sg13g2_buf_8 word_leaf_2 (.A(word_gclk[1]), .X(word_clk[2]));
+    sg13g2_buf_8 word_leaf_3 (.A(word_gclk[1]), .X(word_clk[3]));
+    sg13g2_buf_8 word_leaf_4 (.A(word_gclk[2]), .X(word_clk[4]));
+    sg13g2_buf_8 word_leaf_5 (.A(word_gclk[2]), .X(word_clk[5]));
+
     // sequencer
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge zero_clk or negedge rst_n) begin
+        if (!rst_n)
+            cycle[0] <= 1'b0;
+        else
+            cycle[0] <= cycle_next[0];
+    end
+
+    always_ff @(posedge count_clk or negedge rst_n) begin
         if (!rst_n) begin
-            busy  <= 1'b0;
-            cycle <= 4'd0;
+            busy       <= 1'b0;
+            cycle[3:1] <= 3'd0;
         end else begin
-            busy  <= busy_next;
-            cycle <= cycle_next;
+            busy       <= busy_next;
+            cycle[3:1] <= cycle_next[3:1];
         end
     end
 
     // Phases are registered from the next cycle. The accumulator reset is
     // held while RST_N is low and while the column is idle, so that no unit
     // node floats from power-up or between operations.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge phase_clk or negedge rst_n) begin
         if (!rst_n) begin
-            reset         <= 1'b1;
-            read          <= 1'b0;
-            charge        <= 1'b0;
-            share         <= 1'b0;
-            autozero      <= 1'b0;
-            column_window <= 1'b0;
-            window        <= 1'b0;
-            dummy         <= 1'b0;
+            reset    <= 1'b1;
+            read     <= 1'b0;
+            charge   <= 1'b0;
+            share    <= 1'b0;
+            autozero <= 1'b0;
         end else begin
-            reset         <= !busy_next || cycle_next == 4'd0;
-            read          <= busy_next && cycle_next == 4'd1;
-            charge        <= busy_next && (cycle_next == 4'd2 || cycle_next == 4'd4 || cycle_next == 4'd6);
-            share         <= busy_next && (cycle_next == 4'd3 || cycle_next == 4'd5 || cycle_next == 4'd7);
-            autozero      <= busy_next && cycle_next <= 4'd7;
-            column_window <= busy_next && cycle_next >= 4'd8;
-            window        <= busy_next && cycle_next >= 4'd9 && cycle_next <= 4'd14;
-            dummy         <= busy_next && cycle_next >= 4'd9;
+            reset    <= !busy_next || cycle_next == 4'd0;
+            read     <= busy_next && cycle_next == 4'd1;
+            charge   <= busy_next && (cycle_next == 4'd2 || cycle_next == 4'd4 || cycle_next == 4'd6);
+            share    <= busy_next && (cycle_next == 4'd3 || cycle_next == 4'd5 || cycle_next == 4'd7);
+            autozero <= busy_next && cycle_next <= 4'd7;
         end
     end
 
     // activation capture
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge act_clk[0] or negedge rst_n) begin
         if (!rst_n) begin
-            xsign     <= '0;
-            magnitude <= '0;
-        end else if (launch) begin
-            for (int n = 0; n < 8; n++) begin
-                xsign[n]        <= act[4*n+3];
-                magnitude[2][n] <= act[4*n+2];
-                magnitude[1][n] <= act[4*n+1];
-                magnitude[0][n] <= act[4*n];
+            xsign <= '0;
+        end else begin
+            for (int n = 0; n < 8; n++)
+                xsign[n] <= act[4*n+3];
+        end
+    end
+
+    for (genvar p = 0; p < 3; p++) begin : capture
+        always_ff @(posedge act_clk[p+1] or negedge rst_n) begin
+            if (!rst_n) begin
+                magnitude[p] <= '0;
+            end else begin
+                for (int n = 0; n < 8; n++)
+                    magnitude[p][n] <= act[4*n+p];
             end
         end
     end
 
     // Activation bits and the column switch move on the falling edge, so
     // that they never change while a charge phase or auto-zero is open.
-    always_ff @(negedge clk or negedge rst_n) begin
+    // column_late follows column_window at the falling edges of cycles 1, 3,
+    // 5, 7 and 8: it rises in cycle 8 and falls in cycle 1 of the next
+    // operation, while column_window is low.
+    always_ff @(negedge unit_clk[0] or negedge rst_n) begin
         if (!rst_n) begin
-            xbit <= '0;
-        end else if (busy) begin
+            xbit[3:0] <= '0;
+        end else begin
             case (cycle)
-                4'd1:    xbit <= magnitude[0];
-                4'd3:    xbit <= magnitude[1];
-                4'd5:    xbit <= magnitude[2];
-                4'd7:    xbit <= '0;
-                default: xbit <= xbit;
+                4'd1:    xbit[3:0] <= magnitude[0][3:0];
+                4'd3:    xbit[3:0] <= magnitude[1][3:0];
+                4'd5:    xbit[3:0] <= magnitude[2][3:0];
+                4'd7:    xbit[3:0] <= '0;
+                default: xbit[3:0] <= xbit[3:0];
             endcase
         end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge unit_clk[1] or negedge rst_n) begin
+        if (!rst_n) begin
+            xbit[7:4]   <= '0;
             column_late <= 1'b0;
-        else
+        end else begin
+            case (cycle)
+                4'd1:    xbit[7:4] <= magnitude[0][7:4];
+                4'd3:    xbit[7:4] <= magnitude[1][7:4];
+                4'd5:    xbit[7:4] <= magnitude[2][7:4];
+                4'd7:    xbit[7:4] <= '0;
+                default: xbit[7:4] <= xbit[7:4];
+            endcase
             column_late <= column_window;
+        end
     end
 
-    // column rises on the falling edge of cycle 8 and falls with the rising edge of cycle 0
+    // The column window is cycles 8 to 15, decoded from two registers that
+    // change together only when it closes, so it cannot glitch high.
+    // column rises on the falling edge of cycle 8 and falls with the rising
+    // edge of cycle 0.
+    assign column_window = busy && cycle[3];
     assign column = column_window && column_late;
 
-    // sar register and result
-    always_ff @(posedge clk or negedge rst_n) begin
+    // search window, dummy, step, sar register and the result flags
+    always_ff @(posedge search_clk[0] or negedge rst_n) begin
         if (!rst_n) begin
-            sar       <= MID_CODE;
-            code      <= '0;
-            valid     <= 1'b0;
+            window <= 1'b0;
+            dummy  <= 1'b0;
+            step   <= 1'b0;
+            valid  <= 1'b0;
             undecided <= 1'b0;
         end else begin
-            undecided <= 1'b0;
-            valid     <= 1'b0;
-            if (launch) begin
-                sar <= MID_CODE;
-            end else if (trial != 6'b000000) begin
-                sar       <= decided | (trial >> 1);
-                undecided <= unknown_decision;
-                if (trial[0]) begin
-                    code  <= decided;
-                    valid <= 1'b1;
-                end
-            end else if (!busy || cycle == 4'd15) begin
-                sar <= MID_CODE;
-            end
+            window <= busy_next && cycle_next >= 4'd9 && cycle_next <= 4'd14;
+            dummy  <= busy_next && cycle_next >= 4'd9;
+            // step toggles with every trial word of cycles 9 to 14 and leaves
+            // its flop with the dac bits, so the column can time the
+            // preamplifier clear from the moment the word reaches it
+            if (busy_next && cycle_next >= 4'd9 && cycle_next <= 4'd14)
+                step <= !step;
+            valid     <= trial[0];
+            undecided <= trial != 6'b000000 && unknown_decision;
         end
+    end
+
+    always_ff @(posedge search_clk[1] or negedge rst_n) begin
+        if (!rst_n) begin
+            sar <= MID_CODE;
+        end else if (launch) begin
+            sar <= MID_CODE;
+        end else if (trial != 6'b000000) begin
+            sar <= decided | (trial >> 1);
+        end else if (!busy || cycle == 4'd15) begin
+            sar <= MID_CODE;
+        end
+    end
+
+    // result
+    always_ff @(posedge code_clk or negedge rst_n) begin
+        if (!rst_n)
+            code <= '0;
+        else
+            code <= decided;
     end
 
     assign dac = sar;
@@ -202,39 +332,46 @@ module controller (
     // or 1 of an operation, because the read sense takes its copy in cycle 1.
     // The bitlines carry the word from the cycle before the pulse to the cycle
     // after it, and idle high. A request is taken only while write_ready is
-    // high.
-    assign write_ready   = write_state == WRITE_IDLE;
+    // high. A write is setup (writing), pulse (writing, wwl) and recover
+    // (writing, recover).
+    assign write_ready   = !writing;
     assign pulse_allowed = !(busy_next && cycle_next <= 4'd1);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge port_clk or negedge rst_n) begin
         if (!rst_n) begin
-            write_state <= WRITE_IDLE;
-            wwl         <= 1'b0;
-            wbl         <= '1;
-            wblb        <= '1;
-        end else begin
-            case (write_state)
-                WRITE_IDLE:
-                    if (write) begin
-                        write_state <= WRITE_SETUP;
-                        wbl         <= write_data;
-                        wblb        <= ~write_data;
-                    end
-                WRITE_SETUP:
-                    if (pulse_allowed) begin
-                        write_state <= WRITE_PULSE;
-                        wwl         <= 1'b1;
-                    end
-                WRITE_PULSE: begin
-                    write_state <= WRITE_RECOVER;
-                    wwl         <= 1'b0;
-                end
-                default: begin
-                    write_state <= WRITE_IDLE;
-                    wbl         <= '1;
-                    wblb        <= '1;
-                end
-            endcase
+            writing <= 1'b0;
+            wwl     <= 1'b0;
+            recover <= 1'b0;
+        end else if (!writing) begin
+            writing <= write;
+        end else if (recover) begin
+            writing <= 1'b0;
+            recover <= 1'b0;
+        end else if (wwl) begin
+            wwl     <= 1'b0;
+            recover <= 1'b1;
+        end else if (pulse_allowed) begin
+            wwl <= 1'b1;
+        end
+    end
+
+    // Both bitlines are registers, clocked when a request is taken and when
+    // the write ends, so that each reaches the column straight from its
+    // register and neither moves while the word line is high. (wblb as a gate
+    // of wbl and a copy of writing leaves no time for that gate within the
+    // column's 1 ns after the gated clock.) Each leaf holds four bits of both.
+    for (genvar g = 0; g < 6; g++) begin : word
+        always_ff @(posedge word_clk[g] or negedge rst_n) begin
+            if (!rst_n) begin
+                wbl[4*g +: 4]  <= '1;
+                wblb[4*g +: 4] <= '1;
+            end else if (writing) begin
+                wbl[4*g +: 4]  <= '1;
+                wblb[4*g +: 4] <= '1;
+            end else begin
+                wbl[4*g +: 4]  <= write_data[4*g +: 4];
+                wblb[4*g +: 4] <= ~write_data[4*g +: 4];
+            end
         end
     end
 
@@ -242,15 +379,5 @@ module controller (
     // decision loop does not pass the clock tree. It changes only after a
     // rising edge, while clk is high.
     assign search = window;
-
-    // step toggles with every trial word of cycles 9 to 14 and leaves its
-    // flop with the dac bits, so the column can time the preamplifier clear
-    // from the moment the word reaches it
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            step <= 1'b0;
-        else if (busy_next && cycle_next >= 4'd9 && cycle_next <= 4'd14)
-            step <= !step;
-    end
 
 endmodule
