@@ -11,7 +11,7 @@ mac: eight signed operations back to back
 
 * eight operations of 16 cycles after four cycles of reset and the first write
 .tran 0.5n {3n+(reset_cycles+4+16*8+2)*period}
-.save v(vdda) v(vddd) v(vrefp_source) v(vrefn_source) v(vcm_source) v(valid) v(undecided) v(wwl) v(reset) v(read) v(xcolumn.cl) v(code0) v(code1) v(code2) v(code3) v(code4)
+.save v(vdda) v(vddd) v(vrefp_source) v(vrefn_source) v(vcm_source) v(valid) v(undecided) v(wwl) v(decision) v(reset) v(read) v(xcolumn.cl) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(wbl4) v(wbl5) v(wbl6) v(wbl7) v(wbl8) v(wbl9) v(wbl10) v(wbl11)
 + v(wbl12) v(wbl13) v(wbl14) v(wbl15) v(wbl16) v(wbl17) v(wbl18) v(wbl19) v(wbl20) v(wbl21) v(wbl22) v(wbl23)
 + v(xcolumn.xunit0.xbit0.q) v(xcolumn.xunit0.xbit1.q) v(xcolumn.xunit0.xbit2.q) v(xcolumn.xunit1.xbit0.q)
@@ -50,10 +50,12 @@ meas tran vddd_w avg p_vddd from=$&t_first to=$&t_last
 meas tran refp_w avg p_refp from=$&t_first to=$&t_last
 meas tran refn_w avg p_refn from=$&t_first to=$&t_last
 meas tran cm_w avg p_cm from=$&t_first to=$&t_last
-let power_mw = 1000*(abs(supply_w) + abs(refp_w) + abs(refn_w) + abs(cm_w))
-print power_mw
+* the column alone; measure/mac.py adds the routed controller's power at typical and 250 MHz
+* and prints the sum as power_mw
+let column_power_mw = 1000*(abs(supply_w) + abs(refp_w) + abs(refn_w) + abs(cm_w))
+print column_power_mw
 
-* traces for measure/mac.py
+* traces for measure/mac.py; the decision drives the routed controller in its power deck
 set wr_singlescale
 set wr_vecnames
 let cl = v(xcolumn.cl)
@@ -81,6 +83,6 @@ let q6_2 = v(xcolumn.xunit6.xbit2.q)
 let q7_0 = v(xcolumn.xunit7.xbit0.q)
 let q7_1 = v(xcolumn.xunit7.xbit1.q)
 let q7_2 = v(xcolumn.xunit7.xbit2.q)
-wrdata mac.txt v(valid) v(undecided) v(wwl) cl v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(wbl4) v(wbl5) v(wbl6) v(wbl7) v(wbl8) v(wbl9) v(wbl10) v(wbl11) v(wbl12) v(wbl13) v(wbl14) v(wbl15) v(wbl16) v(wbl17) v(wbl18) v(wbl19) v(wbl20) v(wbl21) v(wbl22) v(wbl23) q0_0 q0_1 q0_2 q1_0 q1_1 q1_2 q2_0 q2_1 q2_2 q3_0 q3_1 q3_2 q4_0 q4_1 q4_2 q5_0 q5_1 q5_2 q6_0 q6_1 q6_2 q7_0 q7_1 q7_2
+wrdata mac.txt v(valid) v(undecided) v(wwl) v(decision) cl v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(wbl4) v(wbl5) v(wbl6) v(wbl7) v(wbl8) v(wbl9) v(wbl10) v(wbl11) v(wbl12) v(wbl13) v(wbl14) v(wbl15) v(wbl16) v(wbl17) v(wbl18) v(wbl19) v(wbl20) v(wbl21) v(wbl22) v(wbl23) q0_0 q0_1 q0_2 q1_0 q1_1 q1_2 q2_0 q2_1 q2_2 q3_0 q3_1 q3_2 q4_0 q4_1 q4_2 q5_0 q5_1 q5_2 q6_0 q6_1 q6_2 q7_0 q7_1 q7_2
 .endc
 .end

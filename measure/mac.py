@@ -1,15 +1,24 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import controller_power  # noqa: E402
 import vectors  # noqa: E402
 
 UNITS = 8
 BITS = 3
 CODE_BITS = 6
+# The power row holds at typical and 250 MHz only, so only there is the routed controller
+# simulated and power_mw printed; elsewhere the mac deck's column_power_mw stands alone.
+POWER_CORNER = "tt"
+POWER_FCLK_MHZ = 250.0
+CYCLES = 16
+# the clock found from the valid strobes must be the one named to this, relative
+CLOCK_AGREEMENT = 0.01
 
 
 class TraceError(ValueError):
@@ -103,9 +112,41 @@ def flipped_bits(table, guard=1e-9):
     return flips
 
 
+def clock_mhz(environ, deck=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "mac.sp")):
+    """The run's clock: the signoff parameter fclk_mhz where a row sets it, else the deck's own."""
+    if "SIGNOFF_FCLK_MHZ" in environ:
+        try:
+            return float(environ["SIGNOFF_FCLK_MHZ"])
+        except ValueError:
+            raise TraceError(f"SIGNOFF_FCLK_MHZ = {environ['SIGNOFF_FCLK_MHZ']} is not a number") from None
+    with open(deck) as handle:
+        found = re.findall(r"(?im)^\.param\s+fclk_mhz\s*=\s*([0-9.]+)\s*$", handle.read())
+    if len(found) != 1:
+        raise TraceError(f"{deck} gives fclk_mhz {len(found)} times, not once")
+    return float(found[0])
+
+
+def strobe_mhz(table):
+    """The clock seen in the trace: valid rises once an operation of CYCLES cycles."""
+    rises = [start for start, _ in pulses(table["time"], column(table, "valid"), level(table))]
+    if len(rises) < 2:
+        raise TraceError("fewer than two valid pulses to time the clock by")
+    return CYCLES / float(np.median(np.diff(rises))) / 1e6
+
+
+def power_run(environ):
+    """True at the power row's corner and clock, where the controller is simulated."""
+    if "SIGNOFF_CORNER" not in environ:
+        raise TraceError("SIGNOFF_CORNER is not set; run the bench with signoff sim")
+    return environ["SIGNOFF_CORNER"] == POWER_CORNER and clock_mhz(environ) == POWER_FCLK_MHZ
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    cases = argv[1] if len(argv) > 1 else "tests/cases/mac_vectors.csv"
+    arguments = argv[1:]
+    with_controller = "--controller-power" in arguments
+    arguments = [a for a in arguments if a != "--controller-power"]
+    cases = arguments[0] if arguments else "tests/cases/mac_vectors.csv"
     table = read_table(os.path.join(folder, "mac.txt"))
     ideal = [vectors.ideal_code(vectors.product(w, x)) for _, w, x in vectors.read_cases(cases)]
     found = codes(table)
@@ -116,10 +157,21 @@ def main(argv):
     print(f"worst_error_lsb = {worst_error(found, ideal)}")
     print(f"flipped_bits = {flipped_bits(table)}")
     print(f"undecided = {count_pulses(table, 'undecided')}")
+    if with_controller:
+        fclk = clock_mhz(os.environ)
+        seen = strobe_mhz(table)
+        if abs(seen / fclk - 1) > CLOCK_AGREEMENT:
+            raise TraceError(f"the trace runs at {seen:.4g} MHz, not the {fclk:.4g} MHz of the run")
+        if power_run(os.environ):
+            column_mw = controller_power.column_power(os.path.join(folder, "run.log"))
+            controller = controller_power.run(folder, table, found, read_table, codes)
+            for name, value in controller.items():
+                print(f"{name} = {value:.6g}")
+            print(f"power_mw = {column_mw + controller['controller_power_mw']:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (TraceError, vectors.CaseError, OSError) as error:
+    except (TraceError, vectors.CaseError, controller_power.ControllerError, OSError) as error:
         sys.exit(f"mac.py: {error}")
