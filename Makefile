@@ -5,8 +5,8 @@ PYTHON ?= python3
 leaves := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(leaves:%=build/netlist/%.spice)
 
-.PHONY: all netlists controller test mac clean
-all: netlists controller layout
+.PHONY: all netlists controller routed test mac clean
+all: netlists controller layout routed
 
 netlists: $(netlists)
 
@@ -156,6 +156,21 @@ $(flow_work)/report/%.rpt: $(flow_results)/6_final.odb flow/report.tcl
 
 flow-bench: flow
 	$(PYTHON) measure/flow.py $(flow_work)
+
+# the routed controller on the kit's cell transistors, with its wire loads, and
+# the mac testbench's host alone, for the power deck that measure/mac.py runs
+# after the mac testbench at typical (benches/controller_power.sp)
+KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+routed: build/controller/controller.spice build/controller/host_driver.vvp
+
+build/controller/controller.spice: $(flow_results)/6_final.odb measure/routed.py
+	@mkdir -p $(@D)
+	$(PYTHON) measure/routed.py $(flow_results)/6_final.v $(flow_results)/6_final.spef $(KIT_SPICE) \
+	  $(KIT_VERILOG)/sg13g2_stdcell.v $@
+
+build/controller/host_driver.vvp: benches/host_driver.sv benches/mac_driver.sv $(controller_sources) build/cases/mac_vectors.hex
+	@mkdir -p $(@D)
+	@$(call icarus,-DVECTORS='"$(abspath build/cases/mac_vectors.hex)"',benches/host_driver.sv benches/mac_driver.sv)
 
 # Liberty power estimate of the routed controller at the typical corner, with
 # the switching activity of the mac testbench's host sequence (flow/power_tb.sv

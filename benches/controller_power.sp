@@ -8,21 +8,22 @@ controller power: the routed controller on transistors, driven as the column tes
 
 .param fclk_mhz=250
 .param period={1u/fclk_mhz}
-* The mac testbench holds reset 32 cycles for the boosted rail; the controller needs two. Its
-* first operations after reset are measured, and two draw the same power an operation as the
-* mac testbench's eight (doc/controller_power.rst).
+* The mac testbench holds reset 32 cycles for the boosted rail; the controller needs two.
 .param reset_cycles=2
+* The first two operations of the mac testbench are simulated: eight took 86 minutes of CPU time
+* and drew 0.569 mW from the controller's supply, two 0.581 mW (doc/controller.rst, "Power").
 .param operations=2
-.csparam period={period}
 .csparam operations={operations}
+.csparam period={period}
 .csparam vddd={vddd}
 
 * The controller's supply and that of its clock buffer are measured; the host's reset buffer and
-* the column's receiving cells have supplies of their own, which are not.
-vvctrl vctrl 0 pwl(0 0 0.5n 0 2.5n {vddd})
-vvclkbuf vclkbuf 0 pwl(0 0 0.5n 0 2.5n {vddd})
-vvhost vhost 0 pwl(0 0 0.5n 0 2.5n {vddd})
-vvload vload 0 pwl(0 0 0.5n 0 2.5n {vddd})
+* the column's receiving cells have supplies of their own, which are not. The supplies stand from
+* the start: with the column rig's ramp the time step collapsed at the clock buffer's input.
+vvctrl vctrl 0 {vddd}
+vvclkbuf vclkbuf 0 {vddd}
+vvhost vhost 0 {vddd}
+vvload vload 0 {vddd}
 
 * clock through 50 ohm with 100 ps edges into a kit buffer, as benches/column_rig.spice has it
 vclk clk_source 0 pulse(0 {vddd} {3n+period/2} 100p 100p {period/2-100p} {period})
@@ -168,8 +169,8 @@ xload_valid load_valid valid vload 0 sg13g2_buf_1
 xload_undecided load_undecided undecided vload 0 sg13g2_buf_1
 xload_write_ready load_write_ready write_ready vload 0 sg13g2_buf_1
 
-* to one cycle into the operation after the last one measured
-.tran 0.5n {3n+(reset_cycles+8+16*operations)*period}
+* the operations of 16 cycles after the reset and the first write, as in the mac testbench
+.tran 0.5n {3n+(reset_cycles+4+16*operations+2)*period}
 .save v(vctrl) v(vclkbuf) i(vvctrl) i(vvclkbuf) v(read) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(code5)
 
@@ -179,32 +180,18 @@ set num_threads=1
 set xtrtol=7
 run
 
-* operation k runs from the edge one cycle before its read rises to the same edge of the next
+* the mac testbench's window: from a cycle before the first read to the end of the last result
 let p_ctrl = -v(vctrl)*i(vvctrl)
 let p_clkbuf = -v(vclkbuf)*i(vvclkbuf)
-let k = 0
-while k < operations
-  let rise = k + 1
-  meas tran t_open when v(read)=$&vddd/2 rise=$&rise
-  let rise = k + 2
-  meas tran t_close when v(read)=$&vddd/2 rise=$&rise
-  let t_from = t_open - period
-  let t_to = t_close - period
-  meas tran op_ctrl_w avg p_ctrl from=$&t_from to=$&t_to
-  meas tran op_clkbuf_w avg p_clkbuf from=$&t_from to=$&t_to
-  echo "operation_$&k = $&op_ctrl_w $&op_clkbuf_w"
-  if k = 0
-    let t_first = t_from
-  end
-  let t_last = t_to
-  let k = k + 1
-end
+meas tran t_read when v(read)=0.5 rise=1
+let t_first = t_read - period
+meas tran t_last when v(valid)=0.5 fall=$&operations
 meas tran ctrl_w avg p_ctrl from=$&t_first to=$&t_last
 meas tran clkbuf_w avg p_clkbuf from=$&t_first to=$&t_last
 let controller_core_mw = 1000*ctrl_w
 let controller_clock_buffer_mw = 1000*clkbuf_w
-let measured_operations = operations
-print controller_core_mw controller_clock_buffer_mw measured_operations
+let operations_measured = operations
+print controller_core_mw controller_clock_buffer_mw operations_measured
 
 set wr_singlescale
 set wr_vecnames

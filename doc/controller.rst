@@ -136,13 +136,11 @@ change in cycle 3 and the word line is high in cycle 4.
 Clock gating
 ------------
 
-The controller has 118 flip-flops after synthesis (120 before: the column
-window is now decoded from ``busy`` and ``cycle[3]``, and synthesis drops the
-simulation-only ``undecided`` register as before). Each sits behind one of 11
-integrated clock gates. A gate latches its enable while the clock is low and
-passes the next clock pulse only if the enable was high before the rising
-edge, so an enable is high in each cycle whose closing edge may change a
-register of its group, and a register of the group keeps its value at any
+The controller has 118 flip-flops after synthesis, each behind one of 11
+integrated clock gates (sg13g2_lgcp_1). A gate latches its enable while the
+clock is low and passes the next clock pulse only if the enable was high
+before the rising edge. An enable is high in each cycle whose closing edge
+may change a register of its group, and a register keeps its value at any
 other pulse it gets. The groups, and the pulses each gate passed in
 ``benches/ctrl_tb.sv`` (488 operations, 7,814 checked edges):
 
@@ -163,38 +161,30 @@ word (3)    wbl, wblb                          the edge that takes a request and
                                                one that ends the write
 =========== ================================== ========================================= ========
 
-Before, every register was clocked at every edge. ``column_late`` now follows
-the column window only at the unit gate's falling edges: it rises in cycle 8
-and falls in cycle 1 of the next operation, while the window is low, so
-``column`` is unchanged. The write port is three registers, ``writing``
-(setup, pulse and recover), ``wwl`` and ``recover``, and ``write_ready`` is
-``!writing``.
+The column window is decoded from ``busy`` and ``cycle[3]``. ``column_late``
+follows it at the unit gate's falling edges: it rises in cycle 8 and falls
+in cycle 1 of the next operation, while the window is low. The write port is
+three registers, ``writing`` (setup, pulse and recover), ``wwl`` and
+``recover``, and ``write_ready`` is ``!writing``. Both bitlines are
+registers, clocked by the word gates at the two edges of a write, so that
+each reaches the column straight from its register within the column's
+1.0 ns.
 
-``wblb`` stays a register. As the complement of ``wbl`` gated with a copy of
-``writing``, which the word gates would clock at the same two edges, it
-passes one gate after its register, and with four copies of ``writing`` that
-path left -0.004 ns of setup slack at the slow corner in a run of the flow
-(same note): the column's 1.0 ns after the rising edge does not leave room for the
-gated clock and that gate. Both bitlines therefore come straight from their
-registers, which the word gates clock twice a write.
-
-The clock tree is drawn in the RTL. With the gates in place, the flow's
-clock tree synthesis put two buffer levels before and two after each gate,
-and delayed the ungated registers to match (0.56 to 0.71 ns of clock latency
-at the slow corner, against 0.42 to 0.47 ns before the gating), which made
-registers that drive the column miss its 1.0 ns by up to 0.064 ns (note
-"Gated clocks make the column outputs late"). In
-``rtl/controller.sv`` two root buffers (sg13g2_buf_8) drive the gates; a gate
-drives up to six registers itself, or leaf buffers (sg13g2_buf_8) of at most
-eight registers each, and the activation gate drives the signs' leaf and a
-trunk buffer for the magnitude leaves. The slow-corner latency is then
-0.24 ns for ``cycle[0]``, 0.30 to 0.37 ns for the gates that drive their
-registers themselves, 0.40 ns for the unit phases, 0.48 to 0.54 ns for the
-SAR, step, dummy, search, bitline and sign registers, 0.53 ns (from the
-clock's fall) for the activation bits and 0.67 ns for the magnitudes. ``flow/clock_cells.tcl``
-(before floorplan) keeps the buffers from the placer's buffer removal and from
-resizing, and ``flow/pre_cts.tcl`` tells clock tree synthesis to leave these
-nets alone. The Icarus images of the controller (``make ctrl-bench``, ``make
+The clock tree is drawn in ``rtl/controller.sv``, because the flow's clock
+tree synthesis puts buffer levels before and after each gate and then
+leaves the registers that drive the column too late for that 1.0 ns (note
+"Gated clocks make the column outputs late"). Two root buffers
+(sg13g2_buf_8) drive the gates; a gate drives up to six registers itself,
+or leaf buffers (sg13g2_buf_8) of at most eight registers each, and the
+activation gate drives the signs' leaf and a trunk buffer for the magnitude
+leaves. At the slow corner the clock latency is 0.24 ns for ``cycle[0]``,
+0.30 to 0.37 ns for the gates that drive their registers themselves,
+0.40 ns for the unit phases, 0.48 to 0.54 ns for the SAR, step, dummy,
+search, bitline and sign registers, 0.53 ns (from the clock's fall) for the
+activation bits and 0.67 ns for the magnitudes. ``flow/clock_cells.tcl``
+keeps the buffers from the placer's buffer removal and from resizing, and
+``flow/pre_cts.tcl`` tells clock tree synthesis to leave these nets alone.
+The Icarus images of the controller (``make ctrl-bench``, ``make
 controller``) are compiled with the kit's cell models
 (``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog``); Icarus prints a
 "sorry" for each conditional edge path of other cells' specify blocks, which
@@ -323,73 +313,86 @@ the router's log, and fails on a missing report, section or figure.
 of the same sources.
 
 The results below are from ``make flow-bench`` on a clean ``build/flow``
-with the clock-gated controller, on two cores; the same run on four cores
-gave the same figures. Before the clock gating, the same command at the
-parent commit (65fad72) gave the second column.
+on two cores, at the commit that brought the clock gating; the CI run that
+the README names repeats it.
 
-=========================================== ========= ========== ==========
-Figure                                      Limit     Result     Before
-=========================================== ========= ========== ==========
-route violations (router and antenna)       0         0          0
-worst setup slack, slow                     0 ns      0.068 ns   0.083 ns
-worst setup slack, fast                     0 ns      0.424 ns   0.446 ns
-worst hold slack, slow                      0 ns      0.140 ns   0.108 ns
-worst hold slack, fast                      0 ns      0.109 ns   0.085 ns
-derate held and seen in the paths           5 %       5.0 %      5.0 %
-=========================================== ========= ========== ==========
+=========================================== ========= ==========
+Figure                                      Limit     Result
+=========================================== ========= ==========
+route violations (router and antenna)       0         0
+worst setup slack, slow                     0 ns      0.068 ns
+worst setup slack, fast                     0 ns      0.424 ns
+worst hold slack, slow                      0 ns      0.140 ns
+worst hold slack, fast                      0 ns      0.109 ns
+derate held and seen in the paths           5 %       5.0 %
+=========================================== ========= ==========
 
 The worst setup paths at the slow corner are rising-edge outputs against
 the column's 1.0 ns: ``wbl`` 0.068 ns, ``dac`` 0.071 ns, ``wblb`` 0.073 ns
 and ``xsign`` 0.098 ns at their worst bits, then ``step``, ``dummy`` and
 ``search`` 0.14 to 0.17 ns, the unit phases 0.19 to 0.24 ns and ``wwl``
 0.23 ns. The decision into the result register leaves 0.199 ns, the
-activation bits 0.57 ns and ``column`` 0.44 ns. The clock latency is 0.20 to 0.67 ns at the slow
-corner, and hold repair put 81 delay cells on the host inputs and on the
-paths into the later registers (59 before). The routed netlist has 503 cells
-(649 before, the flow's 52 clock buffers among them). When the controller
-gated the latch clock itself, the decision path missed by 0.502 ns (note
-"Decision path misses setup at the slow corner").
+activation bits 0.57 ns and ``column`` 0.44 ns. Hold repair put 81 delay
+cells on the host inputs and on the paths into the later registers. The
+routed netlist has 503 cells. When the controller gated the latch clock
+itself, the decision path missed by 0.502 ns (note "Decision path misses
+setup at the slow corner").
 
 The column's share and search testbenches drive the column switch with an
 ideal edge. At the slow Liberty corner the controller's ``column`` output
-reaches its port up to 1.06 ns after the clock's fall (1.1 ns before the
-clock gating), which shortens the column share before the first latch edge
-from 4.3 to about 3.2 ns; this was not simulated.
+reaches its port up to 1.06 ns after the clock's fall, which shortens the
+column share before the first latch edge from 4.3 to about 3.2 ns; this was
+not simulated.
 
-Power estimate
---------------
+Power
+-----
 
-``make ctrl-power`` estimates the controller's power with OpenSTA's
-``report_power`` on the routed database and its extracted parasitics at the
-typical Liberty corner (1.2 V, 25 C), ``flow/power.tcl``. The switching
-activity is that of the mac testbench's host sequence: ``flow/power_tb.sv``
-runs ``benches/mac_driver.sv`` with the clock and reset of
-``benches/mac.sp``, a seeded random decision in place of the comparator, and
-dumps the controller from the edge that starts the first operation to the fall
-of the eighth ``valid`` (the window of the mac testbench's power figures,
-512 ns with seven writes). The routed netlist itself is simulated, with the
-kit's cell models, whose register outputs are given 0.1 ns so that the
-zero-delay clock buffers cannot race them, and its outputs must equal those
-of an RTL run 1 ns after every clock edge, so every pin of the netlist has
-its activity from the VCD. These are Liberty estimates, not transistor-level
-figures: for the controller before the clock gating they give 3.34 mW where
-the transistors drew about 0.96 mW (0.78 mW from its supply and 0.18 mW in the
-buffers that drive its clock pins), partly because OpenSTA adds the
-library's unconditional clock-pin power group of each flip-flop to its
-conditional ones (seen in its power debug output), which about doubles a
-flip-flop's clock-pin power. Their ratio is the guide.
+The power row of ``signoff/column.toml`` counts the controller as its
+routed netlist on the kit's cell transistors. ``make routed`` writes
+``build/controller/controller.spice`` with ``measure/routed.py``: each cell
+of the flow's ``6_final.v`` as an instance of the kit's SPICE subcircuit,
+and each net's capacitance from ``6_final.spef`` as a kit ``cparasitic`` to
+ground. After the mac testbench at tt and 250 MHz, ``measure/mac.py`` runs
+``benches/controller_power.sp`` in the same run folder, behind that run's
+corner header:
 
-=========================== ========= ========== =========
-Liberty estimate, typical   Before    After      Cells
-=========================== ========= ========== =========
-flip-flops                  1.824 mW  0.430 mW   120, 118
-clock gates                 --        0.095 mW   0, 11
-clock buffers               1.302 mW  0.150 mW   52, 18
-other cells                 0.214 mW  0.146 mW
-total                       3.340 mW  0.821 mW
-=========================== ========= ========== =========
+- the host of ``benches/mac_driver.sv`` in cosimulation
+  (``benches/host_driver.sv``), with the clock and reset of the mac
+  testbench through the same kit buffers, and reset held two cycles;
+- the column's decision line from the mac run, replayed as a PWL source and
+  moved by the difference in reset length;
+- each output loaded by the kit cells that ``spice/column.spice`` puts on
+  that line.
 
-The estimate falls by a factor of 4.1. The "before" figure is the same
-command on the routed controller of the parent commit, whose netlist gave
-the same outputs as the RTL of this one. A transistor-level power bench of
-the routed controller is being built apart from this note.
+It measures the controller's supply and that of the sg13g2_buf_1 that drives
+its clock input over the mac testbench's window (from a cycle before the
+first read to the end of the last result), for the first two operations,
+and fails unless the controller returns the mac run's codes. Eight
+operations take 86 minutes of CPU time; two take about 20. ``measure/mac.py``
+prints ``column_power_mw`` (the column's supplies and references),
+``controller_power_mw`` and their sum ``power_mw``.
+
+================================================ =============== ===============
+Run, tt, 250 MHz                                 Two operations  Eight operations
+================================================ =============== ===============
+controller supply                                0.581 mW        0.569 mW
+clock input buffer                               0.013 mW        0.013 mW
+================================================ =============== ===============
+
+Both runs replayed a mac run's decisions: the two-operation run that of a
+trial column (commit message of the rail trial), the eight-operation run
+that of the column of commit 65fad72, in ``build/scratch`` folders by hand
+with the deck of this commit. The CI run that the README names gives the
+figures of the row.
+
+``make ctrl-power`` gives a Liberty estimate of the same activity with
+OpenSTA's ``report_power`` on the routed database and its extracted
+parasitics at the typical Liberty corner (``flow/power.tcl``,
+``flow/power_tb.sv``): flip-flops 0.430 mW, clock gates 0.095 mW, the drawn
+clock tree 0.150 mW (the two root buffers 0.065 mW) and other cells
+0.146 mW, 0.821 mW in all. It simulates the routed netlist with the kit's
+cell models, whose register outputs are given 0.1 ns so that the zero-delay
+clock buffers cannot race them, and checks its outputs against an RTL run
+1 ns after every clock edge. It reads about 40 % above the transistors,
+partly because OpenSTA adds the library's unconditional clock-pin power
+group of each flip-flop to its conditional ones.

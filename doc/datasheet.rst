@@ -240,7 +240,10 @@ comparator with its 20 uA bias and the readout DAC's bottom-plate drivers.
 VDDD feeds the control-line buffers, the write drivers and the boosted line
 drivers. VREFP, VREFN and VCM carry the weight DACs' and the readout DAC's
 charge and the stacker's refill. The table above gives each source's share
-at every corner. The controller's own power is not in these figures.
+at every corner. The controller is counted at tt and 250 MHz only, as its
+routed netlist on the kit's cell transistors over the first two operations
+of the mac testbench (Controller, "Power"); the IP draws more than its 1 mW
+there (doc/failures/ip-power.rst).
 
 Layout
 ~~~~~~

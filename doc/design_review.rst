@@ -107,12 +107,19 @@ plan.
        cycle 1 of every operation.
      - logic_bench
    * - C5
-     - The comparator keeps part of each input into the next decision; with
-       the trial word 1.33 ns late, D = +50 reads 48, not 42.
+     - The comparator keeps part of each input into the next decision;
+       D = +50 read 48, not 42.
      - blocking
      - Preamplifier outputs and pair drains shorted until each trial word has
        moved the line, timed by step.
      - recovery_typical, recovery_corners, comparator_memory
+   * - C6
+     - The controller's power was never simulated; on transistors it draws
+       about as much as the column, and the IP exceeds 1 mW.
+     - blocking
+     - Power row counts the routed controller on transistors; registers
+       clock-gated. Still 1.28 mW: open.
+     - power
 
 Review of the switch revision
 -----------------------------

@@ -15,7 +15,10 @@ SOURCES = {
     "mac_corners": "schematic, extracted comparator and readout DAC",
     "mac_400mhz": "schematic, extracted comparator and readout DAC",
     "mac_weights": "schematic, extracted comparator and readout DAC",
-    "power": "schematic, extracted comparator and readout DAC",
+    "recovery_typical": "schematic, extracted comparator and readout DAC",
+    "recovery_corners": "schematic, extracted comparator and readout DAC",
+    "comparator_memory": "extracted comparator",
+    "power": "schematic, extracted comparator and readout DAC; routed controller on transistors",
     "retention": "schematic, extracted comparator and readout DAC",
     "hold_leakage": "schematic, extracted comparator and readout DAC",
     "settle_residual": "schematic, extracted comparator and readout DAC",
@@ -104,13 +107,24 @@ def simple_table(header, entries):
 
 def power_table(spec):
     entries = []
-    names = ["vdda_w", "vddd_w", "refp_w", "refn_w", "cm_w", "power_mw"]
+    names = ["vdda_w", "vddd_w", "refp_w", "refn_w", "cm_w", "column_power_mw"]
     for corner in MAC_CORNERS:
         found = printed(spec / "mac" / corner / "run.log", names)
         entries.append([corner.replace("_fclk_mhz_400", " at 400 MHz")]
                        + [f"{abs(found[name]) * 1e6:.1f}" for name in names[:5]]
-                       + [f"{found['power_mw'] * 1e3:.1f}"])
-    return simple_table(["Corner", "VDDA", "VDDD", "VREFP", "VREFN", "VCM", "Total"], entries)
+                       + [f"{found['column_power_mw'] * 1e3:.1f}"])
+    return simple_table(["Corner", "VDDA", "VDDD", "VREFP", "VREFN", "VCM", "Column"], entries)
+
+
+def ip_power_table(spec):
+    names = ["controller_core_mw", "controller_clock_buffer_mw", "controller_power_mw", "power_mw"]
+    found = printed(spec / "mac" / "tt" / "post.log", names)
+    column = printed(spec / "mac" / "tt" / "run.log", ["column_power_mw"])["column_power_mw"]
+    entries = [["column", f"{column * 1e3:.1f}"],
+               ["controller, its supply", f"{found['controller_core_mw'] * 1e3:.1f}"],
+               ["controller, its clock input buffer", f"{found['controller_clock_buffer_mw'] * 1e3:.1f}"],
+               ["IP", f"{found['power_mw'] * 1e3:.1f}"]]
+    return simple_table(["Part", "Power uW"], entries)
 
 
 def model_table(spec):
@@ -155,6 +169,9 @@ def main(build, output):
             + table(entries) + "\n\n"
             + "Power in continuous operation by source, in uW, from the mac testbench:\n\n"
             + power_table(spec) + "\n\n"
+            + "Power of the IP at tt and 250 MHz, the column from the mac testbench and the routed controller\n"
+            + "on transistors from its power deck, which the same run's measure/mac.py ran:\n\n"
+            + ip_power_table(spec) + "\n\n"
             + "Model testbench at each corner (offset and noise are estimates):\n\n"
             + model_table(spec) + "\n")
     Path(output).write_text(text)

@@ -25,7 +25,7 @@ DECISION_STEP_V = 1e-4
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                      r"Unable to open|no such vector|Too (few|many) parameters|not a valid .* line|"
                      r"measure .* failed|failed!", re.M | re.I)
-FIGURES = ("controller_core_mw", "controller_clock_buffer_mw", "measured_operations")
+FIGURES = ("controller_core_mw", "controller_clock_buffer_mw", "operations_measured")
 
 
 class ControllerError(RuntimeError):
@@ -145,7 +145,7 @@ def simulate(deck, folder):
     log = Path(folder) / "controller_power.log"
     start = cpu_seconds()
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+        status = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
     seconds = cpu_seconds() - start
     text = log.read_text()
@@ -157,7 +157,7 @@ def simulate(deck, folder):
 
 
 def figures(text):
-    """The deck's printed figures and the power of each operation, in W."""
+    """The deck's printed figures, in mW."""
     found = {}
     for name in FIGURES:
         values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
@@ -167,16 +167,9 @@ def figures(text):
             found[name] = float(values[0])
         except ValueError:
             raise ControllerError(f"{name} = {values[0]} is not a number") from None
-        if not np.isfinite(found[name]):
-            raise ControllerError(f"{name} is not finite")
-    operations = []
-    for index, core, clock in re.findall(r"(?m)^operation_(\d+)\s*=\s*(\S+)\s+(\S+)\s*$", text):
-        if int(index) != len(operations):
-            raise ControllerError(f"operation {index} is printed out of order")
-        operations.append((float(core), float(clock)))
-    if len(operations) != int(found["measured_operations"]) or not operations:
-        raise ControllerError(f"{len(operations)} operations printed for {found['measured_operations']:.0f} measured")
-    return found, operations
+        if not np.isfinite(found[name]) or found[name] <= 0:
+            raise ControllerError(f"{name} = {values[0]}")
+    return found
 
 
 def column_power(run_log):
@@ -211,16 +204,13 @@ def run(folder, table, codes, read_table, find_codes, environ=os.environ):
     Path(folder, "decision.spice").write_text(decision_source(table["time"], table["decision"], shift))
     deck = compose(folder, header(Path(folder) / "run.sp"), pdk_root)
     log, seconds = simulate(deck, folder)
-    found, operations = figures(log)
+    found = figures(log)
+    measured = int(found["operations_measured"])
     returned = find_codes(read_table(Path(folder) / "controller.txt"))
-    measured = int(found["measured_operations"])
-    if returned[:measured] != codes[:measured]:
-        raise ControllerError(f"the routed controller returned codes {returned[:measured]} where the column "
-                              f"returned {codes[:measured]}")
+    if measured < 1 or returned[:measured] != codes[:measured] or len(returned) < measured:
+        raise ControllerError(f"the routed controller returned codes {returned} where the column returned "
+                              f"{codes[:measured]}")
     core, clock = found["controller_core_mw"], found["controller_clock_buffer_mw"]
-    result = {"controller_power_mw": core + clock, "controller_core_mw": core,
-              "controller_clock_buffer_mw": clock, "controller_operations": measured,
-              "controller_cpu_s": seconds}
-    for index, (core_w, clock_w) in enumerate(operations):
-        result[f"controller_operation_{index}_mw"] = 1000 * (core_w + clock_w)
-    return result
+    return {"controller_power_mw": core + clock, "controller_core_mw": core,
+            "controller_clock_buffer_mw": clock, "controller_operations": measured,
+            "controller_cpu_s": seconds}

@@ -18,7 +18,7 @@ A charge-domain compute-in-memory column on IHP SG13G2 (sg13_lv devices and cap_
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 595d838, with an empty HOME, one thread an ngspice run and the machine's 8 cores. It took 3,102 s, over the 30 minutes aimed at (listed as ci_duration in signoff/pending): the spec check took 2,122 s and the planted faults 929 s. It ended in SIGNOFF OPEN for column.toml, every failure being on the pending list, and in SIGNOFF PASS for comparator.toml and readout_dac.toml. The four planted faults were each caught: offset_az (auto-zero short switch on the wrong phase), model_gain (the share switches' NMOS gates on the plain logic line), logic_bench (SAR register keeping the trial bit) and lvs (a readout DAC unit on the wrong bit).
 
-The comparator and the readout DAC are simulated from their extracted layouts (capacitance only) in every mac, weights, settle and hold run, in the offset runs and in the model testbench's block and column runs. Signoff labels those rows "on the schematic" because the units, the rail and the kit cells in the same benches are schematics; the offset bench also holds a schematic copy of the latch for the raw offset's latch term. The model rows compare the Python model with the schematic column. The controller rows come from its RTL testbenches and its routed netlist. The last six rows are the project's own.
+The comparator and the readout DAC are simulated from their extracted layouts (capacitance only) in every mac, weights, settle and hold run, in the offset runs and in the model testbench's block and column runs. Signoff labels those rows "on the schematic" because the units, the rail and the kit cells in the same benches are schematics; the offset bench also holds a schematic copy of the latch for the raw offset's latch term. The model rows compare the Python model with the schematic column. The controller rows come from its RTL testbenches and its routed netlist, and the power row adds the routed controller on the kit's cell transistors. The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,6 +86,8 @@ The project needs the sign-off command `signoff`, which is installed on the deve
 | `make test` | the tests of the measurement scripts, the model and the vector generator |
 | `make ctrl-bench` | the controller's self-checking Icarus testbench and reset test |
 | `make flow` | the controller through the kit's OpenROAD flow on 2 cores, and its timing at the slow and fast corners, in build/flow/ |
+| `make routed` | the routed controller as a SPICE netlist of kit cells with its wire loads, and the mac testbench's host, for the power deck that the mac testbench runs at tt (part of `make all`, so it runs the flow) |
+| `make ctrl-power` | a Liberty power estimate of the routed controller with the mac testbench's activity (OpenSTA) |
 | `make layout` | draws the readout DAC and the comparator with Magic into build/layout/ (part of `make all`) |
 | `make layout-png` | redraws doc/readout_dac_layout.png and doc/comparator_layout.png from those layouts |
 | `make datasheet` | after a `signoff run` of each configuration, writes doc/results.rst and the plots of doc/datasheet.rst from its outputs (needs matplotlib) |
