@@ -238,14 +238,10 @@ In the column benches the controller runs under ngspice's d_cosim from
 ``build/controller/mac_driver.vvp``, made by ``make controller``.
 ``benches/mac_driver.sv`` requests a write of each row of
 ``tests/cases/mac_vectors.csv`` and starts the eight operations back to
-back; the controller drives the word line and the bitlines. With the write
-port of commit 5f4fb0b (its function unchanged since; the clock-gated
-controller has not been run in the column benches), ``signoff sim signoff/column.toml weights --corner
-tt`` returned the codes 39, 39, 44, 25, 14 and 60 and the mac testbench at
-tt 63, 0, 31, 3, 39, 24, 39 and 28, the same codes as the clean-clone CI run
-that the README names, with no bit flipped and no undecided comparison. The
-mac figures were read with ``measure/mac.py`` from the tt run folder; its
-400 MHz run was stopped unfinished. Its port comment gives the
+back; the controller drives the word line and the bitlines. In the
+clean-clone CI run that the README names, the mac testbench at tt returned
+63, 0, 31, 3, 41, 24, 40 and 27 and the weights testbench 39, 39, 43, 26, 13
+and 60, with no bit flipped and no undecided comparison. The driver's port comment gives the
 order of the output vector. The driver holds ``clk`` and ``rst_n`` at their
 last known level, because an ``adc_bridge`` reads x between its 0.4 and 0.6
 of vddd thresholds and a 0 to x to 1 transition would clock a Verilog
@@ -379,10 +375,10 @@ controller supply                                0.581 mW        0.569 mW
 clock input buffer                               0.013 mW        0.013 mW
 ================================================ =============== ===============
 
-Both runs replayed a mac run's decisions: the two-operation run that of a
-trial column (commit message of the rail trial), the eight-operation run
-that of the column of commit 65fad72, in ``build/scratch`` folders by hand
-with the deck of this commit. The CI run that the README names gives the
+Both runs were started by hand and replayed a mac run's decisions: the
+two-operation run those of a trial column with another stacker refill
+(note "The column with its controller draws more than 1 mW", attempt 3),
+the eight-operation run those of the column of commit 65fad72. The CI run that the README names gives the
 figures of the row.
 
 ``make ctrl-power`` gives a Liberty estimate of the same activity with

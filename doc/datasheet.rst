@@ -165,21 +165,23 @@ Results
 -------
 
 Every figure in this section comes from the clean-clone CI run of commit
-595d838 that the README names. The tables of rows, power and model figures
+07a4d02 that the README names. The tables of rows, power and model figures
 are generated from that run's outputs by ``make datasheet``
 (``doc/results.py``), and the plots by ``doc/plots.py``. The comparator and
 the readout DAC are simulated from their extracted layouts (capacitance
 only) in every mac, weights, settle and hold run and in the offset runs. The
 units, the boosted rail and the kit cells are schematics with estimated wire
-loads, and the controller runs as RTL in cosimulation. A margin is the
+loads, and the controller runs as RTL in cosimulation, except in the power
+row, which adds its routed netlist on transistors. A margin is the
 distance from the worst figure to its limit, negative where the row is
 missed.
 
 .. include:: results.rst
 
 The open rows are described in the failure notes on slow cold settling, on
-the auto-zero release and on the search drift, which comes from the boosted
-rail's recovery and not from leakage. The oxide row is met with no margin:
+the auto-zero release, on the search drift, which comes from the boosted
+rail's recovery and not from leakage, and on the IP's power, where the
+controller draws 0.59 mW beside the column's 0.70 mW. The oxide row is met with no margin:
 the worst device is a driver's sense clamp with VDDD on its gate and its line
 at 0 V. The model's INL at ss_cold misses its stretch limit, because the
 unit testbench's fixed phase gaps there are shorter than the non-overlap
@@ -191,9 +193,9 @@ path misses setup at the slow corner").
 Codes
 ~~~~~
 
-The eight vectors of the mac testbench gave the same codes at every corner
-and at 400 MHz. The model's codes at tt come from the model testbench of the
-same run.
+The model's codes at tt come from the model testbench of the same run. At
+the other corners the transistors gave 63, 0, 31, 3 or 4, 40 or 41, 23 or
+24, 39 or 40 and 27, and at 400 MHz 62, 0, 31, 4, 40, 24, 39 and 27.
 
 =========  =====  =====  ============  ============
 Operation  D      Ideal  Transistors   Model at tt
@@ -202,25 +204,23 @@ Operation  D      Ideal  Transistors   Model at tt
 1          -168   0      0             0
 2          0      32     31            32
 3          -147   4      3             3
-4          +42    40     39            40
+4          +42    40     41            40
 5          -44    24     24            24
-6          +39    39     39            40
-7          -25    27     28            27
+6          +39    39     40            40
+7          -25    27     27            27
 =========  =====  =====  ============  ============
 
 The ideal codes of operations 2, 3 and 4 fall exactly on code centres
 (32 D / 168 is a whole number), so a column error of half an LSB moves them
-by one; the zero-weight offset of -0.67 to -0.35 LSB that the settle
-testbench measures is of that size. Operation 7 (ideal 27.24 before
-rounding) needs an error of +0.26 LSB. The
-weights testbench gave 39, 39, 44, 25, 14 and 60 against 39, 38, 43, 26, 14
-and 60.
+by one; the zero-weight offset of -0.52 LSB at ss_cold that the settle
+testbench measures is of that size. The weights testbench gave 39, 39, 43,
+26, 13 and 60 against 39, 38, 43, 26, 14 and 60.
 
 .. figure:: codes.png
 
    Codes against D: the mac testbench's transistors at tt and the model's
    code before rounding over its 64 INL vectors, from the CI run of commit
-   595d838.
+   07a4d02.
 
 .. figure:: model_inl.png
 
