@@ -8,23 +8,21 @@ checks that the controller returned the mac run's codes, and returns its power.
 """
 import os
 import re
-import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
+
+import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "controller_power.sp"
 MAC_DECK = ROOT / "benches" / "mac.sp"
 NETLIST = ROOT / "build" / "controller" / "controller.spice"
-HOST = ROOT / "build" / "controller" / "host_driver.vvp"
 KIT_CELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 # a decision sample is kept where the line moved by more than this since the last kept one
 DECISION_STEP_V = 1e-4
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
-                     r"Unable to open|no such vector|Too (few|many) parameters|not a valid .* line|"
-                     r"measure .* failed|failed!", re.M | re.I)
+# every figure comes from a measure, so a failed one fails the run too
+FAILURE = re.compile(ngspice.FAILURE.pattern + r"|measure .* failed|failed!", re.M | re.I)
 FIGURES = ("controller_core_mw", "controller_clock_buffer_mw", "operations_measured")
 
 
@@ -114,7 +112,7 @@ def check_pins(deck_text, netlist_text):
 
 def compose(folder, corner_lines, pdk_root):
     """The controller deck as run: title, the mac run's corner, kit cells, netlist, then the body."""
-    for path in (DECK, NETLIST, HOST):
+    for path in (DECK, NETLIST):
         if not path.is_file():
             raise ControllerError(f"{path} is missing; run make all")
     kit = Path(pdk_root) / KIT_CELLS
@@ -124,36 +122,11 @@ def compose(folder, corner_lines, pdk_root):
     check_pins(deck, NETLIST.read_text())
     lines = deck.replace("$ROOT", str(ROOT)).splitlines()
     body = "\n".join(lines[1:])
-    # ngspice lowers the case of a d_cosim path, so the image is linked into the run folder
-    link = Path(folder) / "host_driver.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(HOST)
-    body = body.replace(str(HOST), "./host_driver.vvp")
+    body = ngspice.link_images(body, folder)
     text = "\n".join([lines[0], *corner_lines, f".include {kit}", f".include {NETLIST}", body, ""])
     path = Path(folder) / "controller_power.sp"
     path.write_text(text)
     return path
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def simulate(deck, folder):
-    """ngspice on the deck in folder; its log, or an error on any failure."""
-    log = Path(folder) / "controller_power.log"
-    start = cpu_seconds()
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    seconds = cpu_seconds() - start
-    text = log.read_text()
-    failed = FAILURE.search(text)
-    if status != 0 or failed:
-        raise ControllerError(f"ngspice failed on {deck} (exit {status}"
-                              + (f", '{failed[0].strip()}'" if failed else "") + f"); see {log}")
-    return text, seconds
 
 
 def figures(text):
@@ -203,7 +176,7 @@ def run(folder, table, codes, read_table, find_codes, environ=os.environ):
         raise ControllerError("the mac trace has no decision line")
     Path(folder, "decision.spice").write_text(decision_source(table["time"], table["decision"], shift))
     deck = compose(folder, header(Path(folder) / "run.sp"), pdk_root)
-    log, seconds = simulate(deck, folder)
+    log, seconds = ngspice.simulate(deck, folder, FAILURE)
     found = figures(log)
     measured = int(found["operations_measured"])
     returned = find_codes(read_table(Path(folder) / "controller.txt"))

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parent / "measure"))
 import blocks  # noqa: E402
+import ngspice  # noqa: E402
 import vectors  # noqa: E402
 from model import column, kit  # noqa: E402
 
@@ -21,10 +20,6 @@ INL_CASES = "tests/cases/model_vectors.csv"
 MAC_CASES = "tests/cases/mac_vectors.csv"
 DRAWS = 1000
 SEED = 20241
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
-                     r"Unable to open|no such vector|Too (few|many) parameters|not a valid .* line", re.M)
-
-
 class BenchError(RuntimeError):
     pass
 
@@ -64,36 +59,10 @@ def deck(name, root, folder, header, netlist):
     """Title, the corner's header, the cells, then the plain deck's body."""
     body = expand(root / "benches" / f"model_{name}.sp", root, subcircuits(Path(netlist).read_text()))
     text = "\n".join(body[1:])
-    # ngspice lowers the case of a d_cosim path, so the image is linked into the run folder
-    for index, image in enumerate(re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', text)):
-        link = folder / f"image{index}.vvp"
-        if not Path(image).exists():
-            raise BenchError(f"{image} is missing; run make all")
-        link.unlink(missing_ok=True)
-        link.symlink_to(image)
-        text = text.replace(image, f"./{link.name}")
+    text = ngspice.link_images(text, folder)
     path = folder / f"model_{name}.sp"
     path.write_text(f"{body[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{text}\n.end\n")
     return path
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def simulate(path, folder):
-    """Run one deck; any error, a non-zero exit or a failed measure stops the bench."""
-    log = folder / f"{path.stem}.log"
-    before = cpu_seconds()
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited {done.returncode} on {path.name}; see {log}")
-    if failure := FAILURE.search(text):
-        raise BenchError(f"ngspice on {path.name}: {failure.group(0).strip()}; see {log}")
-    return text, cpu_seconds() - before
 
 
 def unit_parameters(found):
@@ -168,7 +137,7 @@ def main():
 
     logs, cpu = {}, {}
     for name in DECKS:
-        logs[name], cpu[name] = simulate(deck(name, root, folder, header, netlist), folder)
+        logs[name], cpu[name] = ngspice.simulate(deck(name, root, folder, header, netlist), folder)
 
     read = blocks.read_table
     unit, residual = unit_parameters(blocks.unit_bench(read(folder / "model_unit.txt")))
@@ -239,5 +208,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, blocks.TraceError, kit.KitError, vectors.CaseError, OSError, ValueError) as error:
+    except (BenchError, ngspice.SimulationError, blocks.TraceError, kit.KitError, vectors.CaseError, OSError, ValueError) as error:
         sys.exit(f"model bench: {error}")

@@ -142,17 +142,3 @@ def test_bench_expand_drops_defined_cells(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include $ROOT/part.spice\nv1 a 0 1\n.end\n")
     lines = bench.expand(tmp_path / "deck.sp", tmp_path, {"comparator"})
     assert [line for line in lines if line] == ["title", ".subckt other a", ".ends", "v1 a 0 1"]
-
-
-def test_simulation_failure_is_caught(tmp_path):
-    (tmp_path / "broken.sp").write_text("broken\n")
-    script = tmp_path / "ngspice"
-    script.write_text("#!/bin/sh\necho 'Error: no such vector line'\nexit 0\n")
-    script.chmod(0o755)
-    path = os.environ["PATH"]
-    os.environ["PATH"] = f"{tmp_path}:{path}"
-    try:
-        with pytest.raises(bench.BenchError):
-            bench.simulate(tmp_path / "broken.sp", tmp_path)
-    finally:
-        os.environ["PATH"] = path
