@@ -43,31 +43,66 @@ Attempts
    buffer; with the column's 0.698 mW, 1.280 mW. Kept.
 2. Boosted rail refilled only in cycles 0 to 7 (a transfer after each
    falling edge while reset, charge or share is high, and one after the
-   rising edge that ends a reset cycle; branch issue20-rail): the column
-   drew 0.462 mW at tt, but every code read up to 2 LSB high (op 3 read 6
-   for 4), so the mac row failed. The stacker's refill current through
-   VCM's 100 Ohm then flows while the comparator auto-zeroes and not while
-   it decides, which is the likely cause; not isolated. Not kept.
-3. The pump clocked after every rising edge, and after the falling edges
-   too while the column's reset is high, so that it starts at the full
-   rate and refills 17 times an operation (branch issue20-rail-rising):
-   the column drew 0.578 mW at tt, and start-up (12.5 mV at ss_cold) and
-   the oxide row (1.32 V at ff_hot) held; but operation 3 read 2 for 4.
-   The same with the roles of the edges swapped (branch
-   issue20-rail-falling): 0.578 mW, and operations 6 and 7 read 2 LSB
-   high. Each transfer carries twice the charge, and the column's offset
-   moves with where VCM's steps fall against the hold and latch edges.
-   Not kept.
+   rising edge that ends a reset cycle): the column drew 0.462 mW at tt, but
+   every code read up to 2 LSB high (op 3 read 6 for 4), so the mac row
+   failed. The stacker's refill current through VCM's 100 Ohm then flows
+   while the comparator auto-zeroes and not while it decides, which is the
+   likely cause; not isolated. Not kept.
+3. The pump clocked after every rising edge, and after the falling edges too
+   while the column's reset is high, so that it starts at the full rate and
+   refills 17 times an operation: the column drew 0.578 mW at tt, and start-up
+   (12.5 mV at ss_cold) and the oxide row (1.32 V at ff_hot) held; but
+   operation 3 read 2 for 4. The same with the roles of the edges swapped:
+   0.578 mW, and operations 6 and 7 read 2 LSB high. Each transfer carries
+   twice the charge, and the column's offset moves with where VCM's steps
+   fall against the hold and latch edges. Not kept.
+4. A smaller stacker. The startup testbench at tt, with the drivers moved to
+   a supply of their own in a copy of the deck, showed where the rail's
+   power goes: the stacker drew 229 uA from VDDD, the six line drivers 40 uA,
+   and the drivers took 43 uA from VBST, of which 1.4 to 2.3 uA each is
+   the static current of their cascode bias (an operating point of one
+   driver). So the stacker's own switch and kick drive costs about 0.27 mW
+   to deliver about 0.06 mW. Its five switches and two kick capacitors were
+   scaled in a copy of the netlist (the flying capacitors and the reservoir
+   kept), with the startup testbench at tt, ss_cold and ff_hot:
+
+   ========================  =========  =========  ==============  ==============
+   Switches and kicks        VDDD, tt   VBST, tt   Start, ss_cold  VBST, ss_cold
+   ========================  =========  =========  ==============  ==============
+   as drawn                  269 uA     1.348 V    12.4 mV         1.341 V
+   0.7                       227 uA     1.346 V    23.5 mV         1.334 V
+   0.5                       199 uA     1.340 V    51.4 mV         1.313 V
+   0.5, logic one size down  178 uA     1.340 V    50.2 mV         1.314 V
+   ========================  =========  =========  ==============  ==============
+
+   VDDD is the testbench's whole VDDD, drivers and clock buffer included.
+
+   Start-up at ss_cold (at most 20 mV) bounds the scaling. At 0.8 it was
+   17.8 mV, for 27 uA less from VDDD at tt. A reservoir of 7.2 pF instead of
+   9.6 pF brought the 0.7 rail back to 12.0 mV, but its droop for four lines
+   rising at once grew from 41.0 to 53.9 mV at ff_hot, over the rail's 50 mV
+   budget (Boosted gate rail). Precharging VBST to VDDD instead of VREFP
+   before the pump runs brought the 0.7 rail with its 9.6 pF to 16.5 mV at
+   ss_cold, and with it the mac testbench read every code within 1 LSB at
+   all five corners, with the column at 0.630 mW and the IP at 1.223 mW at
+   tt. But the oxide testbench then put 1.341 V on the start switch of the
+   VCM switch gate at fs_hot (1.349 V with the rail as drawn and the
+   precharge alone), against 1.32 V: that gate dips about 20 mV below
+   ground. Not kept. The smaller switches also moved VCM less: 13.5 mV over
+   an operation at 0.5 against 21.1 mV as drawn, at tt.
 
 Open
 ----
 
 The IP stays over its budget, and the power row is in signoff/pending. The
-Liberty estimate (``make ctrl-power``) puts half of the controller's power
-in its flip-flops and a third in the clock tree, where the two root buffers
-and the eleven gates toggle at every edge. With the host idle after reset,
-the routed controller on transistors drew 0.100 mW (a 60 ns run of the
-power deck with its host inputs tied low), so about 0.47 mW follows the
-operations. A refill that keeps VCM's steps where they were, or a
-controller with fewer gated groups and smaller clock buffers, are the next
-steps; neither was tried.
+largest single part is the stacker's own switching, about 0.27 mW of the
+column's 0.70 mW at tt, which its start-up at ss_cold holds at its present
+size. A pump whose extra strength runs only while the column's reset line
+is high (power-up and cycle 0) would keep that start-up with switches of
+half the size or less; it was not tried. The Liberty estimate
+(``make ctrl-power``) puts half of the controller's power in its flip-flops
+and a third in the clock tree, and the rising-edge outputs, which leave
+0.07 ns of setup slack at the slow corner, rule out smaller clock buffers.
+With the host idle after reset the routed controller on transistors drew
+0.100 mW (a 60 ns run of the power deck with its host inputs tied low), so
+about 0.47 mW follows the operations.
