@@ -20,6 +20,8 @@ INL_CASES = "tests/cases/model_vectors.csv"
 MAC_CASES = "tests/cases/mac_vectors.csv"
 DRAWS = 1000
 SEED = 20241
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -208,5 +210,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ngspice.SimulationError, blocks.TraceError, kit.KitError, vectors.CaseError, OSError, ValueError) as error:
+    except (BenchError, ngspice.SimulationError, blocks.TraceError, kit.KitError, vectors.CaseError, OSError,
+            ValueError) as error:
         sys.exit(f"model bench: {error}")

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -48,7 +49,7 @@ def test_a_caller_may_add_failure_lines(tmp_path):
     (tmp_path / "deck.sp").write_text("deck\n")
     fake_ngspice(tmp_path, "meas tran x avg v(a) failed!")
     with_fake(tmp_path, lambda: ngspice.simulate(tmp_path / "deck.sp", tmp_path))
-    stricter = ngspice.re.compile(r"failed!")
+    stricter = re.compile(r"failed!")
     with pytest.raises(ngspice.SimulationError):
         with_fake(tmp_path, lambda: ngspice.simulate(tmp_path / "deck.sp", tmp_path, stricter))
 

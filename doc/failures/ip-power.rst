@@ -96,13 +96,17 @@ Open
 
 The IP stays over its budget, and the power row is in signoff/pending. The
 largest single part is the stacker's own switching, about 0.27 mW of the
-column's 0.70 mW at tt, which its start-up at ss_cold holds at its present
-size. A pump whose extra strength runs only while the column's reset line
-is high (power-up and cycle 0) would keep that start-up with switches of
-half the size or less; it was not tried. The Liberty estimate
-(``make ctrl-power``) puts half of the controller's power in its flip-flops
-and a third in the clock tree, and the rising-edge outputs, which leave
-0.07 ns of setup slack at the slow corner, rule out smaller clock buffers.
-With the host idle after reset the routed controller on transistors drew
-0.100 mW (a 60 ns run of the power deck with its host inputs tied low), so
-about 0.47 mW follows the operations.
+column's 0.70 mW at tt. Its switches are sized for VBST's load at ss_cold,
+so a smaller stacker needs a smaller load first: with the bias NMOS of the
+drivers' cascodes 20 um long instead of 10 um, the startup testbench at tt
+drew 8.8 uA less from VREFP and VBST rose by 5 mV (a copy of the netlist,
+not kept; start-up at ss_cold 12.8 mV). A pump that runs at full strength
+only while the column's reset line is high would start as fast as now, but
+in operation VBST would sit at the weaker pump's level, 1.313 V at ss_cold
+for switches of half the size against 1.341 V as drawn; it was not tried.
+The Liberty estimate (``make ctrl-power``) puts half of the controller's
+power in its flip-flops and a third in the clock tree, and the rising-edge
+outputs, which leave 0.07 ns of setup slack at the slow corner, rule out
+smaller clock buffers. With the host idle after reset the routed controller
+on transistors drew 0.100 mW (a 60 ns run of the power deck with its host
+inputs tied low), so about 0.47 mW follows the operations.
