@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 
 import numpy as np
@@ -16,6 +17,9 @@ CODE_BITS = 6
 # simulated and power_mw printed; elsewhere the mac deck's column_power_mw stands alone.
 POWER_CORNER = "tt"
 POWER_FCLK_MHZ = 250.0
+CYCLES = 16
+# the clock found from the valid strobes must be the one named to this, relative
+CLOCK_AGREEMENT = 0.01
 
 
 class TraceError(ValueError):
@@ -109,19 +113,33 @@ def flipped_bits(table, guard=1e-9):
     return flips
 
 
-def power_run(environ):
-    """True at the power row's corner and clock, where the controller is simulated.
+def clock_mhz(environ, deck=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "mac.sp")):
+    """The run's clock: the signoff parameter fclk_mhz where a row sets it, else the deck's own."""
+    if "SIGNOFF_FCLK_MHZ" in environ:
+        try:
+            return float(environ["SIGNOFF_FCLK_MHZ"])
+        except ValueError:
+            raise TraceError(f"SIGNOFF_FCLK_MHZ = {environ['SIGNOFF_FCLK_MHZ']} is not a number") from None
+    with open(deck) as handle:
+        found = re.findall(r"(?im)^\.param\s+fclk_mhz\s*=\s*([0-9.]+)\s*$", handle.read())
+    if len(found) != 1:
+        raise TraceError(f"{deck} gives fclk_mhz {len(found)} times, not once")
+    return float(found[0])
 
-    A run without SIGNOFF_FCLK_MHZ keeps the mac deck's own clock, which controller_power checks
-    against its deck's.
-    """
+
+def strobe_mhz(table):
+    """The clock seen in the trace: valid rises once an operation of CYCLES cycles."""
+    rises = [start for start, _ in pulses(table["time"], column(table, "valid"), level(table))]
+    if len(rises) < 2:
+        raise TraceError("fewer than two valid pulses to time the clock by")
+    return CYCLES / float(np.median(np.diff(rises))) / 1e6
+
+
+def power_run(environ):
+    """True at the power row's corner and clock, where the controller is simulated."""
     if "SIGNOFF_CORNER" not in environ:
         raise TraceError("SIGNOFF_CORNER is not set; run the bench with signoff sim")
-    try:
-        fclk = float(environ.get("SIGNOFF_FCLK_MHZ", POWER_FCLK_MHZ))
-    except ValueError:
-        raise TraceError(f"SIGNOFF_FCLK_MHZ = {environ['SIGNOFF_FCLK_MHZ']} is not a number") from None
-    return environ["SIGNOFF_CORNER"] == POWER_CORNER and fclk == POWER_FCLK_MHZ
+    return environ["SIGNOFF_CORNER"] == POWER_CORNER and clock_mhz(environ) == POWER_FCLK_MHZ
 
 
 def main(argv):
@@ -140,12 +158,17 @@ def main(argv):
     print(f"worst_error_lsb = {worst_error(found, ideal)}")
     print(f"flipped_bits = {flipped_bits(table)}")
     print(f"undecided = {count_pulses(table, 'undecided')}")
-    if with_controller and power_run(os.environ):
-        column_mw = controller_power.column_power(os.path.join(folder, "run.log"))
-        controller = controller_power.run(folder, table, found, read_table, codes)
-        for name, value in controller.items():
-            print(f"{name} = {value:.6g}")
-        print(f"power_mw = {column_mw + controller['controller_power_mw']:.6g}")
+    if with_controller:
+        fclk = clock_mhz(os.environ)
+        seen = strobe_mhz(table)
+        if abs(seen / fclk - 1) > CLOCK_AGREEMENT:
+            raise TraceError(f"the trace runs at {seen:.4g} MHz, not the {fclk:.4g} MHz of the run")
+        if power_run(os.environ):
+            column_mw = controller_power.column_power(os.path.join(folder, "run.log"))
+            controller = controller_power.run(folder, table, found, read_table, codes)
+            for name, value in controller.items():
+                print(f"{name} = {value:.6g}")
+            print(f"power_mw = {column_mw + controller['controller_power_mw']:.6g}")
 
 
 if __name__ == "__main__":

@@ -87,3 +87,27 @@ def test_missing_column(tmp_path):
     path.write_text("time undecided\n0 0\n1e-9 0\n")
     with pytest.raises(mac.TraceError):
         mac.codes(mac.read_table(path))
+
+
+def test_strobe_clock_from_valid_pulses(tmp_path):
+    # one valid pulse every 20 ns is 16 cycles of 1.25 ns
+    table = mac.read_table(trace(tmp_path / "mac.txt", [1, 2, 3, 4]))
+    assert mac.strobe_mhz(table) == pytest.approx(800.0, rel=1e-3)
+
+
+def test_strobe_clock_needs_two_pulses(tmp_path):
+    table = mac.read_table(trace(tmp_path / "mac.txt", [7]))
+    with pytest.raises(mac.TraceError):
+        mac.strobe_mhz(table)
+
+
+def test_clock_from_row_or_deck(tmp_path):
+    deck = tmp_path / "mac.sp"
+    deck.write_text("title\n.param fclk_mhz=250\n")
+    assert mac.clock_mhz({}, deck) == 250.0
+    assert mac.clock_mhz({"SIGNOFF_FCLK_MHZ": "400"}, deck) == 400.0
+    with pytest.raises(mac.TraceError):
+        mac.clock_mhz({"SIGNOFF_FCLK_MHZ": "fast"}, deck)
+    deck.write_text("title\n")
+    with pytest.raises(mac.TraceError):
+        mac.clock_mhz({}, deck)
