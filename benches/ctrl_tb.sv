@@ -458,21 +458,20 @@ module ctrl_tb;
     // inputs and write_ready before that edge, asks for it. The unit gate's
     // pulse carries the falling edge of the same cycle.
 
-    localparam int GATES = 11;
+    localparam int GATES = 9;
 
     function automatic string gate_name(int g);
-        string names [GATES] = '{"zero", "count", "phase", "search", "code", "unit", "act", "port",
-                                 "word 0", "word 1", "word 2"};
+        string names [GATES] = '{"count", "phase", "search 0", "search 1", "code", "unit", "act", "port",
+                                 "word"};
         return names[g];
     endfunction
 
     wire [GATES-1:0] gated_clocks = {dut.word_gclk, dut.port_clk, dut.act_gclk, dut.unit_gclk, dut.code_clk,
-                                     dut.search_gclk, dut.phase_gclk, dut.count_clk, dut.zero_clk};
+                                     dut.search_clk, dut.phase_clk, dut.count_clk};
     int gate_pulses [GATES];
     int gate_counted [GATES];
     int gate_edges = 0;
     logic [GATES-1:0] gate_expected;
-    logic before_ready;
 
     initial
         for (int g = 0; g < GATES; g++) begin
@@ -499,26 +498,22 @@ module ctrl_tb;
             gate_launch = start && (!expected_busy || expected_cycle == 15);
             gate_busy = expected_busy;
             gate_cycle = expected_cycle;
-            gate_expected[0] = gate_busy;
-            gate_expected[1] = gate_launch || (gate_busy && gate_cycle % 2 == 1);
-            gate_expected[2] = gate_launch || (gate_busy && (gate_cycle <= 7 || gate_cycle == 15));
+            gate_expected[0] = gate_launch || (gate_busy && gate_cycle % 2 == 1);
+            gate_expected[1] = gate_launch || (gate_busy && (gate_cycle <= 7 || gate_cycle == 15));
+            gate_expected[2] = gate_busy && (gate_cycle == 8 || gate_cycle == 14 || gate_cycle == 15);
             gate_expected[3] = gate_busy && gate_cycle >= 8;
             gate_expected[4] = gate_busy && gate_cycle == 14;
             gate_expected[5] = gate_busy && (gate_cycle == 0 || gate_cycle == 2 || gate_cycle == 4 || gate_cycle == 6 || gate_cycle == 7);
             gate_expected[6] = gate_launch;
             gate_expected[7] = write_ready !== 1'b1 || write === 1'b1;
-            // the word gates also pulse at the edge that ends a write, seen
-            // below as write_ready rising
-            gate_expected[10:8] = {3{write_ready === 1'b1 && write === 1'b1}};
-            before_ready = write_ready;
+            // the word gate pulses at the edge that takes a request
+            gate_expected[8] = write_ready === 1'b1 && write === 1'b1;
         end
     end
 
     always @(posedge clk) begin
         #0.5;
         if (started && rst_n === 1'b1) begin
-            if (before_ready === 1'b0 && write_ready === 1'b1)
-                gate_expected[10:8] = 3'b111;
             for (int g = 0; g < GATES; g++) begin
                 check(gate_pulses[g] - gate_counted[g] == int'(gate_expected[g]),
                       $sformatf("operation %0d cycle %0d: %0d pulses of the %s clock gate, expected %0d", current,

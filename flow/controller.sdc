@@ -40,7 +40,8 @@ set_load $column_load [all_outputs]
 
 set host_inputs [get_ports {rst_n start act[*] write write_data[*]}]
 set host_outputs [get_ports {code[*] valid undecided write_ready}]
-set rising_outputs [get_ports {reset read charge share autozero dummy step dac[*] xsign[*] wwl wbl[*] wblb[*]}]
+set rising_outputs [get_ports {reset read charge share autozero dummy step dac[*] wwl}]
+set slow_rising_outputs [get_ports {xsign[*] wbl[*] wblb[*]}]
 set falling_outputs [get_ports {xbit[*] column}]
 
 # host side
@@ -52,6 +53,17 @@ set_output_delay -clock clk -min [expr {-$host_hold}] $host_outputs
 # Outputs launched on the rising edge hold until the decision is made.
 set_output_delay -clock clk -clock_fall -max [expr {$clk_period / 2 - $column_arrival}] $rising_outputs
 set_output_delay -clock clk -clock_fall -min [expr {-($latch_delay + $comparator_delay)}] $rising_outputs
+
+# The activation signs move at the edge that takes START and the column first
+# uses them a cycle later, when the read brings the weight signs to the
+# weight DACs' reference select, and the write bitlines move at least a cycle
+# before the word line rises and a cycle after it falls, so these need to
+# reach the column only before the next rising edge, less column_arrival for
+# its drivers.
+set_output_delay -clock clk -max $column_arrival $slow_rising_outputs
+# the hold as for the other rising outputs; without -add_delay this delay on
+# the falling edge would replace the one above
+set_output_delay -clock clk -clock_fall -min -add_delay [expr {-($latch_delay + $comparator_delay)}] $slow_rising_outputs
 
 # search gates the clock in the column, so it must settle before the clock
 # falls and stay until the clock has risen again

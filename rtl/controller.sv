@@ -94,47 +94,55 @@ module controller (
         end
     end
 
-    // Clock. Every register sits behind one of the kit's integrated clock
-    // gates, which latches its enable while the clock is low and passes the
-    // next pulse only if the enable was high before the rising edge. An enable
-    // is high in each cycle whose closing edge may change a register of its
-    // group, and the registers of a group hold their value at any other pulse
-    // they receive. The tree is drawn here rather than by the flow's clock
-    // tree synthesis, which puts two buffer levels before and two after each
-    // gate and so makes the registers that drive the column too late for its
-    // 1 ns. Two root buffers drive the gates. A gate drives a few registers
-    // itself, or leaf buffers of at most eight registers each, so that the
-    // registers that drive the column get a sharp clock edge. The flow keeps
-    // these cells and leaves their nets to the router (flow/clock_cells.tcl,
-    // flow/pre_cts.tcl).
+    // Clock. Every register but cycle[0] sits behind one of the kit's
+    // integrated clock gates, which latches its enable while the clock is low
+    // and passes the next pulse only if the enable was high before the rising
+    // edge. An enable is high in each cycle whose closing edge may change a
+    // register of its group, and the registers of a group hold their value at
+    // any other pulse they receive. The tree is drawn here rather than by the
+    // flow's clock tree synthesis, which puts two buffer levels before and two
+    // after each gate and so makes the registers that drive the column too
+    // late for its 1 ns. Two root buffers drive the gates. A gate of at most
+    // eight registers drives them itself, which is faster than through a leaf
+    // buffer and saves the leaf's power; only the activation and word
+    // registers, which have a cycle, pass leaf buffers of at most eight
+    // registers each. The flow keeps these cells and leaves their nets to the
+    // router (flow/clock_cells.tcl, flow/pre_cts.tcl).
     logic clk_root_a, clk_root_b;
 
-    sg13g2_buf_8 clk_root_a_buf (.A(clk), .X(clk_root_a));
-    sg13g2_buf_8 clk_root_b_buf (.A(clk), .X(clk_root_b));
+    // clk_root_a drives the gates of the groups whose outputs must reach the
+    // column within 1 ns (phases, search, write port), four gate pins: buf_2,
+    // 0.144 ns at the slow corner against 0.135 ns for a buf_4. clk_root_b
+    // drives the others (sequencer, result, activation bits, activation
+    // capture, write word), which have a cycle or more, five gate pins and
+    // cycle[0]: buf_1. Both load the column's clock buffer less than larger
+    // roots would.
+    sg13g2_buf_2 clk_root_a_buf (.A(clk), .X(clk_root_a));
+    sg13g2_buf_1 clk_root_b_buf (.A(clk), .X(clk_root_b));
 
-    // cycle[0], which moves at every edge of an operation
-    logic zero_enable, zero_clk;
-    assign zero_enable = busy;
-    sg13g2_lgcp_1 zero_gate (.GCLK(zero_clk), .CLK(clk_root_a), .GATE(zero_enable));
+    // cycle[0] moves at every edge of an operation and is 0 at every other
+    // edge, so its register takes clk_root_b without a gate.
 
     // cycle[3:1] and busy, which move only when cycle[0] is 1 or START is taken
     logic count_enable, count_clk;
     assign count_enable = launch || (busy && cycle[0]);
-    sg13g2_lgcp_1 count_gate (.GCLK(count_clk), .CLK(clk_root_a), .GATE(count_enable));
+    sg13g2_lgcp_1 count_gate (.GCLK(count_clk), .CLK(clk_root_b), .GATE(count_enable));
 
-    // unit phases: the edges that end cycles 0 to 7 and the one that ends cycle 15
-    logic phase_enable, phase_gclk, phase_clk;
+    // unit phases: the edges that end cycles 0 to 7 and the one that ends
+    // cycle 15. The gate drives its five registers itself.
+    logic phase_enable, phase_clk;
     assign phase_enable = launch || (busy && (cycle <= 4'd7 || cycle == 4'd15));
-    sg13g2_lgcp_1 phase_gate (.GCLK(phase_gclk), .CLK(clk_root_a), .GATE(phase_enable));
-    sg13g2_buf_8 phase_leaf (.A(phase_gclk), .X(phase_clk));
+    sg13g2_lgcp_1 phase_gate (.GCLK(phase_clk), .CLK(clk_root_a), .GATE(phase_enable));
 
-    // search: the edges that end cycles 8 to 15
-    logic search_enable, search_gclk;
+    // search: window, dummy and valid move only at the edges that end
+    // cycles 8, 14 and 15, and their gate passes those alone; step, the sar
+    // register and undecided have the edges that end cycles 8 to 15.
+    logic [1:0] search_enable;
     logic [1:0] search_clk;
-    assign search_enable = busy && cycle >= 4'd8;
-    sg13g2_lgcp_1 search_gate (.GCLK(search_gclk), .CLK(clk_root_a), .GATE(search_enable));
-    sg13g2_buf_8 search_leaf_0 (.A(search_gclk), .X(search_clk[0]));
-    sg13g2_buf_8 search_leaf_1 (.A(search_gclk), .X(search_clk[1]));
+    assign search_enable[0] = busy && (cycle == 4'd8 || cycle == 4'd14 || cycle == 4'd15);
+    assign search_enable[1] = busy && cycle >= 4'd8;
+    sg13g2_lgcp_1 search_gate_0 (.GCLK(search_clk[0]), .CLK(clk_root_a), .GATE(search_enable[0]));
+    sg13g2_lgcp_1 search_gate_1 (.GCLK(search_clk[1]), .CLK(clk_root_a), .GATE(search_enable[1]));
 
     // result: the edge that ends cycle 14
     logic code_enable, code_clk;
@@ -143,50 +151,43 @@ module controller (
 
     // activation bits and the column switch: the falling edges of cycles 1,
     // 3, 5, 7 and 8, passed by a gate whose enable was high at the rising edge
-    // that starts those cycles
+    // that starts those cycles. Two inverting leaves turn the gated pulse's
+    // falling edge into the rising edge of their registers.
     logic unit_enable, unit_gclk;
     logic [1:0] unit_clk;
     assign unit_enable = busy && (cycle == 4'd0 || cycle == 4'd2 || cycle == 4'd4 || cycle == 4'd6 || cycle == 4'd7);
     sg13g2_lgcp_1 unit_gate (.GCLK(unit_gclk), .CLK(clk_root_b), .GATE(unit_enable));
-    sg13g2_buf_8 unit_leaf_0 (.A(unit_gclk), .X(unit_clk[0]));
-    sg13g2_buf_8 unit_leaf_1 (.A(unit_gclk), .X(unit_clk[1]));
+    sg13g2_inv_1 unit_leaf_0 (.A(unit_gclk), .Y(unit_clk[0]));
+    sg13g2_inv_1 unit_leaf_1 (.A(unit_gclk), .Y(unit_clk[1]));
 
-    // activation capture: the edge that takes START. The signs drive the
-    // column and have a leaf of their own; the magnitudes pass a trunk buffer.
-    logic act_enable, act_gclk, act_trunk;
+    // activation capture: the edge that takes START, one leaf a bit of the
+    // activations (signs, then magnitude bits 0 to 2)
+    logic act_enable, act_gclk;
     logic [3:0] act_clk;
     assign act_enable = launch;
     sg13g2_lgcp_1 act_gate (.GCLK(act_gclk), .CLK(clk_root_b), .GATE(act_enable));
-    sg13g2_buf_8 act_leaf_0 (.A(act_gclk), .X(act_clk[0]));
-    sg13g2_buf_8 act_trunk_buf (.A(act_gclk), .X(act_trunk));
-    sg13g2_buf_8 act_leaf_1 (.A(act_trunk), .X(act_clk[1]));
-    sg13g2_buf_8 act_leaf_2 (.A(act_trunk), .X(act_clk[2]));
-    sg13g2_buf_8 act_leaf_3 (.A(act_trunk), .X(act_clk[3]));
+    sg13g2_buf_2 act_leaf_0 (.A(act_gclk), .X(act_clk[0]));
+    sg13g2_buf_2 act_leaf_1 (.A(act_gclk), .X(act_clk[1]));
+    sg13g2_buf_2 act_leaf_2 (.A(act_gclk), .X(act_clk[2]));
+    sg13g2_buf_2 act_leaf_3 (.A(act_gclk), .X(act_clk[3]));
 
     // write port sequence: a request, and every edge of a write
     logic port_enable, port_clk;
     assign port_enable = writing || write;
-    sg13g2_lgcp_1 port_gate (.GCLK(port_clk), .CLK(clk_root_b), .GATE(port_enable));
+    sg13g2_lgcp_1 port_gate (.GCLK(port_clk), .CLK(clk_root_a), .GATE(port_enable));
 
-    // write bitlines: the edge that takes a request and the one that ends the
-    // write. Three gates with the same enable drive two leaves of eight
-    // registers each.
-    logic word_enable;
-    logic [2:0] word_gclk;
-    logic [5:0] word_clk;
-    assign word_enable = writing ? recover : write;
-    sg13g2_lgcp_1 word_gate_0 (.GCLK(word_gclk[0]), .CLK(clk_root_a), .GATE(word_enable));
-    sg13g2_lgcp_1 word_gate_1 (.GCLK(word_gclk[1]), .CLK(clk_root_b), .GATE(word_enable));
-    sg13g2_lgcp_1 word_gate_2 (.GCLK(word_gclk[2]), .CLK(clk_root_b), .GATE(word_enable));
-    sg13g2_buf_8 word_leaf_0 (.A(word_gclk[0]), .X(word_clk[0]));
-    sg13g2_buf_8 word_leaf_1 (.A(word_gclk[0]), .X(word_clk[1]));
-    sg13g2_buf_8 word_leaf_2 (.A(word_gclk[1]), .X(word_clk[2]));
-    sg13g2_buf_8 word_leaf_3 (.A(word_gclk[1]), .X(word_clk[3]));
-    sg13g2_buf_8 word_leaf_4 (.A(word_gclk[2]), .X(word_clk[4]));
-    sg13g2_buf_8 word_leaf_5 (.A(word_gclk[2]), .X(word_clk[5]));
+    // write word: the edge that takes a request. One gate drives three
+    // leaves of eight registers each.
+    logic word_enable, word_gclk;
+    logic [2:0] word_clk;
+    assign word_enable = write && !writing;
+    sg13g2_lgcp_1 word_gate (.GCLK(word_gclk), .CLK(clk_root_b), .GATE(word_enable));
+    sg13g2_buf_2 word_leaf_0 (.A(word_gclk), .X(word_clk[0]));
+    sg13g2_buf_2 word_leaf_1 (.A(word_gclk), .X(word_clk[1]));
+    sg13g2_buf_2 word_leaf_2 (.A(word_gclk), .X(word_clk[2]));
 
     // sequencer
-    always_ff @(posedge zero_clk or negedge rst_n) begin
+    always_ff @(posedge clk_root_b or negedge rst_n) begin
         if (!rst_n)
             cycle[0] <= 1'b0;
         else
@@ -243,12 +244,13 @@ module controller (
         end
     end
 
-    // Activation bits and the column switch move on the falling edge, so
-    // that they never change while a charge phase or auto-zero is open.
+    // Activation bits and the column switch move on the falling edge (the
+    // rising edge of the inverted gated clock), so that they never change
+    // while a charge phase or auto-zero is open.
     // column_late follows column_window at the falling edges of cycles 1, 3,
     // 5, 7 and 8: it rises in cycle 8 and falls in cycle 1 of the next
     // operation, while column_window is low.
-    always_ff @(negedge unit_clk[0] or negedge rst_n) begin
+    always_ff @(posedge unit_clk[0] or negedge rst_n) begin
         if (!rst_n) begin
             xbit[3:0] <= '0;
         end else begin
@@ -262,7 +264,7 @@ module controller (
         end
     end
 
-    always_ff @(negedge unit_clk[1] or negedge rst_n) begin
+    always_ff @(posedge unit_clk[1] or negedge rst_n) begin
         if (!rst_n) begin
             xbit[7:4]   <= '0;
             column_late <= 1'b0;
@@ -285,23 +287,30 @@ module controller (
     assign column_window = busy && cycle[3];
     assign column = column_window && column_late;
 
-    // search window, dummy, step, sar register and the result flags
+    // search window, dummy and valid
     always_ff @(posedge search_clk[0] or negedge rst_n) begin
         if (!rst_n) begin
             window <= 1'b0;
             dummy  <= 1'b0;
-            step   <= 1'b0;
             valid  <= 1'b0;
-            undecided <= 1'b0;
         end else begin
             window <= busy_next && cycle_next >= 4'd9 && cycle_next <= 4'd14;
             dummy  <= busy_next && cycle_next >= 4'd9;
+            valid  <= trial[0];
+        end
+    end
+
+    // step, undecided and the sar register
+    always_ff @(posedge search_clk[1] or negedge rst_n) begin
+        if (!rst_n) begin
+            step      <= 1'b0;
+            undecided <= 1'b0;
+        end else begin
             // step toggles with every trial word of cycles 9 to 14 and leaves
             // its flop with the dac bits, so the column can time the
             // preamplifier clear from the moment the word reaches it
             if (busy_next && cycle_next >= 4'd9 && cycle_next <= 4'd14)
                 step <= !step;
-            valid     <= trial[0];
             undecided <= trial != 6'b000000 && unknown_decision;
         end
     end
@@ -355,25 +364,23 @@ module controller (
         end
     end
 
-    // Both bitlines are registers, clocked when a request is taken and when
-    // the write ends, so that each reaches the column straight from its
-    // register and neither moves while the word line is high. (wblb as a gate
-    // of wbl and a copy of writing leaves no time for that gate within the
-    // column's 1 ns after the gated clock.) Each leaf holds four bits of both.
-    for (genvar g = 0; g < 6; g++) begin : word
+    // The word is registered when a request is taken, and writing is high
+    // from that edge to the one that ends the write, so each bitline is a
+    // gate of the two: the word and its complement during a write, high
+    // otherwise. Neither moves while the word line is high.
+    logic [23:0] word;
+
+    for (genvar g = 0; g < 3; g++) begin : word_register
         always_ff @(posedge word_clk[g] or negedge rst_n) begin
-            if (!rst_n) begin
-                wbl[4*g +: 4]  <= '1;
-                wblb[4*g +: 4] <= '1;
-            end else if (writing) begin
-                wbl[4*g +: 4]  <= '1;
-                wblb[4*g +: 4] <= '1;
-            end else begin
-                wbl[4*g +: 4]  <= write_data[4*g +: 4];
-                wblb[4*g +: 4] <= ~write_data[4*g +: 4];
-            end
+            if (!rst_n)
+                word[8*g +: 8] <= '1;
+            else
+                word[8*g +: 8] <= write_data[8*g +: 8];
         end
     end
+
+    assign wbl  = writing ? word : '1;
+    assign wblb = writing ? ~word : '1;
 
     // The column gates the latch clock from clk with this window, so that the
     // decision loop does not pass the clock tree. It changes only after a
