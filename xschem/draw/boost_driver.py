@@ -86,7 +86,7 @@ wire((200, -360), (200, -230))
 # cascode bias a diode below vbst, so a foot node that dips below ground when its input falls
 # does not put more than 1.32 V on the cascode
 mos('pmos', 'MP13', -620, -420, '2u', '0.13u', 'diode from vbst')
-mos('nmos', 'MN13', -620, -300, '0.15u', '20u', 'long bleed: the driver draws 1.3 uA from vbst at tt, 2.3 uA at 10 um')
+mos('nmos', 'MN13', -620, -300, '0.15u', '40u', 'long bleed: the driver draws 0.7 uA from vbst at tt, 2.3 uA at 10 um')
 lab(-600, -450, 'vbst', False); lab(-600, -420, 'vbst', False)
 wire((-640, -420), (-640, -390), (-600, -390))
 wire((-600, -390), (-600, -360)); wire((-600, -360), (-600, -340)); wire((-600, -340), (-600, -330))
