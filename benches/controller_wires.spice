@@ -7,11 +7,13 @@ xcwire near 0 cparasitic c=10f
 
 abridge_out [ reset_d read_d charge_d share_d autozero_d column_d search_d dummy_d valid_d undecided_d start_d
 + wwl_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d code5_d code4_d code3_d code2_d code1_d code0_d xbit7_d
-+ xbit6_d xbit5_d xbit4_d xbit3_d xbit2_d xbit1_d xbit0_d xsign7_d xsign6_d xsign5_d xsign4_d xsign3_d
-+ xsign2_d xsign1_d xsign0_d wbl23_d wbl22_d wbl21_d wbl20_d wbl19_d wbl18_d wbl17_d wbl16_d wbl15_d wbl14_d
-+ wbl13_d wbl12_d wbl11_d wbl10_d wbl9_d wbl8_d wbl7_d wbl6_d wbl5_d wbl4_d wbl3_d wbl2_d wbl1_d wbl0_d
-+ wblb23_d wblb22_d wblb21_d wblb20_d wblb19_d wblb18_d wblb17_d wblb16_d wblb15_d wblb14_d wblb13_d wblb12_d
-+ wblb11_d wblb10_d wblb9_d wblb8_d wblb7_d wblb6_d wblb5_d wblb4_d wblb3_d wblb2_d wblb1_d wblb0_d step_d ]
++ xbit6_d xbit5_d xbit4_d xbit3_d xbit2_d xbit1_d xbit0_d xsign7_late xsign6_late xsign5_late xsign4_late
++ xsign3_late xsign2_late xsign1_late xsign0_late wbl23_late wbl22_late wbl21_late wbl20_late wbl19_late
++ wbl18_late wbl17_late wbl16_late wbl15_late wbl14_late wbl13_late wbl12_late wbl11_late wbl10_late wbl9_late
++ wbl8_late wbl7_late wbl6_late wbl5_late wbl4_late wbl3_late wbl2_late wbl1_late wbl0_late wblb23_late
++ wblb22_late wblb21_late wblb20_late wblb19_late wblb18_late wblb17_late wblb16_late wblb15_late wblb14_late
++ wblb13_late wblb12_late wblb11_late wblb10_late wblb9_late wblb8_late wblb7_late wblb6_late wblb5_late
++ wblb4_late wblb3_late wblb2_late wblb1_late wblb0_late step_d ]
 + [ reset_w read_w charge_w share_w autozero_w column_w search_w dummy_w valid undecided start wwl_w dac5_w
 + dac4_w dac3_w dac2_w dac1_w dac0_w code5 code4 code3 code2 code1 code0 xbit7_w xbit6_w xbit5_w xbit4_w
 + xbit3_w xbit2_w xbit1_w xbit0_w xsign7_w xsign6_w xsign5_w xsign4_w xsign3_w xsign2_w xsign1_w xsign0_w
@@ -102,3 +104,64 @@ xwire_wblb3 wblb3_w wblb3 wire
 xwire_wblb2 wblb2_w wblb2 wire
 xwire_wblb1 wblb1_w wblb1 wire
 xwire_wblb0 wblb0_w wblb0 wire
+
+* The activation signs and the write bitlines need only reach the column a cycle less
+* column_arrival after their edge (flow/controller.sdc), so they pass a further digital delay
+* of {late} here.
+.model late_output d_buffer(rise_delay={late} fall_delay={late} input_load=1e-15)
+alate_xsign7 xsign7_d xsign7_late late_output
+alate_xsign6 xsign6_d xsign6_late late_output
+alate_xsign5 xsign5_d xsign5_late late_output
+alate_xsign4 xsign4_d xsign4_late late_output
+alate_xsign3 xsign3_d xsign3_late late_output
+alate_xsign2 xsign2_d xsign2_late late_output
+alate_xsign1 xsign1_d xsign1_late late_output
+alate_xsign0 xsign0_d xsign0_late late_output
+alate_wbl23 wbl23_d wbl23_late late_output
+alate_wbl22 wbl22_d wbl22_late late_output
+alate_wbl21 wbl21_d wbl21_late late_output
+alate_wbl20 wbl20_d wbl20_late late_output
+alate_wbl19 wbl19_d wbl19_late late_output
+alate_wbl18 wbl18_d wbl18_late late_output
+alate_wbl17 wbl17_d wbl17_late late_output
+alate_wbl16 wbl16_d wbl16_late late_output
+alate_wbl15 wbl15_d wbl15_late late_output
+alate_wbl14 wbl14_d wbl14_late late_output
+alate_wbl13 wbl13_d wbl13_late late_output
+alate_wbl12 wbl12_d wbl12_late late_output
+alate_wbl11 wbl11_d wbl11_late late_output
+alate_wbl10 wbl10_d wbl10_late late_output
+alate_wbl9 wbl9_d wbl9_late late_output
+alate_wbl8 wbl8_d wbl8_late late_output
+alate_wbl7 wbl7_d wbl7_late late_output
+alate_wbl6 wbl6_d wbl6_late late_output
+alate_wbl5 wbl5_d wbl5_late late_output
+alate_wbl4 wbl4_d wbl4_late late_output
+alate_wbl3 wbl3_d wbl3_late late_output
+alate_wbl2 wbl2_d wbl2_late late_output
+alate_wbl1 wbl1_d wbl1_late late_output
+alate_wbl0 wbl0_d wbl0_late late_output
+alate_wblb23 wblb23_d wblb23_late late_output
+alate_wblb22 wblb22_d wblb22_late late_output
+alate_wblb21 wblb21_d wblb21_late late_output
+alate_wblb20 wblb20_d wblb20_late late_output
+alate_wblb19 wblb19_d wblb19_late late_output
+alate_wblb18 wblb18_d wblb18_late late_output
+alate_wblb17 wblb17_d wblb17_late late_output
+alate_wblb16 wblb16_d wblb16_late late_output
+alate_wblb15 wblb15_d wblb15_late late_output
+alate_wblb14 wblb14_d wblb14_late late_output
+alate_wblb13 wblb13_d wblb13_late late_output
+alate_wblb12 wblb12_d wblb12_late late_output
+alate_wblb11 wblb11_d wblb11_late late_output
+alate_wblb10 wblb10_d wblb10_late late_output
+alate_wblb9 wblb9_d wblb9_late late_output
+alate_wblb8 wblb8_d wblb8_late late_output
+alate_wblb7 wblb7_d wblb7_late late_output
+alate_wblb6 wblb6_d wblb6_late late_output
+alate_wblb5 wblb5_d wblb5_late late_output
+alate_wblb4 wblb4_d wblb4_late late_output
+alate_wblb3 wblb3_d wblb3_late late_output
+alate_wblb2 wblb2_d wblb2_late late_output
+alate_wblb1 wblb1_d wblb1_late late_output
+alate_wblb0 wblb0_d wblb0_late late_output

@@ -5,10 +5,13 @@ recovery: eight operations that put a small residue after a large one of the oth
 .param reset_cycles=32
 .csparam period={period}
 * The controller's constraints (flow/controller.sdc) let an output launched on the rising edge
-* reach its column pin up to 1.0 ns after that edge. Every column output arrives that late here:
-* the bridges, the 80 ps ramp and the wire add about 90 ps to the cosimulation delay.
+* reach its column pin up to 1.0 ns after that edge, and the activation signs and the write
+* bitlines up to a cycle less 1.0 ns. Every column output arrives that late here: the bridges,
+* the 80 ps ramp and the wire add about 90 ps to the cosimulation delay.
 .param arrival=1.0n
 .param launch={arrival-90p}
+.param late_arrival=3.0n
+.param late={late_arrival-arrival}
 .csparam half_vddd={vddd/2}
 
 .include $ROOT/benches/column_rig.spice
