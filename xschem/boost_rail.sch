@@ -172,7 +172,7 @@ C {lab_pin.sym} -480 -280 0 0 {name=l39 sig_type=std_logic lab=pd}
 N -460 -240 -480 -240 {lab=}
 C {lab_pin.sym} -480 -240 0 0 {name=l40 sig_type=std_logic lab=en}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -240 -280 0 0 {name=XS1GA VDD=vddd VSS=vss prefix=sg13g2_ }
-T {drives the 40 um switch} -280 -235 0 0 0.2 0.2 {}
+T {drives the 30 um switch} -280 -235 0 0 0.2 0.2 {}
 N -340 -280 -310 -280 {lab=}
 N -310 -280 -280 -280 {lab=}
 C {lab_pin.sym} -310 -280 0 1 {name=l41 sig_type=std_logic lab=s1on_a}
@@ -185,15 +185,15 @@ C {lab_pin.sym} -480 -180 0 0 {name=l43 sig_type=std_logic lab=q}
 N -460 -140 -480 -140 {lab=}
 C {lab_pin.sym} -480 -140 0 0 {name=l44 sig_type=std_logic lab=en}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} -240 -160 0 0 {name=XKA VDD=vddd VSS=vss prefix=sg13g2_ }
-T {drives the 8.8 um kick} -280 -115 0 0 0.2 0.2 {}
+T {drives the 7.9 um kick} -280 -115 0 0 0.2 0.2 {}
 N -340 -160 -300 -160 {lab=}
 N -300 -160 -280 -160 {lab=}
 N -300 -160 -300 -120 {lab=}
 C {lab_pin.sym} -300 -120 0 1 {name=l45 sig_type=std_logic lab=lift_n_a}
 N -200 -160 -160 -160 {lab=}
 C {lab_pin.sym} -160 -160 0 1 {name=l46 sig_type=std_logic lab=kick_a}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -560 0 0 {name=S1A l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8.5p ad=8.5p ps=53.4u pd=53.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {half the refill width: vbst 12 mV lower at ss_cold for a third less drive, 5 um fingers} 340 -585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -560 0 0 {name=S1A l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=42.72u pd=42.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {a third of the width of a full refill at ss_cold: vbst 9 mV lower there, 5 um fingers} 340 -585 0 0 0.2 0.2 {}
 N 320 -590 320 -610 {lab=}
 C {lab_pin.sym} 320 -610 0 0 {name=l47 sig_type=std_logic lab=refp}
 N 280 -560 240 -560 {lab=}
@@ -206,15 +206,15 @@ N 320 -530 320 -480 {lab=}
 N 320 -480 320 -430 {lab=}
 N 320 -480 720 -480 {lab=top_a}
 C {lab_pin.sym} 320 -480 0 0 {name=l50 sig_type=std_logic lab=top_a}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -510 0 0 {name=S4A l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=42.72u pd=42.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {output, 0.7 V of drive at ss_cold, halved with the refill switch} 740 -535 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -510 0 0 {name=S4A l=0.13u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=4.896p ad=4.896p ps=30.84u pd=30.84u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {output, 0.7 V of drive at ss_cold, 24 um} 740 -535 0 0 0.2 0.2 {}
 N 720 -540 780 -540 {lab=}
 C {lab_pin.sym} 780 -540 0 1 {name=l51 sig_type=std_logic lab=vbst}
 N 720 -510 750 -510 {lab=}
 C {lab_pin.sym} 750 -510 0 1 {name=l52 sig_type=std_logic lab=vbst}
 N 680 -510 640 -510 {lab=}
 N 640 -510 640 -620 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 560 -590 0 0 {name=K4A model=cap_cmim w=8.8e-6 l=8.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -590 0 0 {name=K4A model=cap_cmim w=7.9e-6 l=7.9e-6 m=1 spiceprefix=X}
 T {kick 0.65 vddd, so 1.25 V across the output switch at start-up, ff_hot} 585 -600 0 0 0.2 0.2 {}
 N 560 -560 520 -560 {lab=}
 C {lab_pin.sym} 520 -560 0 0 {name=l53 sig_type=std_logic lab=kick_a}
@@ -330,7 +330,7 @@ C {lab_pin.sym} -480 520 0 0 {name=l83 sig_type=std_logic lab=qd}
 N -460 560 -480 560 {lab=}
 C {lab_pin.sym} -480 560 0 0 {name=l84 sig_type=std_logic lab=en}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -240 520 0 0 {name=XS1GB VDD=vddd VSS=vss prefix=sg13g2_ }
-T {drives the 40 um switch} -280 565 0 0 0.2 0.2 {}
+T {drives the 30 um switch} -280 565 0 0 0.2 0.2 {}
 N -340 520 -310 520 {lab=}
 N -310 520 -280 520 {lab=}
 C {lab_pin.sym} -310 520 0 1 {name=l85 sig_type=std_logic lab=s1on_b}
@@ -343,15 +343,15 @@ C {lab_pin.sym} -480 620 0 0 {name=l87 sig_type=std_logic lab=p}
 N -460 660 -480 660 {lab=}
 C {lab_pin.sym} -480 660 0 0 {name=l88 sig_type=std_logic lab=en}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} -240 640 0 0 {name=XKB VDD=vddd VSS=vss prefix=sg13g2_ }
-T {drives the 8.8 um kick} -280 685 0 0 0.2 0.2 {}
+T {drives the 7.9 um kick} -280 685 0 0 0.2 0.2 {}
 N -340 640 -300 640 {lab=}
 N -300 640 -280 640 {lab=}
 N -300 640 -300 680 {lab=}
 C {lab_pin.sym} -300 680 0 1 {name=l89 sig_type=std_logic lab=lift_n_b}
 N -200 640 -160 640 {lab=}
 C {lab_pin.sym} -160 640 0 1 {name=l90 sig_type=std_logic lab=kick_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=S1B l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8.5p ad=8.5p ps=53.4u pd=53.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {half the refill width: vbst 12 mV lower at ss_cold for a third less drive, 5 um fingers} 340 215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=S1B l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=42.72u pd=42.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {a third of the width of a full refill at ss_cold: vbst 9 mV lower there, 5 um fingers} 340 215 0 0 0.2 0.2 {}
 N 320 210 320 190 {lab=}
 C {lab_pin.sym} 320 190 0 0 {name=l91 sig_type=std_logic lab=refp}
 N 280 240 240 240 {lab=}
@@ -364,15 +364,15 @@ N 320 270 320 320 {lab=}
 N 320 320 320 370 {lab=}
 N 320 320 720 320 {lab=top_b}
 C {lab_pin.sym} 320 320 0 0 {name=l94 sig_type=std_logic lab=top_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 290 0 0 {name=S4B l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=42.72u pd=42.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {output, 0.7 V of drive at ss_cold, halved with the refill switch} 740 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 290 0 0 {name=S4B l=0.13u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=4.896p ad=4.896p ps=30.84u pd=30.84u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {output, 0.7 V of drive at ss_cold, 24 um} 740 265 0 0 0.2 0.2 {}
 N 720 260 780 260 {lab=}
 C {lab_pin.sym} 780 260 0 1 {name=l95 sig_type=std_logic lab=vbst}
 N 720 290 750 290 {lab=}
 C {lab_pin.sym} 750 290 0 1 {name=l96 sig_type=std_logic lab=vbst}
 N 680 290 640 290 {lab=}
 N 640 290 640 180 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 560 210 0 0 {name=K4B model=cap_cmim w=8.8e-6 l=8.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 210 0 0 {name=K4B model=cap_cmim w=7.9e-6 l=7.9e-6 m=1 spiceprefix=X}
 T {kick 0.65 vddd, so 1.25 V across the output switch at start-up, ff_hot} 585 200 0 0 0.2 0.2 {}
 N 560 240 520 240 {lab=}
 C {lab_pin.sym} 520 240 0 0 {name=l97 sig_type=std_logic lab=kick_b}

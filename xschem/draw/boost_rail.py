@@ -1,8 +1,8 @@
 import sys
 from wiring import *
 
-size = dict(ws1='40u', ngs1=8, ws2='25u', ngs2=5, ws2p='40u', ngs2p=8, ws3='15u', ngs3=3, ws4='30u', ngs4=6,
-            wk2='6.4e-6', wk4='8.8e-6', wcf='52e-6', wcr='80e-6')
+size = dict(ws1='30u', ngs1=6, ws2='25u', ngs2=5, ws2p='40u', ngs2p=8, ws3='15u', ngs3=3, ws4='24u', ngs4=5,
+            wk2='6.4e-6', wk4='7.9e-6', wcf='52e-6', wcr='80e-6')
 
 # ports, in the subckt's order
 port('ipin', (-1500, 0), 'clk')
@@ -99,19 +99,19 @@ def stage(s, o, charge, charge_d, lift, dy):
     stub(P(f'XA{s.upper()}', 'A'), charge, dx=-20)
     stub(P(f'XA{s.upper()}', 'B'), charge_d, dx=-20)
     stub(P(f'XA{s.upper()}', 'C'), 'en', dx=-20)
-    cell(f'XS1G{s.upper()}', 'inv_2', -240, -280 + dy, 'drives the 40 um switch')
+    cell(f'XS1G{s.upper()}', 'inv_2', -240, -280 + dy, 'drives the 30 um switch')
     wire((-340, -280 + dy), (-310, -280 + dy)); wire((-310, -280 + dy), (-280, -280 + dy)); lab((-310, -280 + dy), f's1on_{s}', False)
     stub(P(f'XS1G{s.upper()}', 'Y'), f's1g_{s}', dx=40, left=False)
     cell(f'XLN{s.upper()}', 'nand2_1', -400, -160 + dy, 'drives the 15 um lift switch')
     stub(P(f'XLN{s.upper()}', 'A'), lift, dx=-20)
     stub(P(f'XLN{s.upper()}', 'B'), 'en', dx=-20)
-    cell(f'XK{s.upper()}', 'buf_2', -240, -160 + dy, 'drives the 8.8 um kick')
+    cell(f'XK{s.upper()}', 'buf_2', -240, -160 + dy, 'drives the 7.9 um kick')
     wire((-340, -160 + dy), (-300, -160 + dy)); wire((-300, -160 + dy), (-280, -160 + dy))
     wire((-300, -160 + dy), (-300, -120 + dy)); lab((-300, -120 + dy), f'lift_n_{s}', False)
     stub(P(f'XK{s.upper()}', 'X'), f'kick_{s}', dx=40, left=False)
 
     # switch to refp and flying capacitor
-    mos('pmos', f'S1{s.upper()}', 300, -560 + dy, size['ws1'], '0.13u', 'half the refill width: vbst 12 mV lower at ss_cold for a third less drive, 5 um fingers', ng=size['ngs1'])
+    mos('pmos', f'S1{s.upper()}', 300, -560 + dy, size['ws1'], '0.13u', 'a third of the width of a full refill at ss_cold: vbst 9 mV lower there, 5 um fingers', ng=size['ngs1'])
     stub(P(f'S1{s.upper()}', 'top'), 'refp', dy=-20)
     stub(P(f'S1{s.upper()}', 'g'), f's1g_{s}', dx=-40)
     stub(P(f'S1{s.upper()}', 'b'), 'vbst', dx=30, left=False)
@@ -121,7 +121,7 @@ def stage(s, o, charge, charge_d, lift, dy):
     lab((320, -480 + dy), f'top_{s}')
 
     # output switch and its kicked gate
-    mos('pmos', f'S4{s.upper()}', 700, -510 + dy, size['ws4'], '0.13u', 'output, 0.7 V of drive at ss_cold, halved with the refill switch', ng=size['ngs4'])
+    mos('pmos', f'S4{s.upper()}', 700, -510 + dy, size['ws4'], '0.13u', 'output, 0.7 V of drive at ss_cold, 24 um', ng=size['ngs4'])
     stub(P(f'S4{s.upper()}', 'top'), 'vbst', dx=60, left=False)
     stub(P(f'S4{s.upper()}', 'b'), 'vbst', dx=30, left=False)
     wire((680, -510 + dy), (640, -510 + dy)); wire((640, -510 + dy), (640, -620 + dy))
