@@ -10,8 +10,8 @@ controller power: the routed controller on transistors, driven as the column tes
 .param period={1u/fclk_mhz}
 * The mac testbench holds reset 32 cycles for the boosted rail; the controller needs two.
 .param reset_cycles=2
-* The first two operations of the mac testbench are simulated: eight took 86 minutes of CPU time
-* and drew 0.569 mW from the controller's supply, two 0.581 mW (doc/controller.rst, "Power").
+* The first two operations of the mac testbench are simulated, about 10 minutes of CPU time
+* (doc/controller.rst, "Power").
 .param operations=2
 .csparam operations={operations}
 .csparam period={period}

@@ -136,53 +136,55 @@ change in cycle 3 and the word line is high in cycle 4.
 Clock gating
 ------------
 
-The controller has 118 flip-flops after synthesis, each behind one of 11
-integrated clock gates (sg13g2_lgcp_1). A gate latches its enable while the
-clock is low and passes the next clock pulse only if the enable was high
-before the rising edge. An enable is high in each cycle whose closing edge
-may change a register of its group, and a register keeps its value at any
-other pulse it gets. The groups, and the pulses each gate passed in
-``benches/ctrl_tb.sv`` (488 operations, 7,814 checked edges):
+The controller has 94 flip-flops after synthesis. All but ``cycle[0]`` sit
+behind one of 9 integrated clock gates (sg13g2_lgcp_1). A gate latches its
+enable while the clock is low and passes the next clock pulse only if the
+enable was high before the rising edge. An enable is high in each cycle
+whose closing edge may change a register of its group, and a register keeps
+its value at any other pulse it gets. ``cycle[0]`` moves at every edge of an
+operation and is 0 at every other edge, so it takes the root clock. The
+groups, and the pulses each gate passed in ``benches/ctrl_tb.sv`` (488
+operations, 7,814 checked edges):
 
 =========== ================================== ========================================= ========
 Gate        Registers                          Edges passed                              Pulses
 =========== ================================== ========================================= ========
-zero        cycle[0]                           every edge of an operation                7,808
 count       cycle[3:1], busy                   the edges that end odd cycles, START      3,906
 phase       reset, read, charge, share,        the edges that end cycles 0 to 7 and      4,394
             autozero                           cycle 15, START
-search      sar (dac), step, dummy, search,    the edges that end cycles 8 to 15         3,904
-            valid, undecided
+search 0    search window, dummy, valid        the edges that end cycles 8, 14 and 15    1,464
+search 1    sar (dac), step, undecided         the edges that end cycles 8 to 15         3,904
 code        code                               the edge that ends cycle 14                 488
 unit        xbit, column_late (falling edge)   the falling edges of cycles 1, 3, 5, 7, 8 2,440
 act         xsign, the 24 magnitude bits       the edge that takes START                   488
 port        writing, wwl, recover              a request, and each edge of a write       1,982
-word (3)    wbl, wblb                          the edge that takes a request and the     976 each
-                                               one that ends the write
+word        the 24-bit write word              the edge that takes a request               488
 =========== ================================== ========================================= ========
 
 The column window is decoded from ``busy`` and ``cycle[3]``. ``column_late``
 follows it at the unit gate's falling edges: it rises in cycle 8 and falls
 in cycle 1 of the next operation, while the window is low. The write port is
 three registers, ``writing`` (setup, pulse and recover), ``wwl`` and
-``recover``, and ``write_ready`` is ``!writing``. Both bitlines are
-registers, clocked by the word gates at the two edges of a write, so that
-each reaches the column straight from its register within the column's
-1.0 ns.
+``recover``, and ``write_ready`` is ``!writing``. The word is registered
+when a request is taken, and each bitline is a gate of the word and
+``writing``: the word or its complement from that edge to the edge that
+ends the write, high otherwise. The bitlines may glitch at those two edges,
+while the word line is low. They and ``xsign`` need to reach the column only
+a cycle less 1.0 ns after their edge (``flow/controller.sdc``): the
+bitlines settle a cycle before the word line rises and stay a cycle after
+it falls, and the weight DACs use the signs only from the read in cycle 1.
 
 The clock tree is drawn in ``rtl/controller.sv``, because the flow's clock
 tree synthesis puts buffer levels before and after each gate and then
-leaves the registers that drive the column too late for that 1.0 ns (note
-"Gated clocks make the column outputs late"). Two root buffers
-(sg13g2_buf_8) drive the gates; a gate drives up to six registers itself,
-or leaf buffers (sg13g2_buf_8) of at most eight registers each, and the
-activation gate drives the signs' leaf and a trunk buffer for the magnitude
-leaves. At the slow corner the clock latency is 0.24 ns for ``cycle[0]``,
-0.30 to 0.37 ns for the gates that drive their registers themselves,
-0.40 ns for the unit phases, 0.48 to 0.54 ns for the SAR, step, dummy,
-search, bitline and sign registers, 0.53 ns (from the clock's fall) for the
-activation bits and 0.67 ns for the magnitudes. ``flow/clock_cells.tcl``
-keeps the buffers from the placer's buffer removal and from resizing, and
+leaves the registers that drive the column too late for their 1.0 ns (note
+"Gated clocks make the column outputs late"). Root buffer a (sg13g2_buf_2)
+drives the phase, search and port gates, whose outputs must reach the
+column within 1.0 ns; root buffer b (sg13g2_buf_1) drives the other gates
+and ``cycle[0]``. A gate of at most eight registers drives them itself. The
+unit gate drives its falling-edge registers through two inverters
+(sg13g2_inv_1), the activation gate four leaf buffers (sg13g2_buf_2) and the
+word gate three (sg13g2_buf_2). ``flow/clock_cells.tcl`` keeps the root and
+leaf cells from the placer's buffer removal and from resizing, and
 ``flow/pre_cts.tcl`` tells clock tree synthesis to leave these nets alone.
 The Icarus images of the controller (``make ctrl-bench``, ``make
 controller``) are compiled with the kit's cell models
@@ -363,31 +365,31 @@ corner header:
 It measures the controller's supply and that of the sg13g2_buf_1 that drives
 its clock input over the mac testbench's window (from a cycle before the
 first read to the end of the last result), for the first two operations,
-and fails unless the controller returns the mac run's codes. Eight
-operations take 86 minutes of CPU time; two take about 20. ``measure/mac.py``
+and fails unless the controller returns the mac run's codes. Two
+operations took about 10 minutes of CPU time in the run below. ``measure/mac.py``
 prints ``column_power_mw`` (the column's supplies and references),
 ``controller_power_mw`` and their sum ``power_mw``.
 
-================================================ =============== ===============
-Run, tt, 250 MHz                                 Two operations  Eight operations
-================================================ =============== ===============
-controller supply                                0.581 mW        0.569 mW
-clock input buffer                               0.013 mW        0.013 mW
-================================================ =============== ===============
+========================================================== ===============
+Run by hand, tt, 250 MHz, two operations, commit 88bc50e   Figure
+========================================================== ===============
+controller supply                                          0.4135 mW
+clock input buffer                                         0.0075 mW
+========================================================== ===============
 
-Both runs were started by hand and replayed a mac run's decisions: the
-two-operation run those of a trial column with another stacker refill
-(note "The column with its controller draws more than 1 mW", attempt 3),
-the eight-operation run those of the column of commit 65fad72. The CI run that the README names gives the
-figures of the row.
+That run replayed the decisions of a mac run of commit ba9668f and
+returned its codes. A run of one operation with each cell on a supply of its
+own (408 uW) put 155 uW in the registers (35 uW in the cycle counter),
+69 uW in the clock gates, 34 uW in the two root buffers, 44 uW in placement
+and fanout buffers, about 22 uW in the bitline gates and 9 uW in hold
+buffers. The CI run that the README names gives the figure of the row.
 
 ``make ctrl-power`` gives a Liberty estimate of the same activity with
 OpenSTA's ``report_power`` on the routed database and its extracted
 parasitics at the typical Liberty corner (``flow/power.tcl``,
-``flow/power_tb.sv``): flip-flops 0.430 mW, clock gates 0.095 mW, the drawn
-clock tree 0.150 mW (the two root buffers 0.065 mW) and other cells
-0.146 mW, 0.821 mW in all. It simulates the routed netlist with the kit's
-cell models, whose register outputs are given 0.1 ns so that the zero-delay
+``flow/power_tb.sv``): flip-flops 0.334 mW, clock gates 0.079 mW, the drawn
+clock tree 0.044 mW and other cells 0.136 mW, 0.593 mW in all. It
+simulates the routed netlist with the kit's cell models, whose register outputs are given 0.1 ns so that the zero-delay
 clock buffers cannot race them, and checks its outputs against an RTL run
 1 ns after every clock edge. It reads about 40 % above the transistors,
 partly because OpenSTA adds the library's unconditional clock-pin power

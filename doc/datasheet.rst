@@ -179,9 +179,10 @@ missed.
 .. include:: results.rst
 
 The open rows are described in the failure notes on slow cold settling, on
-the auto-zero release, on the search drift, which comes from the boosted
-rail's recovery and not from leakage, and on the IP's power, where the
-controller draws 0.59 mW beside the column's 0.70 mW. The oxide row is met with no margin:
+the auto-zero release and on the search drift, which comes from the boosted
+rail's recovery and not from leakage. The power row is met with 20 uW of
+margin, and the rail's start-up with 3 mV (note "The column with its
+controller draws more than 1 mW"). The oxide row is met with no margin:
 the worst device is a driver's sense clamp with VDDD on its gate and its line
 at 0 V. The model's INL at ss_cold misses its stretch limit, because the
 unit testbench's fixed phase gaps there are shorter than the non-overlap
@@ -242,8 +243,9 @@ drivers. VREFP, VREFN and VCM carry the weight DACs' and the readout DAC's
 charge and the stacker's refill. The table above gives each source's share
 at every corner. The controller is counted at tt and 250 MHz only, as its
 routed netlist on the kit's cell transistors over the first two operations
-of the mac testbench (Controller, "Power"); the IP draws more than its 1 mW
-there (doc/failures/ip-power.rst).
+of the mac testbench (Controller, "Power"). There the column draws 0.559 mW
+and the controller 0.421 mW (0.4135 mW from its supply and 0.0075 mW in its
+clock input buffer), 0.980 mW for the IP.
 
 Layout
 ~~~~~~

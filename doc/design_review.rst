@@ -118,7 +118,8 @@ plan.
        about as much as the column, and the IP exceeds 1 mW.
      - blocking
      - Power row counts the routed controller on transistors; registers
-       clock-gated. Still 1.28 mW: open.
+       clock-gated, a lighter clock tree and a word register; stacker
+       switches cut to half or less beside a wider start switch. 0.98 mW.
      - power
 
 Review of the switch revision

@@ -193,7 +193,7 @@ C {lab_pin.sym} -300 -120 0 1 {name=l45 sig_type=std_logic lab=lift_n_a}
 N -200 -160 -160 -160 {lab=}
 C {lab_pin.sym} -160 -160 0 1 {name=l46 sig_type=std_logic lab=kick_a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -560 0 0 {name=S1A l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=42.72u pd=42.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {a third of the width of a full refill at ss_cold: vbst 9 mV lower there, 5 um fingers} 340 -585 0 0 0.2 0.2 {}
+T {three eighths of the width of a full refill at ss_cold: vbst 10 mV lower there, 5 um fingers} 340 -585 0 0 0.2 0.2 {}
 N 320 -590 320 -610 {lab=}
 C {lab_pin.sym} 320 -610 0 0 {name=l47 sig_type=std_logic lab=refp}
 N 280 -560 240 -560 {lab=}
@@ -351,7 +351,7 @@ C {lab_pin.sym} -300 680 0 1 {name=l89 sig_type=std_logic lab=lift_n_b}
 N -200 640 -160 640 {lab=}
 C {lab_pin.sym} -160 640 0 1 {name=l90 sig_type=std_logic lab=kick_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=S1B l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=6.8p ps=42.72u pd=42.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {a third of the width of a full refill at ss_cold: vbst 9 mV lower there, 5 um fingers} 340 215 0 0 0.2 0.2 {}
+T {three eighths of the width of a full refill at ss_cold: vbst 10 mV lower there, 5 um fingers} 340 215 0 0 0.2 0.2 {}
 N 320 210 320 190 {lab=}
 C {lab_pin.sym} 320 190 0 0 {name=l91 sig_type=std_logic lab=refp}
 N 280 240 240 240 {lab=}

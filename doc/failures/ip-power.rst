@@ -91,22 +91,68 @@ Attempts
    ground. Not kept. The smaller switches also moved VCM less: 13.5 mV over
    an operation at 0.5 against 21.1 mV as drawn, at tt.
 
-Open
-----
+5. A smaller stacker with a wider start switch. At ss_cold the NMOS switch
+   to VCM, gated from VBST, is barely on while VBST is still near VREFP, so
+   the pump starts on the PMOS in parallel with it alone; attempt 4 scaled
+   that PMOS with the other switches. In copies of the netlist, startup
+   testbench (``signoff sim``), with the drivers' cascode bleed 20 um long
+   except in the first row:
 
-The IP stays over its budget, and the power row is in signoff/pending. The
-largest single part is the stacker's own switching, about 0.27 mW of the
-column's 0.70 mW at tt. Its switches are sized for VBST's load at ss_cold,
-so a smaller stacker needs a smaller load first: with the bias NMOS of the
-drivers' cascodes 20 um long instead of 10 um, the startup testbench at tt
-drew 8.8 uA less from VREFP and VBST rose by 5 mV (a copy of the netlist,
-not kept; start-up at ss_cold 12.8 mV). A pump that runs at full strength
-only while the column's reset line is high would start as fast as now, but
-in operation VBST would sit at the weaker pump's level, 1.313 V at ss_cold
-for switches of half the size against 1.341 V as drawn; it was not tried.
-The Liberty estimate (``make ctrl-power``) puts half of the controller's
-power in its flip-flops and a third in the clock tree, and the rising-edge
-outputs, which leave 0.07 ns of setup slack at the slow corner, rule out
-smaller clock buffers. With the host idle after reset the routed controller
-on transistors drew 0.100 mW (a 60 ns run of the power deck with its host
-inputs tied low), so about 0.47 mW follows the operations.
+   ====================================================  ==============  ==============  =========
+   Stacker                                               Start, ss_cold  VBST, ss_cold   VDDD, tt
+   ====================================================  ==============  ==============  =========
+   as drawn before                                       12.4 mV         1.341 V         269 uA
+   0.7, reservoir 8.4 pF                                 19.6 mV         1.340 V         226 uA
+   0.7, reservoir 8.4 pF, start PMOS kept at 20 um       13.5 mV         1.341 V
+   0.6, start PMOS 40 um                                 12.2 mV         1.337 V         225 uA
+   0.5, start PMOS 40 um                                 14.9 mV         1.332 V         211 uA
+   0.5, start PMOS 40 um, logic one size down            16.1 mV         1.329 V         195 uA
+   0.4, start PMOS 40 um                                 18.6 mV         1.324 V
+   ====================================================  ==============  ==============  =========
+
+   Kept (commits 545c367, f38c5b5 and c31e76a): switches and kicks at half
+   size, the refill switch at 30 um and the output switch at 24 um with its
+   kick scaled alike, the start PMOS at 40 um, the switch logic one size
+   down, 5 um fingers, and a 40 um bleed, which took 4.3 uA from VREFP at tt
+   and raised VBST by 3 mV. The startup testbench on that netlist reads
+   17.0 mV at ss_cold (at most 20), 186 uA from VDDD and 92 uA from VREFP at
+   tt, and a droop of 43.5 mV at ff_hot (budget 50 mV); the oxide testbench
+   reads 1.32 V at ff_hot, as before. A run of ``signoff run
+   signoff/column.toml`` on commit 545c367 (half-size switches, 20 um bleed,
+   the controller as before) met every row that was met before, at every
+   corner, with the column at 0.581 mW against 0.699 mW at tt; of the open
+   rows settle_residual read 0.081 LSB (0.080 before), settle_zero_offset
+   -0.37 LSB (-0.52) and hold_leakage 0.255 LSB (0.233). Before that,
+   precharging VBST to VDDD with a cascode on the start switch of the VCM
+   switch gate was tried: 18.5 mV at ss_cold with the 0.7 stacker, but the
+   oxide testbench read 1.336 V at ff_hot, because with the pump off the
+   start switches hold their gates at 0 V against a VBST precharged to
+   1.32 V. Not kept.
+6. A lighter controller. Its transistor-level power deck was split by cell
+   (a 0 V source on each cell's supply, one operation): 219 uW in the 117
+   flip-flops, 147 uW in 18 sg13g2_buf_8 of the drawn clock tree, 81 uW in
+   the 11 clock gates, of 597 uW. The 48 bitline registers became a 24-bit
+   word register clocked once a write, with each bitline a gate of the word
+   and ``writing``; the gates of at most eight registers drive them without
+   a leaf buffer; the roots became sg13g2_buf_2 and sg13g2_buf_1;
+   ``cycle[0]`` lost its gate; and the activation signs and the bitlines,
+   which the column uses a cycle later, may reach it a cycle less 1.0 ns
+   after their edge (``flow/controller.sdc``; the recovery testbench now
+   delivers them that late). Two operations by hand, replaying the decisions
+   of a mac run of commit ba9668f: 0.4135 mW from the controller's supply
+   and 0.0075 mW in its clock input buffer, against 0.581 and 0.013 mW
+   (commit 88bc50e). Setup slack 0.069 ns at the slow corner, hold 0.101 ns
+   at the fast corner. Kept. Computing each register's next value from the
+   cycle it ends, to cut the fanout of ``cycle[0]``, lowered the Liberty
+   estimate by 4 uW only and was not kept.
+
+Fix
+---
+
+Attempts 1, 5 and 6 together. The mac testbench at tt (``signoff sim
+signoff/column.toml mac --corner tt``, commit c31e76a) read every code within
+1 LSB, with the column at 0.559 mW (VDDD 0.277, VDDA 0.165, VREFP 0.086,
+VCM 0.028 and VREFN 0.003 mW) and the routed controller at 0.421 mW (0.4135
+from its supply, 0.0075 in its clock input buffer): 0.980 mW against 1 mW.
+The margin is 20 uW, and the start-up of the boosted rail at ss_cold keeps
+3 mV of its 20 mV.

@@ -111,7 +111,7 @@ def stage(s, o, charge, charge_d, lift, dy):
     stub(P(f'XK{s.upper()}', 'X'), f'kick_{s}', dx=40, left=False)
 
     # switch to refp and flying capacitor
-    mos('pmos', f'S1{s.upper()}', 300, -560 + dy, size['ws1'], '0.13u', 'a third of the width of a full refill at ss_cold: vbst 9 mV lower there, 5 um fingers', ng=size['ngs1'])
+    mos('pmos', f'S1{s.upper()}', 300, -560 + dy, size['ws1'], '0.13u', 'three eighths of the width of a full refill at ss_cold: vbst 10 mV lower there, 5 um fingers', ng=size['ngs1'])
     stub(P(f'S1{s.upper()}', 'top'), 'refp', dy=-20)
     stub(P(f'S1{s.upper()}', 'g'), f's1g_{s}', dx=-40)
     stub(P(f'S1{s.upper()}', 'b'), 'vbst', dx=30, left=False)
