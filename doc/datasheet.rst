@@ -253,7 +253,7 @@ Layout
 =============  ==========  ===============  ==========================
 Block          Area        Wiring load      Checks
 =============  ==========  ===============  ==========================
-comparator     5,422 um2   402.0 fF         DRC clean, LVS match
+comparator     6,888 um2   419.3 fF         DRC clean, LVS match
 readout DAC    4,247 um2   455.6 fF         DRC clean, LVS match
 =============  ==========  ===============  ==========================
 
