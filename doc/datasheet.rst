@@ -165,7 +165,7 @@ Results
 -------
 
 Every figure in this section comes from the clean-clone CI run of commit
-07a4d02 that the README names. The tables of rows, power and model figures
+5e46dbf that the README names. The tables of rows, power and model figures
 are generated from that run's outputs by ``make datasheet``
 (``doc/results.py``), and the plots by ``doc/plots.py``. The comparator and
 the readout DAC are simulated from their extracted layouts (capacitance
@@ -182,7 +182,8 @@ The open rows are described in the failure notes on slow cold settling, on
 the auto-zero release and on the search drift, which comes from the boosted
 rail's recovery and not from leakage. The power row is met with 20 uW of
 margin, and the rail's start-up with 3 mV (note "The column with its
-controller draws more than 1 mW"). The oxide row is met with no margin:
+controller draws more than 1 mW"). The row for every corner is met at ff_hot
+with no margin (Codes). The oxide row is met with no margin:
 the worst device is a driver's sense clamp with VDDD on its gate and its line
 at 0 V. The model's INL at ss_cold misses its stretch limit, because the
 unit testbench's fixed phase gaps there are shorter than the non-overlap
@@ -195,8 +196,10 @@ Codes
 ~~~~~
 
 The model's codes at tt come from the model testbench of the same run. At
-the other corners the transistors gave 63, 0, 31, 3 or 4, 40 or 41, 23 or
-24, 39 or 40 and 27, and at 400 MHz 62, 0, 31, 4, 40, 24, 39 and 27.
+the other corners the transistors gave 63, 0, 31 to 33, 3 or 4, 40 or 41,
+23 or 24, 39 to 41 and 27 or 28, and at 400 MHz 63, 0, 31, 4, 40, 24, 39
+and 27. At ff_hot operation 6 read 41 for 39, the 2 LSB that the row for
+every corner allows; every other code was within 1 LSB.
 
 =========  =====  =====  ============  ============
 Operation  D      Ideal  Transistors   Model at tt
@@ -213,15 +216,15 @@ Operation  D      Ideal  Transistors   Model at tt
 
 The ideal codes of operations 2, 3 and 4 fall exactly on code centres
 (32 D / 168 is a whole number), so a column error of half an LSB moves them
-by one; the zero-weight offset of -0.52 LSB at ss_cold that the settle
+by one; the zero-weight offset of -0.36 LSB at ss_cold that the settle
 testbench measures is of that size. The weights testbench gave 39, 39, 43,
-26, 13 and 60 against 39, 38, 43, 26, 14 and 60.
+26, 14 and 60 against 39, 38, 43, 26, 14 and 60.
 
 .. figure:: codes.png
 
    Codes against D: the mac testbench's transistors at tt and the model's
    code before rounding over its 64 INL vectors, from the CI run of commit
-   07a4d02.
+   5e46dbf.
 
 .. figure:: model_inl.png
 

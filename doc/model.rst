@@ -161,12 +161,15 @@ fs_hot     0.04 %      0.1930        0.1930       0.17 LSB      100 %   394 s
 
 The CI run that the README names repeated the testbench at every corner with
 the latch clock gated in the column; its figures are in the datasheet's
-model table (gain error 0.03 to 2.73 %, INL 0.10 to 0.55 LSB, 315 to 347 s
+model table (gain error 0.09 to 2.04 %, INL 0.10 to 0.54 LSB, 169 to 183 s
 of CPU time). The limit on the gain error is 3 % and on the INL 0.5 LSB. The
 INL at ss_cold misses, and there the unit testbench's shares fit the linear
 share equation worst (3.5 mV rms against 0.1 to 0.9 mV at the other
 corners), because the fixed phase gaps of the unit testbench are shorter
 than those of the non-overlap generator at that corner. The worst analog
 error before rounding is 0.51 to 0.77 LSB, most of it the model's offset. In
-the runs above the column run took 333 to 365 s of the CPU time, so the
-testbench is over its 5 minutes (see the pending list).
+the runs above the column run took 333 to 365 s of the CPU time, over the
+testbench's 5 minutes; in the CI run it took 158 to 172 s, and the whole
+testbench is within them. The runs above are of the former stacker and
+were made in an earlier session; whether the stacker or the machine halved
+the time was not isolated.

@@ -154,5 +154,13 @@ signoff/column.toml mac --corner tt``, commit c31e76a) read every code within
 1 LSB, with the column at 0.559 mW (VDDD 0.277, VDDA 0.165, VREFP 0.086,
 VCM 0.028 and VREFN 0.003 mW) and the routed controller at 0.421 mW (0.4135
 from its supply, 0.0075 in its clock input buffer): 0.980 mW against 1 mW.
-The margin is 20 uW, and the start-up of the boosted rail at ss_cold keeps
-3 mV of its 20 mV.
+The CI run of commit 5e46dbf gave the same 0.980 mW. The margin is 20 uW,
+and the start-up of the boosted rail at ss_cold keeps 3 mV of its 20 mV.
+
+In that CI run the mac testbench at ff_hot read operation 6 as 41 for 39,
+the 2 LSB that the row for every corner allows, where commit 545c367 read
+40. With the refill switch at 40 um and the output switch at 30 um (the
+netlist of f38c5b5, ``signoff sim`` at ff_hot) it read 63, 0, 31, 3, 41, 24,
+40 and 28, within 1 LSB, so the last cut of those two switches (about
+14 uW at tt) moved the codes at ff_hot. Why was not isolated; a refill of
+VREFP that lasts longer into the cycle is the likely cause.

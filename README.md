@@ -16,35 +16,35 @@ A charge-domain compute-in-memory column on IHP SG13G2 (sg13_lv devices and cap_
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 07a4d02, with an empty HOME, one thread an ngspice run and the machine's 8 cores. It took 4,502 s, over the 30 minutes aimed at (listed as ci_duration in signoff/pending): the spec check took 3,288 s and the planted faults 996 s. It ended in SIGNOFF OPEN for column.toml, every failure being on the pending list, and in SIGNOFF PASS for comparator.toml and readout_dac.toml. The four planted faults were each caught: offset_az (auto-zero short switch on the wrong phase), model_gain (the share switches' NMOS gates on the plain logic line), logic_bench (SAR register keeping the trial bit) and lvs (a readout DAC unit on the wrong bit).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 5e46dbf, with an empty HOME, one thread an ngspice run and the machine's 8 cores. It took 2,328 s, over the 30 minutes aimed at (listed as ci_duration in signoff/pending): the spec check took 1,714 s and the planted faults 522 s. It ended in SIGNOFF OPEN for column.toml, every failure being on the pending list, and in SIGNOFF PASS for comparator.toml and readout_dac.toml. The four planted faults were each caught: offset_az (auto-zero short switch on the wrong phase), model_gain (the share switches' NMOS gates on the plain logic line), logic_bench (SAR register keeping the trial bit) and lvs (a readout DAC unit on the wrong bit).
 
 The comparator and the readout DAC are simulated from their extracted layouts (capacitance only) in every mac, weights, recovery, settle and hold run, in the offset runs and in the model testbench's block and column runs. Signoff labels those rows "on the schematic" because the units, the rail and the kit cells in the same benches are schematics; the offset bench also holds a schematic copy of the latch for the raw offset's latch term. The model rows compare the Python model with the schematic column. The controller rows come from its RTL testbenches and its routed netlist, and the power row adds the routed controller on the kit's cell transistors. The rows after the model's INL are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Eight signed vectors back to back at 250 MHz, worst code error at typical | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Eight signed vectors back to back at 250 MHz, worst code error at every corner | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Power in continuous operation, the column and its controller on transistors, supplies and references | at most 1 | 1.2918 | mW | tt | 1.2918 | 1.2918 | missed on the schematic |
+| Eight signed vectors back to back at 250 MHz, worst code error at every corner | at most 2 | 2 | LSB | ff_hot | 1 | 2 | met on the schematic |
+| Power in continuous operation, the column and its controller on transistors, supplies and references | at most 1 | 0.97989 | mW | tt | 0.97989 | 0.97989 | met on the schematic |
 | Stored bits flipped over eight back-to-back operations (all-ones, then checkerboard) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Bits of a written pattern read back wrong | at most 0 | 0 | bits | ss_cold | 0 | 0 | met on the schematic |
 | Comparator input-referred offset after auto-zero, sigma | at most 2 | 0.98943 | mV | ff_hot, sigma of 30 samples | 0.55667 | 0.98943 | met on the schematic |
 | Comparator input-referred offset before auto-zero, sigma | no limit | 1.8391 | mV | ss_cold, sigma of 30 samples | 1.8391 | 2.0729 | measured on the schematic (stretch) |
-| Column gain of the model against transistors | at most 3 | 2.5852 | % | ss_cold | 0.06998 | 2.5852 | met on the schematic |
-| Boosted rail after power-up from VBST = VREFP, distance from its final value after the stated reset length | at most 20 | 12.368 | mV | ss_cold | 12.368 | 12.368 | met on the schematic |
+| Column gain of the model against transistors | at most 3 | 2.0385 | % | ss_cold | 0.087826 | 2.0385 | met on the schematic |
+| Boosted rail after power-up from VBST = VREFP, distance from its final value after the stated reset length | at most 20 | 17.004 | mV | ss_cold | 17.004 | 17.004 | met on the schematic |
 | Controller self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller routed with the kit's stock flow, violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller worst setup slack at 250 MHz over the slow and fast corners, 5 % derate | at least 0 | 0.0681 | ns | tt | 0.0681 | 0.0681 | met |
-| Controller worst hold slack over the slow and fast corners, 5 % derate | at least 0 | 0.1086 | ns | tt | 0.1086 | 0.1086 | met |
+| Controller worst setup slack at 250 MHz over the slow and fast corners, 5 % derate | at least 0 | 0.0693 | ns | tt | 0.0693 | 0.0693 | met |
+| Controller worst hold slack over the slow and fast corners, 5 % derate | at least 0 | 0.101 | ns | tt | 0.101 | 0.101 | met |
 | On-chip variation derate applied in the slack figures | at least 5 | 5 | % | tt | 5 | 5 | met |
 | Eight signed vectors in 16 cycles at 400 MHz, worst code error at typical | at most 1 | 1 | LSB | tt fclk_mhz=400 | 1 | 1 | met on the schematic (stretch) |
-| Model full-range INL over 64 signed vectors | at most 0.5 | 0.54541 | LSB | ss_cold | 0.10397 | 0.54541 | missed on the schematic (stretch) |
+| Model full-range INL over 64 signed vectors | at most 0.5 | 0.54449 | LSB | ss_cold | 0.10337 | 0.54449 | missed on the schematic (stretch) |
 | Eight operations with a small residue after a large one of the other sign, controller outputs as late as its constraints allow, worst code error at typical | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | Eight operations with a small residue after a large one of the other sign, controller outputs as late as its constraints allow, worst code error at every corner | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | Six operations with weights +1, +3, -2 and 0, the first right after reset with no bit 0, and D = +147, worst code error at typical | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Charge still to move at the end of each charge, hold, share and column phase, worst, in LSB of charge on the column line | at most 0.05 | 0.080182 | LSB | ss_cold | 0.080182 | 0.080182 | missed on the schematic |
-| Column line against VCM with every weight zero, after three shares and the column share, in LSB | at least -0.25, at most 0.25 | -0.52057 | LSB | ss_cold | -0.52057 | -0.138 | missed on the schematic |
-| Column line droop over the search from leakage, in LSB | at least -0.1, at most 0.1 | 0.23333 | LSB | ff_hot | 0.23333 | 0.23333 | missed on the schematic |
+| Charge still to move at the end of each charge, hold, share and column phase, worst, in LSB of charge on the column line | at most 0.05 | 0.072806 | LSB | ss_cold | 0.072806 | 0.072806 | missed on the schematic |
+| Column line against VCM with every weight zero, after three shares and the column share, in LSB | at least -0.25, at most 0.25 | -0.35861 | LSB | ss_cold | -0.35861 | -0.048397 | missed on the schematic |
+| Column line droop over the search from leakage, in LSB | at least -0.1, at most 0.1 | 0.26688 | LSB | ff_hot | 0.26688 | 0.26688 | missed on the schematic |
 | Comparator trip point after the largest input of a search (140 mV on the line) of either sign, moved from its trip point after half an LSB, extracted | at most 0.44 | 0.28644 | mV | ff_hot | 0.14054 | 0.28644 | met |
 | Largest gate-source, gate-drain or drain-source voltage of a device on or driving a boosted node, power-up and one operation | at most 1.32 | 1.32 | V | ff_hot | 1.32 | 1.32 | met on the schematic |
 
@@ -59,24 +59,24 @@ Further figures from the same run:
 
 | Bench | Corners | Figures |
 |---|---|---|
-| mac | tt, ss_cold, sf_cold, ff_hot, fs_hot, and tt at 400 MHz | codes 63, 0, 31, 3, 41, 24, 40, 27 at tt against 63, 0, 32, 4, 40, 24, 39, 27; every code within 1 LSB at every corner and at 400 MHz; no bit flipped; no undecided comparison |
-| mac | the same | column 0.699 mW at tt, 0.569 to 0.877 mW at the other corners, 1.013 mW at 400 MHz |
-| mac, controller power deck | tt | routed controller on transistors over the first two operations: 0.581 mW from its supply and 0.013 mW in its clock input buffer; IP 1.292 mW |
-| recovery | all five | codes 31, 63, 0, 58, 15, 42, 30, 23 at tt against 32, 63, 0, 58, 14, 42, 30, 22; worst 1 LSB at every corner |
-| weights | tt | codes 39, 39, 43, 26, 13, 60 against 39, 38, 43, 26, 14, 60 |
+| mac | tt, ss_cold, sf_cold, ff_hot, fs_hot, and tt at 400 MHz | codes 63, 0, 31, 3, 41, 24, 40, 27 at tt against 63, 0, 32, 4, 40, 24, 39, 27; every code within 1 LSB at every corner and at 400 MHz but operation 6 at ff_hot, 41 for 39; no bit flipped; no undecided comparison |
+| mac | the same | column 0.559 mW at tt, 0.457 to 0.703 mW at the other corners, 0.807 mW at 400 MHz |
+| mac, controller power deck | tt | routed controller on transistors over the first two operations: 0.4135 mW from its supply and 0.0075 mW in its clock input buffer; IP 0.980 mW |
+| recovery | all five | codes 32, 63, 0, 58, 15, 42, 30, 23 at tt against 32, 63, 0, 58, 14, 42, 30, 22; worst 1 LSB at every corner; activation signs and write bitlines 3 ns after their edge, the other outputs 1 ns |
+| weights | tt | codes 39, 39, 43, 26, 14, 60 against 39, 38, 43, 26, 14, 60 |
 | decision_memory | tt, ss_cold, ff_hot | trip point moved 0.28, 0.14 and 0.29 mV by a large input of the other sign in the decision before (limit 0.44 mV) |
 | offset | ss_cold, ff_hot, 30 samples each | sigma after auto-zero 0.557 and 0.989 mV |
-| model | all five | column gain error 0.07 to 2.59 % (worst ss_cold); INL 0.10 to 0.55 LSB (stretch limit 0.5, missed at ss_cold); 312 to 335 s of CPU time a corner |
-| ctrl | RTL | 488 operations with 488 writes through the write port, 430,360 checks, no failure; no unknown output after reset |
-| flow | slow and fast Liberty | routed with no violation; setup slack 0.068 ns (slow) and 0.424 ns (fast), hold 0.140 and 0.109 ns, 5 % derate |
-| settle | ss_cold, ff_hot | worst residual 0.080 (select phase) and 0.017 LSB; zero-weight offset -0.52 and -0.14 LSB |
-| hold | ff_hot | column line 0.233 LSB over the search |
-| startup | ss_cold | VBST 12.4 mV from its final value after the stated 28 cycles |
-| oxide | ff_hot | 1.3200 V, the sense clamp of the hold driver |
+| model | all five | column gain error 0.09 to 2.04 % (worst ss_cold); INL 0.10 to 0.54 LSB (stretch limit 0.5, missed at ss_cold); 169 to 183 s of CPU time a corner |
+| ctrl | RTL | 488 operations with 488 writes through the write port, 415,694 checks, no failure; no unknown output after reset |
+| flow | slow and fast Liberty | routed with no violation; setup slack 0.069 ns (slow) and 0.454 ns (fast), hold 0.120 and 0.101 ns, 5 % derate |
+| settle | ss_cold, ff_hot | worst residual 0.073 (hold phase) and 0.015 LSB; zero-weight offset -0.36 and -0.05 LSB |
+| hold | ff_hot | column line 0.267 LSB over the search |
+| startup | ss_cold | VBST 17.0 mV from its final value after the stated 28 cycles |
+| oxide | ff_hot | 1.3200 V, the sense clamp of the column driver |
 | readout_dac | tt, ss_cold, ff_hot | DRC clean, LVS match, 455.6 fF of wiring, 4,247 um2 |
 | comparator | tt, ss_cold, ff_hot | DRC clean, LVS match, 419.3 fF of wiring, 6,888 um2 |
 
-`signoff run --release` was not run on this clone. column.toml cannot pass it while the open rows power, settle_residual, settle_zero_offset and hold_leakage stand; no release is cut meanwhile. Their attempts are recorded in doc/failures/ip-power.rst, doc/failures/slow-cold-settling.rst and doc/failures/search-leakage.rst.
+`signoff run --release` was not run on this clone. column.toml cannot pass it while the open rows settle_residual, settle_zero_offset and hold_leakage stand; no release is cut meanwhile. Their attempts are recorded in doc/failures/slow-cold-settling.rst and doc/failures/search-leakage.rst.
 
 Open items are listed in signoff/pending.
 
